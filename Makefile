@@ -1,0 +1,25 @@
+# siamaccolumn: build, test and sign-off entry points
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORES ?= $(shell nproc)
+
+.PHONY: all test convert signoff clean
+
+all: cosim
+
+include mk/logic.mk
+
+test: cosim
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory logic-test
+
+# one conversion run of the whole column, 1.2 V mode, typical corner
+convert: cosim
+	$(SIGNOFF) sim signoff/column.toml column_1v2 --corner tt -j 1 --out build/signoff/convert
+
+signoff: all
+	$(SIGNOFF) run signoff/column.toml -j $(CORES)
+
+clean:
+	rm -rf build

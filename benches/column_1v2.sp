@@ -1,0 +1,17 @@
+* column_1v2: whole column at 25 MS/s from vdd, SAR logic in Icarus through d_cosim
+.include ../cells/column.spice
+.param vcol={vdd}
+.param tclk=5n
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_1v2.vvp"]
+.include column_rig.inc
+
+.tran 20p 2.8u 0 50p
+.save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata margin.dat v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr)
+.endc
+.end

@@ -1,0 +1,28 @@
+* column_energy: charge into the column pins over ten all-ones conversions at 25 MS/s
+.include ../cells/column.spice
+.param vcol={vdd}
+.param tclk=5n
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_energy.vvp"]
+.include column_rig.inc
+
+.tran 20p 900n 0 50p
+.save v(mark) v(vddc) v(vddl) v(vmid) i(vpin_vddc) i(vpin_vddl) i(vpin_vmid)
+
+.control
+run
+meas tran mark_high max v(mark)
+let half = mark_high/2
+meas tran start when v(mark)=$&half rise=1
+meas tran stop when v(mark)=$&half fall=1
+let power = v(vddc)*i(vpin_vddc) + v(vddl)*i(vpin_vddl) + v(vmid)*i(vpin_vmid)
+let power_vddc = v(vddc)*i(vpin_vddc)
+meas tran energy integ power from=$&start to=$&stop
+meas tran energy_c integ power_vddc from=$&start to=$&stop
+let energy_pj = energy/10*1e12
+let energy_vddc_pj = energy_c/10*1e12
+let window_ns = (stop - start)*1e9
+echo "energy_pj = $&energy_pj"
+echo "energy_vddc_pj = $&energy_vddc_pj"
+echo "energy_window_ns = $&window_ns"
+.endc
+.end

@@ -1,0 +1,28 @@
+* column_rig: supplies, VMID, SAR clock, logic and the column, shared by the whole-column benches
+
+* supplies through a source resistance, with board decoupling and a meter at each column pin
+vvddc vddc_s 0 {vcol}
+rvddc vddc_s vddc_b 0.5
+cvddc vddc_b 0 100p
+vpin_vddc vddc_b vddc 0
+vvddl vddl_s 0 {vdd_logic}
+rvddl vddl_s vddl_b 0.5
+cvddl vddl_b 0 100p
+vpin_vddl vddl_b vddl 0
+vbuf vbuf 0 {vdd_logic}
+
+* VMID from the bench through 1 kOhm
+vmid_src vmid_s 0 {vcol/2}
+rmid vmid_s vmid_b 1k
+cmid vmid_b 0 2p
+vpin_vmid vmid_b vmid 0
+
+* SAR clock through a kit buffer
+vclk clk_s 0 pulse(0 {vdd_logic} 1n 50p 50p {tclk/2-50p} {tclk})
+xbclk clk clk_s vbuf 0 sg13g2_buf_2
+
+.include cosim/logic_io.inc
+
+xcol act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wdata wen dac3 dac2 dac1 dac0 dach rst cclk pd dout vmid vddc vddl 0 column

@@ -1,0 +1,92 @@
+* cap_dac: 8-4-2-1 + half unit DAC on CL, matched fixed load on REF
+.subckt cap_dac dac3 dac2 dac1 dac0 dach cl ref vddr vss
+
+* bit shifters onto VDDR
+xs3 dac3 d3 d3b vddr vss level_shifter
+xs2 dac2 d2 d2b vddr vss level_shifter
+xs1 dac1 d1 d1b vddr vss level_shifter
+xs0 dac0 d0 d0b vddr vss level_shifter
+xsh dach dh dhb vddr vss level_shifter
+
+* plate drivers, engaged bit pulls its plates to VSS
+* widths follow the load so every plate settles alike (about 0.15 ns)
+xn3 p3 d3 vss vss sg13_lv_nmos w=2.4u l=0.13u
+xp3 p3 d3 vddr vddr sg13_lv_pmos w=4.8u l=0.13u
+xn2 p2 d2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xp2 p2 d2 vddr vddr sg13_lv_pmos w=2.4u l=0.13u
+xn1 p1 d1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp1 p1 d1 vddr vddr sg13_lv_pmos w=1.2u l=0.13u
+xn0 p0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp0 p0 d0 vddr vddr sg13_lv_pmos w=0.6u l=0.13u
+xnh ph dh vss vss sg13_lv_nmos w=0.3u l=0.13u
+xph ph dh vddr vddr sg13_lv_pmos w=0.6u l=0.13u
+
+* CL units, repeated so each carries its own mismatch
+xc3a cl p3 cap_cmim w=3.6u l=3.6u
+xc3b cl p3 cap_cmim w=3.6u l=3.6u
+xc3c cl p3 cap_cmim w=3.6u l=3.6u
+xc3d cl p3 cap_cmim w=3.6u l=3.6u
+xc3e cl p3 cap_cmim w=3.6u l=3.6u
+xc3f cl p3 cap_cmim w=3.6u l=3.6u
+xc3g cl p3 cap_cmim w=3.6u l=3.6u
+xc3h cl p3 cap_cmim w=3.6u l=3.6u
+xc2a cl p2 cap_cmim w=3.6u l=3.6u
+xc2b cl p2 cap_cmim w=3.6u l=3.6u
+xc2c cl p2 cap_cmim w=3.6u l=3.6u
+xc2d cl p2 cap_cmim w=3.6u l=3.6u
+xc1a cl p1 cap_cmim w=3.6u l=3.6u
+xc1b cl p1 cap_cmim w=3.6u l=3.6u
+xc0a cl p0 cap_cmim w=3.6u l=3.6u
+* half unit: half the area, so 0.507 of a unit with its perimeter
+xcha cl ph cap_cmim w=3.6u l=1.8u
+
+* REF side: copies of the drivers hold 15.5 units at VDDR, so a droop of VDDR moves both lines alike
+xrn3 r3 vss vss vss sg13_lv_nmos w=2.4u l=0.13u
+xrp3 r3 vss vddr vddr sg13_lv_pmos w=4.8u l=0.13u
+xrn2 r2 vss vss vss sg13_lv_nmos w=1.2u l=0.13u
+xrp2 r2 vss vddr vddr sg13_lv_pmos w=2.4u l=0.13u
+xrn1 r1 vss vss vss sg13_lv_nmos w=0.6u l=0.13u
+xrp1 r1 vss vddr vddr sg13_lv_pmos w=1.2u l=0.13u
+xrn0 r0 vss vss vss sg13_lv_nmos w=0.3u l=0.13u
+xrp0 r0 vss vddr vddr sg13_lv_pmos w=0.6u l=0.13u
+xrnh rh vss vss vss sg13_lv_nmos w=0.3u l=0.13u
+xrph rh vss vddr vddr sg13_lv_pmos w=0.6u l=0.13u
+xr3a ref r3 cap_cmim w=3.6u l=3.6u
+xr3b ref r3 cap_cmim w=3.6u l=3.6u
+xr3c ref r3 cap_cmim w=3.6u l=3.6u
+xr3d ref r3 cap_cmim w=3.6u l=3.6u
+xr3e ref r3 cap_cmim w=3.6u l=3.6u
+xr3f ref r3 cap_cmim w=3.6u l=3.6u
+xr3g ref r3 cap_cmim w=3.6u l=3.6u
+xr3h ref r3 cap_cmim w=3.6u l=3.6u
+xr2a ref r2 cap_cmim w=3.6u l=3.6u
+xr2b ref r2 cap_cmim w=3.6u l=3.6u
+xr2c ref r2 cap_cmim w=3.6u l=3.6u
+xr2d ref r2 cap_cmim w=3.6u l=3.6u
+xr1a ref r1 cap_cmim w=3.6u l=3.6u
+xr1b ref r1 cap_cmim w=3.6u l=3.6u
+xr0a ref r0 cap_cmim w=3.6u l=3.6u
+xrha ref rh cap_cmim w=3.6u l=1.8u
+
+* REF stand-ins for the sixteen cell units, plates on VSS
+xrc00 ref vss cap_cmim w=3.6u l=3.6u
+xrc01 ref vss cap_cmim w=3.6u l=3.6u
+xrc02 ref vss cap_cmim w=3.6u l=3.6u
+xrc03 ref vss cap_cmim w=3.6u l=3.6u
+xrc04 ref vss cap_cmim w=3.6u l=3.6u
+xrc05 ref vss cap_cmim w=3.6u l=3.6u
+xrc06 ref vss cap_cmim w=3.6u l=3.6u
+xrc07 ref vss cap_cmim w=3.6u l=3.6u
+xrc08 ref vss cap_cmim w=3.6u l=3.6u
+xrc09 ref vss cap_cmim w=3.6u l=3.6u
+xrc10 ref vss cap_cmim w=3.6u l=3.6u
+xrc11 ref vss cap_cmim w=3.6u l=3.6u
+xrc12 ref vss cap_cmim w=3.6u l=3.6u
+xrc13 ref vss cap_cmim w=3.6u l=3.6u
+xrc14 ref vss cap_cmim w=3.6u l=3.6u
+xrc15 ref vss cap_cmim w=3.6u l=3.6u
+
+* wire estimates: DAC share of CL, and REF matched to the whole CL run (cells add 16 x 1.25 fF to CL)
+ccl cl vss 5f
+cref ref vss 25f
+.ends cap_dac

@@ -1,0 +1,52 @@
+* column: sixteen 9T1C rows, DAC, reset switches, comparator and header
+.subckt column act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wdata wen dac3 dac2 dac1 dac0 dach rst cclk pd dout vmid vddc vddl vss
+
+* read-out rail
+xheader pd sleep vddc vddr vss power_header
+
+* rows
+xrow0 act0 wl0 sleep a0 wlr0 vddr vss row_driver
+xrow1 act1 wl1 sleep a1 wlr1 vddr vss row_driver
+xrow2 act2 wl2 sleep a2 wlr2 vddr vss row_driver
+xrow3 act3 wl3 sleep a3 wlr3 vddr vss row_driver
+xrow4 act4 wl4 sleep a4 wlr4 vddr vss row_driver
+xrow5 act5 wl5 sleep a5 wlr5 vddr vss row_driver
+xrow6 act6 wl6 sleep a6 wlr6 vddr vss row_driver
+xrow7 act7 wl7 sleep a7 wlr7 vddr vss row_driver
+xrow8 act8 wl8 sleep a8 wlr8 vddr vss row_driver
+xrow9 act9 wl9 sleep a9 wlr9 vddr vss row_driver
+xrow10 act10 wl10 sleep a10 wlr10 vddr vss row_driver
+xrow11 act11 wl11 sleep a11 wlr11 vddr vss row_driver
+xrow12 act12 wl12 sleep a12 wlr12 vddr vss row_driver
+xrow13 act13 wl13 sleep a13 wlr13 vddr vss row_driver
+xrow14 act14 wl14 sleep a14 wlr14 vddr vss row_driver
+xrow15 act15 wl15 sleep a15 wlr15 vddr vss row_driver
+
+* cells
+xcell0 wlr0 bl blb a0 cl vddc vss bitcell
+xcell1 wlr1 bl blb a1 cl vddc vss bitcell
+xcell2 wlr2 bl blb a2 cl vddc vss bitcell
+xcell3 wlr3 bl blb a3 cl vddc vss bitcell
+xcell4 wlr4 bl blb a4 cl vddc vss bitcell
+xcell5 wlr5 bl blb a5 cl vddc vss bitcell
+xcell6 wlr6 bl blb a6 cl vddc vss bitcell
+xcell7 wlr7 bl blb a7 cl vddc vss bitcell
+xcell8 wlr8 bl blb a8 cl vddc vss bitcell
+xcell9 wlr9 bl blb a9 cl vddc vss bitcell
+xcell10 wlr10 bl blb a10 cl vddc vss bitcell
+xcell11 wlr11 bl blb a11 cl vddc vss bitcell
+xcell12 wlr12 bl blb a12 cl vddc vss bitcell
+xcell13 wlr13 bl blb a13 cl vddc vss bitcell
+xcell14 wlr14 bl blb a14 cl vddc vss bitcell
+xcell15 wlr15 bl blb a15 cl vddc vss bitcell
+
+* bit lines
+xwrite wdata wen bl blb vddr vss write_driver
+
+* compute line
+xdac dac3 dac2 dac1 dac0 dach cl ref vddr vss cap_dac
+xswitch rst cl ref vmid vddr vss line_switches
+xcomp cl ref cclk pd dout vddr vddl vss comparator
+.ends column

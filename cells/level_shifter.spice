@@ -1,0 +1,19 @@
+* level_shifter: cross-coupled up/down shifter, buffered true and complement outputs
+.subckt level_shifter in out outb vdd_out vss
+* input complement on the output rail, so nothing on the input rail stays powered
+xmni inb in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmpi inb in vdd_out vdd_out sg13_lv_pmos w=0.3u l=0.13u
+
+* pull-downs must beat the cross-coupled loads with a 0.85 V gate against a 1.32 V rail
+xmn1 n1 in vss vss sg13_lv_nmos w=1.2u l=0.13u
+xmn2 n2 inb vss vss sg13_lv_nmos w=1.2u l=0.13u
+* weak, long loads
+xmp1 n1 n2 vdd_out vdd_out sg13_lv_pmos w=0.3u l=0.25u
+xmp2 n2 n1 vdd_out vdd_out sg13_lv_pmos w=0.3u l=0.25u
+
+* output buffers
+xmno1 out n1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpo1 out n1 vdd_out vdd_out sg13_lv_pmos w=1.2u l=0.13u
+xmno2 outb n2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpo2 outb n2 vdd_out vdd_out sg13_lv_pmos w=1.2u l=0.13u
+.ends level_shifter
