@@ -1,0 +1,32 @@
+* bitcell: 9T1C charge cell, 6T store with the plate driven to a AND weight
+.subckt bitcell wl bl blb a cl vddc vss
+
+* store
+* Long, narrow pull-ups so that the access device wins at sf, 0 C, 0.85 V. The store is
+* never read through its bit lines, so it needs no read margin.
+xmpu1 q qb vddc vddc sg13_lv_pmos w=0.15u l=0.35u
+xmpu2 qb q vddc vddc sg13_lv_pmos w=0.15u l=0.35u
+xmpd1 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmpd2 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* access
+xmax1 bl wl q vss sg13_lv_nmos w=0.3u l=0.13u
+xmax2 blb wl qb vss sg13_lv_nmos w=0.3u l=0.13u
+
+* plate drive
+* The gate passes a while the weight is 1 and N2 holds the plate at vss while it is 0,
+* so the plate is never left floating. The PMOS body sits on vddc because a swings to vddr.
+xmtn a q plate vss sg13_lv_nmos w=0.3u l=0.13u
+xmtp a qb plate vddc sg13_lv_pmos w=0.5u l=0.13u
+xmn2 plate qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* unit cap, plate on the bottom
+xcu cl plate cap_cmim w=3.6u l=3.6u
+
+* wire estimates
+* plate strap, and a sixteenth of the 20 fF bit-line and compute-line wires
+cwplate plate vss 1f
+cwbl bl vss 1.25f
+cwblb blb vss 1.25f
+cwcl cl vss 1.25f
+.ends bitcell

@@ -1,0 +1,108 @@
+# Array side of the column
+
+The array holds the sixteen weights and drives their plates. Each row has one `bitcell` and one `row_driver`. The sixteen cells share one pair of bit lines, driven by the `write_driver`, and one compute line (CL). The stores sit on VDDC, which stays on in sleep. Everything that drives a line (row drivers, write driver) sits on VDDR, which the `power_header` switches off in sleep. All four blocks are first-cut schematics with estimated wire loads and no layout.
+
+## Blocks
+
+### bitcell
+
+| Port | Use |
+|---|---|
+| wl | word line, opens the store onto the bit lines |
+| bl, blb | bit lines, driven only by the write driver |
+| a | row line, the activation of the row at VDDR level |
+| cl | compute line, top plate of the unit cap |
+| vddc, vss | store supply and ground |
+
+The cell is a 6T store (q, qb) plus a plate driver of three devices and one unit cap. A transmission gate (NMOS gate on q, PMOS gate on qb) passes `a` to the plate while the weight is 1, and N2 (gate on qb) holds the plate at vss while the weight is 0. The plate is therefore always driven and equals `a` AND weight. The unit cap is one cap_cmim of 3.6 x 3.6 um (about 20 fF) with the plate on MINUS and CL on PLUS.
+
+| Device | W / L (um) | Why |
+|---|---|---|
+| pull-ups | 0.15 / 0.35 | weak and long, so the access device wins a write at sf, 0 C, 0.85 V |
+| pull-downs | 0.3 / 0.13 | minimum-length NMOS leaks less than a long one in this kit |
+| access | 0.3 / 0.13 | stronger than the pull-up |
+| gate NMOS, N2 | 0.3 / 0.13 | plate settles well inside one SAR cycle (see below) |
+| gate PMOS | 0.5 / 0.13 | body on vddc because `a` swings to VDDR at most |
+
+The store is never read through its bit lines, so it needs no read margin and the usual pull-down to access ratio does not apply. Wire estimates per cell are 1 fF on the plate and a sixteenth of the 20 fF bit-line and CL wires (1.25 fF each).
+
+A scratch deck (power_header, row_driver and one bitcell holding 1, CL at VMID through 1 kohm with 700 fF) pulsed `act` and timed the plate from `a` crossing mid-supply to within 1 % of its final level. At ss_cold this took 1.3 ns rising and 0.9 ns falling on `vdd`, and 2.5 ns and 2.1 ns on `vdd_low` (0.85 V), against SAR cycles of 5 ns and 20 ns.
+
+### row_driver
+
+Ports `act wl_in sleep a wl vddr vss`. Two shared level shifters move `act` and `wl_in` from VDDL onto VDDR and drive `a` (one plate of 20 fF plus wire) and `wl` (two access gates). Two NMOS clamps (0.3 / 0.13 um) pull `a` and `wl` to vss while `sleep` is high. In sleep VDDR is off and the shifters stop driving, so without the clamps a floating word line could open the store onto a floating bit line.
+
+### write_driver
+
+Ports `wdata wen bl blb vddr vss`. `wdata` and `wen` are level-shifted onto VDDR and drive two stacked tri-state inverters, one per bit line (PMOS 2 / 0.13 um, NMOS 1 / 0.13 um in each stack). With `wen` low both lines float, and in sleep every gate and the rail sit at 0 V, so the lines float there too.
+
+### power_header
+
+Ports `pd sleep vddc vddr vss`. An always-on shifter on vddc turns `pd` (VDDL level) into `sleep` (VDDC level), which is the header gate and also goes to the row-driver clamps. The header is one PMOS of 30 / 0.35 um. The longer channel leaks 0.57 nA at ff, 70 C, 1.32 V, against 3.1 nA for the same width at 0.13 um, and its on resistance is about 200 ohm at ss, 0 C, 1.08 V. Four cap_cmim of 18 x 18 um (about 1.96 pF in all) decouple VDDR inside the block.
+
+## Write
+
+A write opens one word line for one SAR cycle while the write driver holds `bl` at `wdata` and `blb` at its complement. The access device pulls the high side of the store down against the weak pull-up, and the store flips in well under a nanosecond. The other rows keep their word lines low through their row drivers.
+
+The testbench `benches/write.sp` holds two copies of the path, each with a power_header (pd low), a row_driver, a write_driver and sixteen bitcells on one pair of bit lines. The 1v2 copy runs VDDC from `vdd` with 5 ns word-line pulses (the 200 MHz cycle), and the 0v9 copy runs VDDC from `vdd_low` with 20 ns pulses. Every input comes through an sg13g2_buf_2 on `vdd_logic`. The cell under test starts at 0 and is written 1, 0, 1 while the other fifteen start with alternating weights and keep their word lines low. The bench prints:
+
+| Figure | Meaning |
+|---|---|
+| write_errors | writes that did not hold 3 ns after the word line closed, plus other rows that ended in the wrong state |
+| write_margin_v | smallest q − qb, signed by the written value, at the end of each word-line pulse |
+
+### Results
+
+Every run below was `cd /work/main && signoff sim signoff/column.toml write --corner CORNER -j 2 --out build/signoff/array`, on the schematic.
+
+| Corner | write_errors | write_margin_v (V) | ngspice analysis time (s) |
+|---|---|---|---|
+| tt | 0 | 0.900 | 21.6 |
+| ss_cold | 0 | 0.850 | 25.1 |
+| ff_hot | 0 | 0.950 | 21.9 |
+| sf_cold | 0 | 0.850 | 21.1 |
+| fs_hot | 0 | 0.950 | 19.0 |
+
+The smallest margin always comes from the 0v9 copy and equals `vdd_low`, because the store has fully flipped long before the pulse ends. With mismatch, `--corner sf_cold --samples 10 -j 1` gave 0 errors and 0.850 V in all ten samples (3 min 44 s in all). The crossings `--corner ff_hot --at vdd_logic=1.08` and `--corner sf_cold --at vdd_logic=1.32` also gave 0 errors.
+
+Two scratch decks, run with plain ngspice and the kit's corner models and not kept in the project, give the margin in more telling units. The first adds crossing measures to the write bench, and the second ramps `bl` slowly down from VDDC under an open word line (at VDDC) and records where the store flips.
+
+| Corner | flip time, 1.2 V mode (ps) | flip time, 0.9 V mode (ps) | trip level of bl, 1.2 V mode (V) | trip level of bl, 0.9 V mode (V) |
+|---|---|---|---|---|
+| tt | 49 to 52 | 101 to 108 | 0.518 | 0.319 |
+| ss_cold | 79 to 85 | 189 to 205 | 0.383 | 0.235 |
+| ff_hot | | | 0.683 | 0.413 |
+| sf_cold | 65 to 72 | 145 to 159 | 0.384 | 0.232 |
+| fs_hot | | | 0.673 | 0.417 |
+
+Flip time is from the word line at the cell crossing half its supply to q crossing qb. The trip level is the bit-line voltage below which the store flips, so a write fails only if the driver leaves the line above it. At sf_cold with ten mismatch seeds the trip level ranged from 0.185 to 0.245 V at 0.85 V and from 0.346 to 0.398 V at 1.08 V.
+
+## Sleep
+
+In sleep the header is off, `sleep` holds every word line and row line at vss, and the bit lines float. VDDR then decays on its decap until the header leakage equals the leakage of what VDDR feeds. The figures below come from a scratch transient at ff, 70 C, 1.32 V, 2 us long, averaged over its last 0.5 us. The inputs were low, `pd` high, the bit lines floating on 20 fF each.
+
+| Block | Condition | Current (nA) | Drawn from |
+|---|---|---|---|
+| bitcell holding 1 | wl and a at vss | 0.53 | vddc |
+| bitcell holding 0 | wl and a at vss | 0.53 | vddc |
+| power_header | vddr held at 0 V | 6.9 | vddc (0.57 through the header, the rest in the shifter) |
+| row_driver | vddr at 1.32 V | 12.4 | vddr |
+| row_driver | vddr at 0 V | below 0.01 | vddr |
+| write_driver | vddr at 1.32 V | 14.0 | vddr |
+| two row-driver clamp gates | sleep at 1.32 V | 0.1 | sleep |
+
+For the column this gives about 8.5 nA for the sixteen stores, 6.9 nA for the header with its shifter and about 1.5 nA of gate current in the 32 clamps, against budgets of 70, 15 and 15 nA. Note that the row and write drivers leak about 210 nA while VDDR is still up. That current comes from the decap, not from VDDC, and VDDR falls by about 0.1 V per microsecond until it balances the header leakage. A sleep bench that reads VDDC current late in a 2 us sleep therefore sees the header at small drain voltage and reads low by no more than the 0.57 nA of the header.
+
+## Wake and charge steps
+
+A scratch deck with the power_header, a write_driver and sixteen rows (row driver and bitcell) started with VDDR at 0 V, every store at 1, `bl` at 0 V and `blb` at VDDC (the worst floating levels for those stores), then released `pd` and drew a 0.4 pC pulse from VDDR every 40 ns.
+
+| Corner | pd to VDDR within 1 % (ns) | wl peak while waking (V) | VDDR after a 0.4 pC step (V) | back within 1 % (ns) |
+|---|---|---|---|---|
+| tt | 4.8 | 0.20 | 1.088 | 1.9 |
+| ss_cold | 7.1 | 0.16 | 0.966 | 2.5 |
+| ff_hot | 3.7 | 0.23 | 1.209 | 1.6 |
+| sf_cold | 5.5 | 0.20 | 0.965 | 2.1 |
+| fs_hot | 4.5 | 0.19 | 1.210 | 1.8 |
+
+No store moved by more than 11 mV during wake. A 0.8 pC step at ss_cold took VDDR down to 0.833 V and back within 1 % in 3.1 ns, so the droop matters more than the recovery. The column tolerates it because REF carries the same VDDR-referred charge.
