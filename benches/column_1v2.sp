@@ -2,16 +2,16 @@
 .include ../cells/column.spice
 .param vcol={vdd}
 .param tclk=5n
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_1v2.vvp"]
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_1v2.vvp"] delay=10p
 .include column_rig.inc
 
-.tran 20p 2.8u 0 50p
-.save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr)
+.tran 20p 2.8u 0 100p
+.save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata margin.dat v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr)
+wrdata margin.dat v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
 .endc
 .end

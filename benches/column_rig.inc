@@ -1,5 +1,9 @@
 * column_rig: supplies, VMID, SAR clock, logic and the column, shared by the whole-column benches
 
+* Looser reltol to save CPU time. Over the first 400 ns of column_1v2 at tt it moved the
+* decision margin by 0.04 mV of 17.5 mV against 1e-3, and cut the time from 140 s to 82 s.
+.option reltol=3e-3
+
 * supplies through a source resistance, with board decoupling and a meter at each column pin
 vvddc vddc_s 0 {vcol}
 rvddc vddc_s vddc_b 0.5

@@ -28,6 +28,33 @@ def rising_edges(time, signal, level):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def falling_edges(time, signal, level):
+    return rising_edges(time, -signal, -level)
+
+
+def crossings(time, signal, level):
+    return np.sort(np.concatenate([rising_edges(time, signal, level), falling_edges(time, signal, level)]))
+
+
+def settling(edges, falls, changes):
+    """Delay from each clock rise to the output change it caused, and the changes that came after the clock fell.
+
+    A change counts for a decision up to one clock period after its rise, so a forced output
+    in power-down, long after the last decision, is not taken for a late one.
+    """
+    delays, late = [], 0
+    for index, rise in enumerate(edges):
+        if not np.any(falls > rise):
+            break
+        fall = falls[falls > rise][0]
+        end = min(edges[index + 1] if index + 1 < len(edges) else np.inf, 2 * fall - rise)
+        inside = changes[(changes > rise) & (changes < end)]
+        if len(inside):
+            delays.append(inside[-1] - rise)
+            late += int(np.any(inside > fall))
+    return np.array(delays), late
+
+
 def decision_margins(table, clock, plus, minus, level):
     """CL - REF sampled at each rising clock edge."""
     time = table["time"]
@@ -43,10 +70,11 @@ def main(argv=None):
     parser.add_argument("--plus", default="v(xcol.cl)")
     parser.add_argument("--minus", default="v(xcol.ref)")
     parser.add_argument("--rail", default="v(xcol.vddr)")
+    parser.add_argument("--output", default="v(dout)")
     args = parser.parse_args(argv)
 
     table = read_table(args.table)
-    missing = [name for name in ("time", args.clock, args.plus, args.minus, args.rail) if name not in table]
+    missing = [name for name in ("time", args.clock, args.plus, args.minus, args.rail, args.output) if name not in table]
     if missing:
         sys.exit(f"{args.table}: no column {', '.join(missing)}")
     level = args.level if args.level is not None else (table[args.clock].max() + table[args.clock].min()) / 2
@@ -55,9 +83,15 @@ def main(argv=None):
         sys.exit(f"{args.table}: the comparator clock never rose through {level:.3f} V")
 
     rail = np.interp(edges, table["time"], table[args.rail])
+    falls = falling_edges(table["time"], table[args.clock], level)
+    output_level = (table[args.output].max() + table[args.output].min()) / 2
+    delays, late = settling(edges, falls, crossings(table["time"], table[args.output], output_level))
     print(f"decisions = {len(edges)}")
     print(f"decision_margin_mv = {np.min(np.abs(margins)) * 1e3:.3f}")
     print(f"vddr_at_decision_min_v = {np.min(rail):.4f}")
+    print(f"dout_late_decisions = {late}")
+    if len(delays):
+        print(f"dout_delay_max_ns = {np.max(delays) * 1e9:.3f}")
 
 
 if __name__ == "__main__":

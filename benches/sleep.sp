@@ -2,7 +2,7 @@
 .include ../cells/column.spice
 .param vcol={vdd}
 .param tclk=5n
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sleep.vvp"]
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sleep.vvp"] delay=10p
 .include column_rig.inc
 
 .tran 20p 3u 0 100p

@@ -7,40 +7,42 @@
 xheader pd sleep vddc vddr vss power_header
 
 * rows
-xrow0 act0 wl0 sleep a0 wlr0 vddr vss row_driver
-xrow1 act1 wl1 sleep a1 wlr1 vddr vss row_driver
-xrow2 act2 wl2 sleep a2 wlr2 vddr vss row_driver
-xrow3 act3 wl3 sleep a3 wlr3 vddr vss row_driver
-xrow4 act4 wl4 sleep a4 wlr4 vddr vss row_driver
-xrow5 act5 wl5 sleep a5 wlr5 vddr vss row_driver
-xrow6 act6 wl6 sleep a6 wlr6 vddr vss row_driver
-xrow7 act7 wl7 sleep a7 wlr7 vddr vss row_driver
-xrow8 act8 wl8 sleep a8 wlr8 vddr vss row_driver
-xrow9 act9 wl9 sleep a9 wlr9 vddr vss row_driver
-xrow10 act10 wl10 sleep a10 wlr10 vddr vss row_driver
-xrow11 act11 wl11 sleep a11 wlr11 vddr vss row_driver
-xrow12 act12 wl12 sleep a12 wlr12 vddr vss row_driver
-xrow13 act13 wl13 sleep a13 wlr13 vddr vss row_driver
-xrow14 act14 wl14 sleep a14 wlr14 vddr vss row_driver
-xrow15 act15 wl15 sleep a15 wlr15 vddr vss row_driver
+* Word lines gate only NMOS access devices on the always-on vddc, so they come straight
+* from the logic rail, unshifted, and stay low through sleep.
+xrow0 act0 sleep a0 vddr vss row_driver
+xrow1 act1 sleep a1 vddr vss row_driver
+xrow2 act2 sleep a2 vddr vss row_driver
+xrow3 act3 sleep a3 vddr vss row_driver
+xrow4 act4 sleep a4 vddr vss row_driver
+xrow5 act5 sleep a5 vddr vss row_driver
+xrow6 act6 sleep a6 vddr vss row_driver
+xrow7 act7 sleep a7 vddr vss row_driver
+xrow8 act8 sleep a8 vddr vss row_driver
+xrow9 act9 sleep a9 vddr vss row_driver
+xrow10 act10 sleep a10 vddr vss row_driver
+xrow11 act11 sleep a11 vddr vss row_driver
+xrow12 act12 sleep a12 vddr vss row_driver
+xrow13 act13 sleep a13 vddr vss row_driver
+xrow14 act14 sleep a14 vddr vss row_driver
+xrow15 act15 sleep a15 vddr vss row_driver
 
 * cells
-xcell0 wlr0 bl blb a0 cl vddc vss bitcell
-xcell1 wlr1 bl blb a1 cl vddc vss bitcell
-xcell2 wlr2 bl blb a2 cl vddc vss bitcell
-xcell3 wlr3 bl blb a3 cl vddc vss bitcell
-xcell4 wlr4 bl blb a4 cl vddc vss bitcell
-xcell5 wlr5 bl blb a5 cl vddc vss bitcell
-xcell6 wlr6 bl blb a6 cl vddc vss bitcell
-xcell7 wlr7 bl blb a7 cl vddc vss bitcell
-xcell8 wlr8 bl blb a8 cl vddc vss bitcell
-xcell9 wlr9 bl blb a9 cl vddc vss bitcell
-xcell10 wlr10 bl blb a10 cl vddc vss bitcell
-xcell11 wlr11 bl blb a11 cl vddc vss bitcell
-xcell12 wlr12 bl blb a12 cl vddc vss bitcell
-xcell13 wlr13 bl blb a13 cl vddc vss bitcell
-xcell14 wlr14 bl blb a14 cl vddc vss bitcell
-xcell15 wlr15 bl blb a15 cl vddc vss bitcell
+xcell0 wl0 bl blb a0 cl vddc vss bitcell
+xcell1 wl1 bl blb a1 cl vddc vss bitcell
+xcell2 wl2 bl blb a2 cl vddc vss bitcell
+xcell3 wl3 bl blb a3 cl vddc vss bitcell
+xcell4 wl4 bl blb a4 cl vddc vss bitcell
+xcell5 wl5 bl blb a5 cl vddc vss bitcell
+xcell6 wl6 bl blb a6 cl vddc vss bitcell
+xcell7 wl7 bl blb a7 cl vddc vss bitcell
+xcell8 wl8 bl blb a8 cl vddc vss bitcell
+xcell9 wl9 bl blb a9 cl vddc vss bitcell
+xcell10 wl10 bl blb a10 cl vddc vss bitcell
+xcell11 wl11 bl blb a11 cl vddc vss bitcell
+xcell12 wl12 bl blb a12 cl vddc vss bitcell
+xcell13 wl13 bl blb a13 cl vddc vss bitcell
+xcell14 wl14 bl blb a14 cl vddc vss bitcell
+xcell15 wl15 bl blb a15 cl vddc vss bitcell
 
 * bit lines
 xwrite wdata wen bl blb vddr vss write_driver

@@ -5,6 +5,8 @@ from benches import margin
 
 
 def write_table(path, time, columns):
+    columns = dict(columns)
+    columns.setdefault("v(dout)", np.zeros_like(time))
     names = ["time", *columns]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -91,3 +93,33 @@ def test_default_level_is_midway(tmp_path, capsys):
     found = run(tmp_path / "t.dat", capsys, level=None)
     assert int(found["decisions"]) == 2
     assert float(found["decision_margin_mv"]) == pytest.approx(20.0, abs=0.5)
+
+
+def test_output_delay_and_late_change(tmp_path, capsys):
+    # clock rises at 2.5 and 7.5 ns and falls at 5 and 10 ns; dout rises 1.2 ns after the
+    # first rise, and falls 3.0 ns after the second, after the clock has fallen
+    time = np.linspace(0, 12e-9, 12001)
+    dout = np.where((time > 3.7e-9) & (time < 10.5e-9), 1.2, 0.0)
+    write_table(tmp_path / "t.dat", time, {"v(cclk)": clock(time), "v(xcol.cl)": np.full_like(time, 0.7), "v(xcol.ref)": np.full_like(time, 0.6), "v(xcol.vddr)": np.full_like(time, 1.2), "v(dout)": dout})
+    found = run(tmp_path / "t.dat", capsys)
+    assert float(found["dout_delay_max_ns"]) == pytest.approx(3.0, abs=0.01)
+    assert int(found["dout_late_decisions"]) == 1
+
+
+def test_output_in_time(tmp_path, capsys):
+    time = np.linspace(0, 12e-9, 12001)
+    dout = np.where((time > 3.7e-9) & (time < 8.2e-9), 1.2, 0.0)
+    write_table(tmp_path / "t.dat", time, {"v(cclk)": clock(time), "v(xcol.cl)": np.full_like(time, 0.7), "v(xcol.ref)": np.full_like(time, 0.6), "v(xcol.vddr)": np.full_like(time, 1.2), "v(dout)": dout})
+    found = run(tmp_path / "t.dat", capsys)
+    assert float(found["dout_delay_max_ns"]) == pytest.approx(1.2, abs=0.01)
+    assert int(found["dout_late_decisions"]) == 0
+
+
+def test_change_long_after_last_decision_is_not_late(tmp_path, capsys):
+    time = np.linspace(0, 40e-9, 40001)
+    cclk = np.where((time > 2.5e-9) & (time < 5e-9), 1.2, 0.0)
+    dout = np.where((time > 3.6e-9) & (time < 30e-9), 1.2, 0.0)
+    write_table(tmp_path / "t.dat", time, {"v(cclk)": cclk, "v(xcol.cl)": np.full_like(time, 0.7), "v(xcol.ref)": np.full_like(time, 0.6), "v(xcol.vddr)": np.full_like(time, 1.2), "v(dout)": dout})
+    found = run(tmp_path / "t.dat", capsys)
+    assert int(found["dout_late_decisions"]) == 0
+    assert float(found["dout_delay_max_ns"]) == pytest.approx(1.1, abs=0.01)

@@ -30,7 +30,9 @@ A scratch deck (power_header, row_driver and one bitcell holding 1, CL at VMID t
 
 ### row_driver
 
-Ports `act wl_in sleep a wl vddr vss`. Two shared level shifters move `act` and `wl_in` from VDDL onto VDDR and drive `a` (one plate of 20 fF plus wire) and `wl` (two access gates). Two NMOS clamps (0.3 / 0.13 um) pull `a` and `wl` to vss while `sleep` is high. In sleep VDDR is off and the shifters stop driving, so without the clamps a floating word line could open the store onto a floating bit line.
+Ports `act sleep a vddr vss`. One shared level shifter moves `act` from VDDL onto VDDR and drives `a` (one plate of 20 fF plus wire). An NMOS clamp (0.3 / 0.13 um) pulls `a` to vss while `sleep` is high, because VDDR is off in sleep and the shifter stops driving.
+
+The word lines do not pass through the row driver. They gate only the NMOS access devices of stores on VDDC, which stays on, so the column takes `wl0` to `wl15` straight from the logic rail, and the logic holds them low through sleep. The first cut had a second shifter and clamp per row for the word line. It was removed to save 176 devices in every whole-column simulation (see the note on simulation time), and the write bench was rerun at every corner and at the crossing of VDDC 1.32 V with VDDL 1.08 V, where the word line is weakest against the store (results below).
 
 ### write_driver
 
@@ -44,7 +46,7 @@ Ports `pd sleep vddc vddr vss`. An always-on shifter on vddc turns `pd` (VDDL le
 
 A write opens one word line for one SAR cycle while the write driver holds `bl` at `wdata` and `blb` at its complement. The access device pulls the high side of the store down against the weak pull-up, and the store flips in well under a nanosecond. The other rows keep their word lines low through their row drivers.
 
-The testbench `benches/write.sp` holds two copies of the path, each with a power_header (pd low), a row_driver, a write_driver and sixteen bitcells on one pair of bit lines. The 1v2 copy runs VDDC from `vdd` with 5 ns word-line pulses (the 200 MHz cycle), and the 0v9 copy runs VDDC from `vdd_low` with 20 ns pulses. Every input comes through an sg13g2_buf_2 on `vdd_logic`. The cell under test starts at 0 and is written 1, 0, 1 while the other fifteen start with alternating weights and keep their word lines low. The bench prints:
+The testbench `benches/write.sp` holds two copies of the path, each with a power_header (pd low), a row_driver, a write_driver and sixteen bitcells on one pair of bit lines. The 1v2 copy runs VDDC from `vdd` with 5 ns word-line pulses (the 200 MHz cycle), and the 0v9 copy runs VDDC from `vdd_low` with 20 ns pulses. Every input comes through an sg13g2_buf_2 on `vdd_logic`. The cell under test starts at 0 and is written 1, 0, 1 while the other fifteen start with alternating weights and keep their word lines low. Word lines come from kit buffers on `vdd_logic`, as in the column. The bench prints:
 
 | Figure | Meaning |
 |---|---|
@@ -64,6 +66,8 @@ Every run below was `cd /work/main && signoff sim signoff/column.toml write --co
 | fs_hot | 0 | 0.950 | 19.0 |
 
 The smallest margin always comes from the 0v9 copy and equals `vdd_low`, because the store has fully flipped long before the pulse ends. With mismatch, `--corner sf_cold --samples 10 -j 1` gave 0 errors and 0.850 V in all ten samples (3 min 44 s in all). The crossings `--corner ff_hot --at vdd_logic=1.08` and `--corner sf_cold --at vdd_logic=1.32` also gave 0 errors.
+
+The table above was taken with the first cut of the row driver, which shifted the word line onto VDDR. With the word line on `vdd_logic`, `signoff sim signoff/column.toml write --corner CORNER -j 1` gave 0 write errors at tt, sf_cold, ss_cold, ff_hot and fs_hot, and `--corner sf_cold --at vdd=1.32 --at vdd_logic=1.08` gave 0 as well.
 
 Two scratch decks, run with plain ngspice and the kit's corner models and not kept in the project, give the margin in more telling units. The first adds crossing measures to the write bench, and the second ramps `bl` slowly down from VDDC under an open word line (at VDDC) and records where the store flips.
 
@@ -89,9 +93,9 @@ In sleep the header is off, `sleep` holds every word line and row line at vss, a
 | row_driver | vddr at 1.32 V | 12.4 | vddr |
 | row_driver | vddr at 0 V | below 0.01 | vddr |
 | write_driver | vddr at 1.32 V | 14.0 | vddr |
-| two row-driver clamp gates | sleep at 1.32 V | 0.1 | sleep |
+| two row-driver clamp gates (first cut) | sleep at 1.32 V | 0.1 | sleep |
 
-For the column this gives about 8.5 nA for the sixteen stores, 6.9 nA for the header with its shifter and about 1.5 nA of gate current in the 32 clamps, against budgets of 70, 15 and 15 nA. Note that the row and write drivers leak about 210 nA while VDDR is still up. That current comes from the decap, not from VDDC, and VDDR falls by about 0.1 V per microsecond until it balances the header leakage. A sleep bench that reads VDDC current late in a 2 us sleep therefore sees the header at small drain voltage and reads low by no more than the 0.57 nA of the header.
+For the column this gives about 8.5 nA for the sixteen stores, 6.9 nA for the header with its shifter and about 1.5 nA of gate current in the 32 clamps of the first cut (16 now), against budgets of 70, 15 and 15 nA. Note that the row and write drivers leak about 210 nA while VDDR is still up. That current comes from the decap, not from VDDC, and VDDR falls by about 0.1 V per microsecond until it balances the header leakage. A sleep bench that reads VDDC current late in a 2 us sleep therefore sees the header at small drain voltage and reads low by no more than the 0.57 nA of the header.
 
 ## Wake and charge steps
 
@@ -105,4 +109,4 @@ A scratch deck with the power_header, a write_driver and sixteen rows (row drive
 | sf_cold | 5.5 | 0.20 | 0.965 | 2.1 |
 | fs_hot | 4.5 | 0.19 | 1.210 | 1.8 |
 
-No store moved by more than 11 mV during wake. A 0.8 pC step at ss_cold took VDDR down to 0.833 V and back within 1 % in 3.1 ns, so the droop matters more than the recovery. The column tolerates it because REF carries the same VDDR-referred charge.
+These runs used the first cut of the row driver, whose word lines sat on VDDR. No store moved by more than 11 mV during wake. A 0.8 pC step at ss_cold took VDDR down to 0.833 V and back within 1 % in 3.1 ns, so the droop matters more than the recovery. The column tolerates it because REF carries the same VDDR-referred charge.
