@@ -29,7 +29,13 @@ module column_seq (
     logic clk_level  = 1'b0;
     logic dout_level = 1'b0;
 
+    // dout is also read again at every clock event, because a level that the bridge
+    // already held at time zero reaches Icarus with no event and would be missed.
     always @(clk) begin
+        if (dout === 1'b1)
+            dout_level = 1'b1;
+        else if (dout === 1'b0)
+            dout_level = 1'b0;
         if (clk === 1'b1)
             clk_level = 1'b1;
         else if (clk === 1'b0)
