@@ -5,7 +5,7 @@
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_1v2.vvp"] delay=10p
 .include column_rig.inc
 
-.tran 20p 2.8u 0 100p
+.tran 20p 2.8u 0 100p uic
 .save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
 
 .control

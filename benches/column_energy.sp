@@ -5,7 +5,7 @@
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_energy.vvp"] delay=10p
 .include column_rig.inc
 
-.tran 20p 900n 0 100p
+.tran 20p 900n 0 100p uic
 .save v(mark) v(vddc) v(vddl) v(vmid) i(vpin_vddc) i(vpin_vddl) i(vpin_vmid)
 
 .control

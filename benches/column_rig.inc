@@ -1,22 +1,25 @@
 * column_rig: supplies, VMID, SAR clock, logic and the column, shared by the whole-column benches
 
-* Looser reltol to save CPU time. Over the first 400 ns of column_1v2 at tt it moved the
-* decision margin by 0.04 mV of 17.5 mV against 1e-3, and cut the time from 140 s to 82 s.
-.option reltol=3e-3
+* reltol 1e-3 saves a quarter of the time of 1e-4. At 3e-3, steps rejected at ss_cold
+* after a clock event rewound ngspice behind Icarus, which d_cosim cannot follow.
+.option reltol=1e-3
+
+* The operating point does not converge at ss_cold, so the decks start from zero (uic)
+* and the bench supplies ramp up over 5 ns. The programs write every weight first.
 
 * supplies through a source resistance, with board decoupling and a meter at each column pin
-vvddc vddc_s 0 {vcol}
+vvddc vddc_s 0 pwl(0 0 5n {vcol})
 rvddc vddc_s vddc_b 0.5
 cvddc vddc_b 0 100p
 vpin_vddc vddc_b vddc 0
-vvddl vddl_s 0 {vdd_logic}
+vvddl vddl_s 0 pwl(0 0 5n {vdd_logic})
 rvddl vddl_s vddl_b 0.5
 cvddl vddl_b 0 100p
 vpin_vddl vddl_b vddl 0
-vbuf vbuf 0 {vdd_logic}
+vbuf vbuf 0 pwl(0 0 5n {vdd_logic})
 
 * VMID from the bench through 1 kOhm
-vmid_src vmid_s 0 {vcol/2}
+vmid_src vmid_s 0 pwl(0 0 5n {vcol/2})
 rmid vmid_s vmid_b 1k
 cmid vmid_b 0 2p
 vpin_vmid vmid_b vmid 0

@@ -5,7 +5,7 @@
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sleep.vvp"] delay=10p
 .include column_rig.inc
 
-.tran 20p 3u 0 100p
+.tran 20p 3u 0 100p uic
 .save v(mark) i(vpin_vddc) i(vpin_vddl) i(vpin_vmid) v(xcol.vddr)
 
 .control

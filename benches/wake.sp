@@ -5,7 +5,7 @@
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wake.vvp"] delay=10p
 .include column_rig.inc
 
-.tran 20p 1.2u 0 100p
+.tran 20p 1.2u 0 100p uic
 .save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
 
 .control

@@ -1,0 +1,49 @@
+# Column
+
+The column (`cells/column.spice`) ties together sixteen rows, the write driver, the DAC, the line switches, the comparator and the power header. The array side is described in the array note and the comparator in its own note. This note covers the compute line and how a count is read.
+
+## Ports
+
+| Port | Direction | Level | Meaning |
+|---|---|---|---|
+| act0 to act15 | in | VDDL | row activations, shifted onto VDDR in each row driver |
+| wl0 to wl15 | in | VDDL | word lines, straight to the access devices |
+| wdata, wen | in | VDDL | write data and enable of the bit lines |
+| dac3 to dac0, dach | in | VDDL | DAC code and half unit; a 1 pulls the plates of that bit to VSS |
+| rst | in | VDDL | line reset, CL and REF to VMID while high |
+| cclk | in | VDDL | comparator clock, evaluate while high |
+| pd | in | VDDL | power-down, header off and `dout` low while high |
+| dout | out | VDDL | 1 when CL is above REF |
+| vmid | in | VDDC / 2 | reset level, from outside through about 1 kohm |
+| vddc, vddl, vss | supply | | column supply (always on), logic rail, ground |
+
+## Compute line
+
+During reset both lines sit at VMID with every cell plate at VSS and every DAC plate at VDDR. When the reset opens, each row with weight and activation at 1 lifts its plate to VDDR, and the DAC pulls the plates of its engaged bits down to VSS. With k such rows and DAC code c (half unit engaged), the difference between the lines is
+
+CL − REF = (k − c − ½) · Cu · VDDR / C_CL
+
+where Cu is the unit of about 20 fF and C_CL is the whole capacitance of CL. REF carries the same total capacitance. Its 15.5 units stay at VDDR through copies of the DAC drivers and its sixteen stand-ins for the cell units stay at VSS, so a droop of VDDR moves both lines by the same amount. The first decision tests c = 15 and reads a count of 16 directly. The next four are a binary search with c equal to the trial count minus one.
+
+The DAC units are repeated cap_cmim instances (3.6 x 3.6 um, the half unit 3.6 x 1.8 um) so each carries its own mismatch. Plate drivers are sized with their load, so every plate settles in about 0.15 ns. Wire estimates are 25 fF on REF, matched to the CL run (1.25 fF per cell and 5 fF in the DAC).
+
+## Line switches
+
+An NMOS switch of 4 / 0.5 um on each line is gated by `rst` from VDDL, which gives 0.65 V of gate drive at a 0.85 V column supply. A PMOS of 4 / 0.13 um in parallel is gated by `rst` shifted onto VDDR. It carries the reset when VDDC is high and VDDL low, where the NMOS has only 0.42 V of drive (design review case R2). Both lines see identical switches, so their charge injection cancels to first order.
+
+## Level shifter
+
+Every logic input that drives a node on VDDR goes through the shared `level_shifter`: an input inverter on the output rail, a cross-coupled pair with 1.2 um pull-downs against weak 0.3 / 0.25 um loads, and buffered true and complement outputs. The input inverter sits on the output rail, so nothing on VDDL stays powered in sleep.
+
+## Results at typical
+
+All figures are from the schematic with estimated wire loads.
+
+| Figure | Value | Run |
+|---|---|---|
+| counts 0 to 16 and masking cases, 1.2 V mode | 0 errors in 40 conversions | `signoff sim signoff/column.toml column_1v2 --corner tt` |
+| smallest decision margin, 1.2 V mode | 17.2 mV | same run |
+| counts, 0.9 V mode at 5 MS/s | 0 errors in 40 conversions | `signoff sim signoff/column.toml column_0v9 --corner tt` |
+| step per count at VDDC 0.85 V | 25.07 mV | `signoff sim signoff/column.toml cl_step --corner tt` |
+| energy per conversion, all ones | 2.20 pJ | `signoff sim signoff/column.toml column_energy --corner tt` |
+| wake to first correct count | 55 ns | `signoff sim signoff/column.toml wake --corner tt` |
