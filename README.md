@@ -3,11 +3,11 @@
 A binary compute-in-memory column for IHP SG13G2. Sixteen 9T1C cells store binary weights, and the column returns how many rows have both weight and activation at 1, as a count from 0 to 16. Each cell drives the bottom plate of a 20 fF MIM unit on the compute line (CL). A 4-bit binary-weighted DAC with a half unit on the same line and a dynamic comparator against a replica line (REF) resolve the 17 levels in five decisions. The column converts at 25 MS/s from a 1.2 V column supply and at 5 MS/s from 0.9 V, while its SAR logic stays on a 1.2 V rail. Between inferences a PMOS header switches off the read-out rail and the weights are kept.
 
 ```
- act[15:0], wl[15:0] from the SAR logic        VDDC ──┬──────────── 16 stores (always on)
+ act[15:0] from the SAR logic                   VDDC ──┬──────────── 16 stores (always on)
         │                                             └─ power_header ── VDDR (read-out rail)
- ┌──────▼────────┐  a, wl   ┌──────────────┐
+ ┌──────▼────────┐    a     ┌──────────────┐
  │ row_driver x16├─────────►│ bitcell x16  ├── plate ─┤├─ CL ──┬─────────► comparator inp
- └───────────────┘          └──────▲───────┘                   │
+ └───────────────┘ wl[15:0]►└──────▲───────┘                   │
  wdata, wen ─► write_driver ─► bl, blb                 cap_dac ┤ 8, 4, 2, 1, ½ Cu
  dac[3:0], dac_half ──────────────────────────────────────────►│
  rst ─► line_switches: CL and REF to VMID ◄── VMID (VDDC/2 from outside, 1 kΩ)
@@ -19,9 +19,30 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from transistor-level schematics with estimated wire loads (no block is drawn yet), simulated in ngspice 45 with the PDK's models, and names its run: `signoff sim signoff/column.toml BENCH --corner CORNER`. Rows whose limit asks for an extracted layout are met on the schematic only and stay open.
 
-Every figure above comes from transistor-level schematics with estimated wire loads, simulated in ngspice 45 with the PDK's models. No block is drawn yet, so no figure is from an extracted layout. The rows still open are listed, with their best figures and reasons, in [signoff/pending](signoff/pending), which CI prints.
+| Row | Limit | Result | Bench, corner | Status |
+|---|---|---|---|---|
+| function_typical | 0 count errors, 1.2 V mode, tt | R_C12_TT | column_1v2, tt | met |
+| counts_1v2 | 0 count errors, every corner, extracted comparator | R_C12_TT at tt, R_C12_SS at ss_cold | column_1v2 | open: schematic only, corners not all run |
+| counts_0v9 | 0 count errors, every corner, extracted comparator | 0 at tt | column_0v9, tt | open: schematic only, corners not all run |
+| cl_step_0v85 | at least 20 mV, extracted | 25.07 mV at tt, 25.24 mV at ss_cold | cl_step | open: schematic only |
+| comp_offset_sigma | at most 3 mV | 8.35 mV at tt, 7.48 mV at ss_cold, 9.91 mV at ff_hot | comp_offset, 30 samples | open: unmet after three attempts |
+| comp_delay_1v08 | at most 1.5 ns, extracted | 1.46 ns | comp_delay, ss_cold | open: schematic only |
+| comp_delay_0v85 | at most 4 ns, extracted | 2.48 ns | comp_delay, ss_cold | open: schematic only |
+| energy_1v2 | at most 6 pJ | 2.20 pJ | column_energy, tt | met |
+| sleep_current | at most 150 nA | 69.8 nA | sleep, ff_hot | met |
+| wake_1v2 | at most 80 ns | 55 ns at tt and ff_hot, R_WAKE_SS at ss_cold | wake | open: corners not all run |
+| wake_first_count | 0 errors | 0 at tt and ff_hot | wake | open: corners not all run |
+| model_step | within 5 % | | model | open: model not built |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | sar_logic (Icarus) | met |
+| logic_setup_slack, logic_hold_slack, logic_route | no negative slack, no violation | | sar_flow | open: flow not built |
+| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | R_C08 | column_0v9, tt | R_C08_STATUS |
+| sleep_current_50na (stretch) | at most 50 nA | 69.8 nA | sleep, ff_hot | missed |
+
+The project adds rows of its own for cases of its design review: the reset residual after a wake (0.003 mV at ss_cold), the same with VDDC at 1.32 V and VDDL at 1.08 V (0.45 mV at ss_cold), every weight write at every corner (no error at any of the five corners), and the weights kept through sleep (the count after sleep right at ff_hot).
+
+The rows still open are listed, with their best figures and reasons, in [signoff/pending](signoff/pending), which CI prints. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 
 ## Using it
 

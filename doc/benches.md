@@ -22,7 +22,7 @@ The whole-column benches capture `dout` and the comparator clock, and `benches/m
 
 ## Simulation time
 
-The whole-column decks take `reltol=3e-3` and a 100 ps step limit from the rig. Over the first 400 ns of `column_1v2` at tt we compared settings in scratch copies of the deck. The decision margin was 17.470 mV at `reltol=1e-3` and 17.505 mV at `3e-3`, and the time fell from 140 s to 82 s. Trapezoidal integration (103 s) and a 250 ps step limit (211 s) were slower. Raising `abstol` and `vntol` made the comparator resolve about 3 ns late, which is a numerical artifact, so those options are not used.
+The whole-column decks take `reltol=1e-3` and a 100 ps step limit from the rig, and start from zero (`uic`) with the supplies ramped over 5 ns, because the operating point did not converge at ss_cold. Over the first 400 ns of `column_1v2` at tt we compared settings in scratch copies of the deck. The decision margin was 17.470 mV at `reltol=1e-3` and 17.505 mV at `3e-3`, and the time fell from 140 s to 82 s, but at ss_cold `3e-3` stopped the run with d_cosim "time reversal" errors, so `1e-3` is kept. Trapezoidal integration (103 s) and a 250 ps step limit (211 s) were slower. Raising `abstol` and `vntol` made the comparator resolve about 3 ns late, which is a numerical artifact, so those options are not used.
 
 The table gives the wall time of single-threaded runs of `signoff sim signoff/column.toml BENCH --corner CORNER -j 1` on a machine that ran no more than eight such runs at once.
 
@@ -44,5 +44,6 @@ The design review set a budget of 8 CPU-minutes for a whole-column run. `column_
 |---|---|---|
 | `.meas` on the difference of two subcircuit nodes was rejected | ngspice does not take `v(a,b)` of hierarchical nodes in a measure | the difference is built as a vector in the control section and measured from there |
 | Corner parameters could not be read in the control section | `.param` values are not visible to control-section expressions | levels are measured from saved vectors, such as the high level of the mark signal |
-| A whole-column run at `reltol=1e-4` with a 50 ps step limit took more than 23 CPU-minutes | about 1000 PSP devices solved at every clock edge | `reltol=3e-3` with a 100 ps step limit, checked against `1e-3` as above |
+| A whole-column run at `reltol=1e-4` with a 50 ps step limit took more than 23 CPU-minutes | about 1000 PSP devices solved at every clock edge | `reltol=1e-3` with a 100 ps step limit, checked against `3e-3` as above |
+| A whole-column run at ss_cold stopped with "time reversal" errors from d_cosim | at `reltol=3e-3` ngspice retried a step at a time before one the logic had already reached; not traced further | `reltol=1e-3` |
 | Every count of the energy bench read 0, and the first count of the wake bench | the comparator powered up holding a 1, the input bridge held that level from time zero, and the sequencer saw no event, so the logic read 0 | the sequencer reads `dout` again at every clock event |

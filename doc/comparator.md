@@ -57,6 +57,18 @@ The offset is set by the latch side, not by the input pair. With the first cut, 
 
 The gain from the input to Vi is about gm1/Id1 times the fall of Vi before the latch commits. With M12 between Vout and the latch tail, M12 conducts hardest while Vi is still near VDDR and the difference on Vi is small, so its mismatch is weighted about three times more than the signal. Clamping Vout with M32 moves the decision to the auxiliary latch, which releases only when M13 loses strength, that is late in the fall of Vi. In scratch runs a weaker head S4 (1 to 2 um), a larger M13 (1.5 / 0.8 um) and a stronger S0 (8 um) cut the 6-sample sigma from 4.7 to 2.9 mV, but raised the delay at ss_cold, 1.08 V to 1.8 to 2.0 ns, above the 1.5 ns limit, so they were not kept. The input gate capacitance was not measured.
 
+## Attempts on the offset
+
+The offset row, 3 mV sigma over 30 samples, is unmet after three recorded attempts. It stays in the pending list until the whole specification is built.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1, first cut | input pair 4 / 2 um, M12 and M2 latch as in the plan | about 8.8 mV sigma (ramp testbench, 5 ns clock, tt, 0.85 V) |
+| 2 | M32 stronger, S3 weaker, weak M23, so Vout is clamped until the auxiliary latch decides; the sizes in the table above | 8.35 mV at tt, 7.48 mV at ss_cold, 9.91 mV at ff_hot (30 samples each) |
+| 3 | scratch runs: weaker S4, larger M13, stronger S0; then a helper's restructuring (M12 removed, input pair 16 / 0.5 um, the SR latch replaced by a set-reset latch on VDDL driven by Vout's inverters) | the scratch sizes gave 2.9 mV over 6 samples but 1.8 to 2.0 ns delay at ss_cold, 1.08 V, above the 1.5 ns limit; the helper stopped without reporting a figure, its netlist was not simulated here and was not kept |
+
+The committed comparator is that of attempt 2. Any next attempt should start from the finding of the section above: the decision must wait until the input pair has built its difference on Vi, and the ss_cold delay at 1.08 V (1.46 ns against 1.5 ns) leaves almost no room to wait longer, so the input stage has to gain faster rather than the latch later.
+
 ## Design failures
 
 | Failure | Cause | Fix |
