@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, with no simulation. A second reading of the plan against the specification added two cases (R1, R2). Every case that held is listed here with the change it caused and the test or run that covers it. Every result below is from the schematic (transistors with estimated wire loads), made by ``signoff sim signoff/column.toml BENCH --corner CORNER`` with the bench and corner that the entry names.
+The plan was reviewed before any design work by reading and hand calculation, with no simulation. A second reading of the plan against the specification added two cases (R1, R2). Every case that held is listed here with the change it caused and the test or run that covers it. Every result below is from the schematic (transistors with estimated wire loads), from the full sign-off run ``signoff run signoff/column.toml -j 8`` of 2026-12-25, except where an entry names a ``signoff sim`` run of one bench at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before any design work by reading and hand calculation, wi
      - An 8T1C cell leaves the plate floating when the weight is 0 and the activation 1. The floating unit drops out of the line, so each such row moves every threshold by about 0.4 count, and all weights 0 with all activations 1 reads 6 or 7.
      - fatal
      - 9T1C cell: a transmission gate from the row line to the plate and N2 to VSS, so the plate is driven in every state.
-     - ``column_1v2`` and ``column_0v9`` reach every count by weights and by activations, including all weights 0 with all activations 1, and the masking cases. ``cl_step`` steps by activations with every weight 1. At tt, both whole-column benches read all 40 counts right, and ``cl_step`` gives 25.07 mV per count at 0.85 V.
+     - ``column_1v2`` and ``column_0v9`` reach every count by weights and by activations, including all weights 0 with all activations 1, and the masking cases. ``cl_step`` steps by activations with every weight 1. Both whole-column benches read all 40 counts right at all five corners, and ``cl_step`` gives 24.76 to 25.24 mV per count at 0.85 V.
    * - 2
      - VDDR, behind the header, droops between reset and a decision while REF sits at VMID, so CL moves against REF (11 mV at ss_cold, 1.08 V, against a 15 mV half step).
      - fatal
      - REF carries 15.5 units held at VDDR by copies of the DAC plate drivers, and C_REF equals C_CL, so a droop only scales CL - REF.
-     - ``column_1v2`` and ``column_0v9`` print the smallest decision margin and VDDR at the decisions. At tt in the 1.2 V mode the smallest margin is 17.2 mV with VDDR down to 1.194 V at a decision.
+     - ``column_1v2`` and ``column_0v9`` print the smallest decision margin and VDDR at the decisions. The smallest margin is 15.16 mV in the 1.2 V mode (ss_cold, VDDR down to 1.068 V at a decision) and 12.50 mV in the 0.9 V mode (sf_cold).
    * - 3
      - Transmission-gate reset switches at VMID have only VDDC/2 of gate drive and do not settle the lines in the wake budget at ss, 0 C, 0.85 V.
      - fatal
      - NMOS reset switches gated from VDDL (L = 0.5 um, where this kit's on-resistance is lowest), identical for CL and REF.
-     - ``reset_settle`` at every corner (row ``reset_after_wake``), ``wake`` at every corner. The residual after 25 ns is below 0.01 mV at tt and ss_cold, and the wake takes 55 ns at tt and ff_hot.
+     - ``reset_settle`` at every corner (row ``reset_after_wake``), ``wake`` at every corner. The residual after 25 ns is below 0.004 mV at every corner, and the wake takes 55 ns at every corner with the first count right.
    * - 4
      - A 6T store of minimum devices does not write at sf, 0 C, 0.85 V.
      - fatal
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reading and hand calculation, wi
      - Nothing gated the activations. Two all-ones conversions in a row read 16 then 0, and a start during power-down returns 0.
      - fatal
      - The logic registers the activations at the start, drives the rows only inside a conversion, and refuses and flags a start during power-down, the wake wait or a write.
-     - ``column_1v2`` and ``column_0v9`` run two all-ones conversions in a row, an activation change mid-conversion, a start during sleep and one during a write. The Icarus testbench of the logic covers the same cases. Both refusals and every count were right at tt, and the logic testbench reports 0 failures.
+     - ``column_1v2`` and ``column_0v9`` run two all-ones conversions in a row, an activation change mid-conversion, a start during sleep and one during a write. The Icarus testbench of the logic covers the same cases. Both refusals and every count were right at every corner in both modes, and the logic testbench reports 0 failures.
    * - 6
      - The sleep budget assumed 5 nA/um of off current and left out the VDDL side of about 42 level shifters, giving 160 to 225 nA.
      - serious
@@ -46,17 +46,17 @@ The plan was reviewed before any design work by reading and hand calculation, wi
      - About 23 whole-column transients were needed, at 80 CPU-minutes for a deck whose tmax followed a 10 ps print step.
      - serious
      - Explicit tmax in every deck, ``cl_step`` without the logic, and the CPU time of each bench kept in ``doc/cpu_time.md``.
-     - Recorded in the testbench note, section Simulation time. The whole-column runs miss the budget: about 18 minutes for ``column_1v2`` and 20 minutes for ``column_0v9`` at tt.
+     - Recorded in the testbench note, section Simulation time. The whole-column runs miss the budget: 22 to 23 minutes a run for ``column_1v2`` and 25 to 31 minutes for ``column_0v9``, with eight runs at once on 8 cores, in the full sign-off run of 2026-12-25.
    * - 8
      - One SAR cycle per decision is too short at 0.85 V, ss, 0 C.
      - serious
      - dout is captured on the falling edge and the DAC moves in the low half. The 0.9 V mode runs the SAR clock at 50 MHz.
-     - ``comp_delay`` at every corner, and a design run at 0.5 mV input. At ss_cold the delay is 1.46 ns at 1.08 V and 2.48 ns at 0.85 V, and 1.58 ns and 2.65 ns at 0.5 mV.
+     - ``comp_delay`` at every corner, and a design run at 0.5 mV input. At ss_cold the delay is 1.46 ns at 1.08 V and 2.48 ns at 0.85 V, and 1.58 ns and 2.65 ns at 0.5 mV (a copy of the deck, comparator note, section Results).
    * - 9
      - A true offset sigma of 2.46 mV gives a 30-sample estimate above 3 mV about 5 % of the time, and a minimum latch pair adds about 1.5 mV.
      - minor
      - Input pair of about 8 um² a device, latch pairs at least 0.3 um², Cu of 20 fF to keep the step near 24 mV.
-     - ``comp_offset`` with 30 samples at every corner. Unmet after three design attempts: 8.35 mV at tt, 7.48 mV at ss_cold and 9.91 mV at ff_hot. The latch, not the input pair, sets the offset (comparator note, section Offset).
+     - ``comp_offset`` with 30 samples (the sign-off run judges it at tt). Unmet after three design attempts: 8.35 mV at tt, and 7.48 mV at ss_cold and 9.91 mV at ff_hot in ``signoff sim`` runs of the comparator note. The latch, not the input pair, sets the offset (comparator note, section Offset).
    * - R1
      - No row checks the half-cycle loop between the routed logic and the column. At 200 MHz the comparator, the routed logic's clock gate and output buffer and the dout input path share 2.5 ns, and the DAC's return path shares the other half.
      - serious

@@ -19,28 +19,28 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-Every figure is from transistor-level schematics with estimated wire loads (no block is drawn yet), simulated in ngspice 45 with the PDK's models, and names its run: `signoff sim signoff/column.toml BENCH --corner CORNER`. Rows whose limit asks for an extracted layout are met on the schematic only and stay open.
+Every figure is from transistor-level schematics with estimated wire loads (no block is drawn yet), simulated in ngspice 45 with the PDK's models. Unless a row says otherwise, it comes from the full sign-off run `signoff run signoff/column.toml -j 8` of 2026-12-25 on the circuits of commit 1175e05 (56 minutes on 8 cores; its single-threaded runs add up to 334 minutes), at the corners that the specification sets for the row. Rows whose limit asks for an extracted layout are met on the schematic only; the extraction stays open in the pending list.
 
 | Row | Limit | Result | Bench, corner | Status |
 |---|---|---|---|---|
-| function_typical | 0 count errors, 1.2 V mode, tt | R_C12_TT | column_1v2, tt | met |
-| counts_1v2 | 0 count errors, every corner, extracted comparator | R_C12_TT at tt, R_C12_SS at ss_cold | column_1v2 | open: schematic only, corners not all run |
-| counts_0v9 | 0 count errors, every corner, extracted comparator | 0 at tt | column_0v9, tt | open: schematic only, corners not all run |
-| cl_step_0v85 | at least 20 mV, extracted | 25.07 mV at tt, 25.24 mV at ss_cold | cl_step | open: schematic only |
-| comp_offset_sigma | at most 3 mV | 8.35 mV at tt, 7.48 mV at ss_cold, 9.91 mV at ff_hot | comp_offset, 30 samples | open: unmet after three attempts |
-| comp_delay_1v08 | at most 1.5 ns, extracted | 1.46 ns | comp_delay, ss_cold | open: schematic only |
-| comp_delay_0v85 | at most 4 ns, extracted | 2.48 ns | comp_delay, ss_cold | open: schematic only |
-| energy_1v2 | at most 6 pJ | 2.20 pJ | column_energy, tt | met |
+| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 40 conversions, smallest decision margin 17.25 mV | column_1v2, tt | met |
+| counts_1v2 | 0 count errors, every corner, extracted comparator | 0 errors at all five corners, smallest margin 15.16 mV at ss_cold | column_1v2 | met on the schematic |
+| counts_0v9 | 0 count errors, every corner, extracted comparator | 0 errors at all five corners, smallest margin 12.50 mV at sf_cold | column_0v9 | met on the schematic |
+| cl_step_0v85 | at least 20 mV, extracted | 24.76 mV (ff_hot) to 25.24 mV (ss_cold) | cl_step, five corners | met on the schematic |
+| comp_offset_sigma | at most 3 mV | 8.35 mV at tt (30 samples); 7.48 mV at ss_cold and 9.91 mV at ff_hot from the comparator note's runs | comp_offset | open: unmet after three attempts |
+| comp_delay_1v08 | at most 1.5 ns, extracted | 1.464 ns | comp_delay, ss_cold | met on the schematic |
+| comp_delay_0v85 | at most 4 ns, extracted | 2.476 ns | comp_delay, ss_cold | met on the schematic |
+| energy_1v2 | at most 6 pJ | 2.19 pJ | column_energy, tt | met |
 | sleep_current | at most 150 nA | 69.8 nA | sleep, ff_hot | met |
-| wake_1v2 | at most 80 ns | 55 ns at tt and ff_hot, R_WAKE_SS at ss_cold | wake | open: corners not all run |
-| wake_first_count | 0 errors | 0 at tt and ff_hot | wake | open: corners not all run |
+| wake_1v2 | at most 80 ns | 55.0 ns at all five corners | wake | met |
+| wake_first_count | 0 errors | 0 at all five corners | wake | met |
 | model_step | within 5 % | | model | open: model not built |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | sar_logic (Icarus) | met |
 | logic_setup_slack, logic_hold_slack, logic_route | no negative slack, no violation | | sar_flow | open: flow not built |
-| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | R_C08 | column_0v9, tt | R_C08_STATUS |
+| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 11.55 mV | column_0v9, tt, 0.8 V | met on the schematic |
 | sleep_current_50na (stretch) | at most 50 nA | 69.8 nA | sleep, ff_hot | missed |
 
-The project adds rows of its own for cases of its design review: the reset residual after a wake (0.003 mV at ss_cold), the same with VDDC at 1.32 V and VDDL at 1.08 V (0.45 mV at ss_cold), every weight write at every corner (no error at any of the five corners), and the weights kept through sleep (the count after sleep right at ff_hot).
+The project adds rows of its own for cases of its design review, all met in the same run: the reset residual after a wake (0.0033 mV at worst, ss_cold), the same with VDDC at 1.32 V and VDDL at 1.08 V (0.45 mV at ss_cold), every weight write at every corner (no error at any of the five corners), and the weights kept through sleep (every count after sleep right at ff_hot).
 
 The rows still open are listed, with their best figures and reasons, in [signoff/pending](signoff/pending), which CI prints. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 
@@ -68,7 +68,7 @@ The tests (pytest for the Python measurement code, the Icarus testbench and rese
 make test
 ```
 
-The full sign-off, as CI runs it, is `make signoff` (`signoff run signoff/column.toml`). It takes tens of minutes on 8 cores.
+The full sign-off, as CI runs it, is `make signoff` (`signoff run signoff/column.toml`). It took 56 minutes on 8 cores in the run above.
 
 ## Layout of the repository
 

@@ -24,19 +24,23 @@ The whole-column benches capture `dout` and the comparator clock, and `benches/m
 
 The whole-column decks take `reltol=1e-3` and a 100 ps step limit from the rig, and start from zero (`uic`) with the supplies ramped over 5 ns, because the operating point did not converge at ss_cold. Over the first 400 ns of `column_1v2` at tt we compared settings in scratch copies of the deck. The decision margin was 17.470 mV at `reltol=1e-3` and 17.505 mV at `3e-3`, and the time fell from 140 s to 82 s, but at ss_cold `3e-3` stopped the run with d_cosim "time reversal" errors, so `1e-3` is kept. Trapezoidal integration (103 s) and a 250 ps step limit (211 s) were slower. Raising `abstol` and `vntol` made the comparator resolve about 3 ns late, which is a numerical artifact, so those options are not used.
 
-The table gives the wall time of single-threaded runs of `signoff sim signoff/column.toml BENCH --corner CORNER -j 1` on a machine that ran no more than eight such runs at once.
+The table gives the wall time of each single-threaded ngspice run in the full sign-off run `signoff run signoff/column.toml -j 8` of 2026-12-25 (circuits of commit 1175e05), taken from the times of each run's deck and log, with up to eight runs at once on 8 cores. The whole run took 56 minutes; its runs add up to 334 minutes.
 
 | Bench | Corner | Time (s) |
 |---|---|---|
-| column_1v2 | tt | TIME_C12 |
-| column_0v9 | tt | TIME_C09 |
-| column_energy | tt | 200 |
-| sleep | ff_hot | 513 |
-| wake | tt | 249 |
-| cl_step | tt, `vdd_low` 0.85 V | 84 |
-| write | each corner | 14 to 16 |
+| column_1v2 | each of five corners | 1301 to 1356 |
+| column_0v9 | each of five corners | 1550 to 1825 |
+| column_0v9 | tt at 0.8 V, 2 MS/s (stretch row) | 1496 |
+| column_energy | tt | 281 |
+| sleep | ff_hot | 686 |
+| wake | each of five corners | 306 to 333 |
+| cl_step | each of five corners, `vdd_low` 0.85 V | 91 to 102 |
+| write | each of five corners | 16 to 21 |
+| comp_delay | ss_cold | 9 |
+| comp_offset | tt, each of 30 samples | 2 to 4 |
+| reset_settle | each corner | under 2 |
 
-The design review set a budget of 8 CPU-minutes for a whole-column run. `column_1v2` and `column_0v9` miss it. Most of the time goes into the SAR clock edges, where about 1000 PSP devices are solved in steps of a few tens of picoseconds. Removing the word-line shifter from each row driver saved 176 devices.
+The design review set a budget of 8 CPU-minutes for a whole-column run. `column_1v2` and `column_0v9` miss it, at 22 to 30 minutes a run, and the full sign-off misses the aim of 30 minutes on 8 cores: its eleven whole-column runs need two rounds of the eight cores. Most of the time goes into the SAR clock edges, where about 1000 PSP devices are solved in steps of a few tens of picoseconds. Removing the word-line shifter from each row driver saved 176 devices.
 
 ## Design failures
 
