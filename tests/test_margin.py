@@ -95,24 +95,17 @@ def test_default_level_is_midway(tmp_path, capsys):
     assert float(found["decision_margin_mv"]) == pytest.approx(20.0, abs=0.5)
 
 
-def test_output_delay_and_late_change(tmp_path, capsys):
-    # clock rises at 2.5 and 7.5 ns and falls at 5 and 10 ns; dout rises 1.2 ns after the
-    # first rise, and falls 3.0 ns after the second, after the clock has fallen
+# The clock rises at 2.5 and 7.5 ns and falls at 5 and 10 ns, and dout rises 1.2 ns after the
+# first rise. It falls either 0.7 ns after the second rise, in time, or 3.0 ns after it, which
+# is after the clock has fallen and so too late for the capture edge.
+@pytest.mark.parametrize("dout_fall, delay_ns, late", [(8.2e-9, 1.2, 0), (10.5e-9, 3.0, 1)])
+def test_output_delay_and_late_change(tmp_path, capsys, dout_fall, delay_ns, late):
     time = np.linspace(0, 12e-9, 12001)
-    dout = np.where((time > 3.7e-9) & (time < 10.5e-9), 1.2, 0.0)
+    dout = np.where((time > 3.7e-9) & (time < dout_fall), 1.2, 0.0)
     write_table(tmp_path / "t.dat", time, {"v(cclk)": clock(time), "v(xcol.cl)": np.full_like(time, 0.7), "v(xcol.ref)": np.full_like(time, 0.6), "v(xcol.vddr)": np.full_like(time, 1.2), "v(dout)": dout})
     found = run(tmp_path / "t.dat", capsys)
-    assert float(found["dout_delay_max_ns"]) == pytest.approx(3.0, abs=0.01)
-    assert int(found["dout_late_decisions"]) == 1
-
-
-def test_output_in_time(tmp_path, capsys):
-    time = np.linspace(0, 12e-9, 12001)
-    dout = np.where((time > 3.7e-9) & (time < 8.2e-9), 1.2, 0.0)
-    write_table(tmp_path / "t.dat", time, {"v(cclk)": clock(time), "v(xcol.cl)": np.full_like(time, 0.7), "v(xcol.ref)": np.full_like(time, 0.6), "v(xcol.vddr)": np.full_like(time, 1.2), "v(dout)": dout})
-    found = run(tmp_path / "t.dat", capsys)
-    assert float(found["dout_delay_max_ns"]) == pytest.approx(1.2, abs=0.01)
-    assert int(found["dout_late_decisions"]) == 0
+    assert float(found["dout_delay_max_ns"]) == pytest.approx(delay_ns, abs=0.01)
+    assert int(found["dout_late_decisions"]) == late
 
 
 def test_change_long_after_last_decision_is_not_late(tmp_path, capsys):

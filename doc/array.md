@@ -44,7 +44,7 @@ Ports `pd sleep vddc vddr vss`. An always-on shifter on vddc turns `pd` (VDDL le
 
 ## Write
 
-A write opens one word line for one SAR cycle while the write driver holds `bl` at `wdata` and `blb` at its complement. The access device pulls the high side of the store down against the weak pull-up, and the store flips in well under a nanosecond. The other rows keep their word lines low through their row drivers.
+A write opens one word line for one SAR cycle while the write driver holds `bl` at `wdata` and `blb` at its complement. The access device pulls the high side of the store down against the weak pull-up, and the store flips in well under a nanosecond. The other rows' word lines stay low, driven by the logic.
 
 The testbench `benches/write.sp` holds two copies of the path, each with a power_header (pd low), a row_driver, a write_driver and sixteen bitcells on one pair of bit lines. The 1v2 copy runs VDDC from `vdd` with 5 ns word-line pulses (the 200 MHz cycle), and the 0v9 copy runs VDDC from `vdd_low` with 20 ns pulses. Every input comes through an sg13g2_buf_2 on `vdd_logic`. The cell under test starts at 0 and is written 1, 0, 1 while the other fifteen start with alternating weights and keep their word lines low. Word lines come from kit buffers on `vdd_logic`, as in the column. The bench prints:
 
@@ -83,7 +83,7 @@ Flip time is from the word line at the cell crossing half its supply to q crossi
 
 ## Sleep
 
-In sleep the header is off, `sleep` holds every word line and row line at vss, and the bit lines float. VDDR then decays on its decap until the header leakage equals the leakage of what VDDR feeds. The figures below come from a scratch transient at ff, 70 C, 1.32 V, 2 us long, averaged over its last 0.5 us. The inputs were low, `pd` high, the bit lines floating on 20 fF each.
+In sleep the header is off, the sleep clamps hold every row line at vss, the logic holds every word line low from its own rail, and the bit lines float. VDDR then decays on its decap until the header leakage equals the leakage of what VDDR feeds. The figures below come from a scratch transient with the first cut of the row driver, at ff, 70 C, 1.32 V, 2 us long, averaged over its last 0.5 us. The inputs were low, `pd` high, the bit lines floating on 20 fF each.
 
 | Block | Condition | Current (nA) | Drawn from |
 |---|---|---|---|

@@ -40,7 +40,7 @@ The table gives the wall time of each single-threaded ngspice run in the full si
 | comp_offset | tt, each of 30 samples | 2 to 4 |
 | reset_settle | each corner | under 2 |
 
-The design review set a budget of 8 CPU-minutes for a whole-column run. `column_1v2` and `column_0v9` miss it, at 22 to 30 minutes a run, and the full sign-off misses the aim of 30 minutes on 8 cores: its eleven whole-column runs need two rounds of the eight cores. Most of the time goes into the SAR clock edges, where about 1000 PSP devices are solved in steps of a few tens of picoseconds. Removing the word-line shifter from each row driver saved 176 devices.
+The design review set a budget of 8 CPU-minutes for a whole-column run. `column_1v2` and `column_0v9` miss it, at 22 to 31 minutes a run, and the full sign-off misses the aim of 30 minutes on 8 cores: its eleven whole-column runs need two rounds of the eight cores. Most of the time goes into the SAR clock edges, where about 1000 PSP devices are solved in steps of a few tens of picoseconds. Removing the word-line shifter from each row driver saved 176 devices.
 
 ## Design failures
 
