@@ -49,5 +49,6 @@ The design review set a budget of 8 CPU-minutes for a whole-column run. `column_
 | `.meas` on the difference of two subcircuit nodes was rejected | ngspice does not take `v(a,b)` of hierarchical nodes in a measure | the difference is built as a vector in the control section and measured from there |
 | Corner parameters could not be read in the control section | `.param` values are not visible to control-section expressions | levels are measured from saved vectors, such as the high level of the mark signal |
 | A whole-column run at `reltol=1e-4` with a 50 ps step limit took more than 23 CPU-minutes | about 1000 PSP devices solved at every clock edge | `reltol=1e-3` with a 100 ps step limit, checked against `3e-3` as above |
+| The whole-column runs at ss_cold stopped in the operating point | the DC solution of the column with the logic's bridges did not converge at ss_cold; not traced further | the decks start from zero (`uic`) and the rig ramps every bench supply and VMID over 5 ns; the programs write every weight first |
 | A whole-column run at ss_cold stopped with "time reversal" errors from d_cosim | at `reltol=3e-3` ngspice retried a step at a time before one the logic had already reached; not traced further | `reltol=1e-3` |
 | Every count of the energy bench read 0, and the first count of the wake bench | the comparator powered up holding a 1, the input bridge held that level from time zero, and the sequencer saw no event, so the logic read 0 | the sequencer reads `dout` again at every clock event |
