@@ -6,9 +6,11 @@ CORES ?= $(shell nproc)
 
 .PHONY: all test convert signoff clean
 
-all: cosim
+all: cosim layout
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/crossings.mk
 
 test: cosim
 	$(PYTHON) -m pytest -q

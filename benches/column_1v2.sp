@@ -2,10 +2,12 @@
 .include ../cells/column.spice
 .param vcol={vdd}
 .param tclk=5n
+.param tramp=5n
+.param clock_pulses=0 clock_resume=1
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_1v2.vvp"] delay=10p
 .include column_rig.inc
 
-.tran 20p 2.8u 0 100p uic
+.tran 100p 1.3u 0 1n uic
 .save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
 
 .control

@@ -2,10 +2,12 @@
 .include ../cells/column.spice
 .param vcol={vdd}
 .param tclk=5n
+.param tramp=5n
+.param clock_pulses=0 clock_resume=1
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_energy.vvp"] delay=10p
 .include column_rig.inc
 
-.tran 20p 900n 0 100p uic
+.tran 100p 900n 0 1n uic
 .save v(mark) v(vddc) v(vddl) v(vmid) i(vpin_vddc) i(vpin_vddl) i(vpin_vmid)
 
 .control

@@ -10,7 +10,7 @@ cmid vmid 0 2p
 vrst rst_s 0 pulse(0 {vdd_logic} 1n 100p 100p 25n 100n)
 xbrst rst rst_s vbuf 0 sg13g2_buf_2
 
-xdut rst cl ref vmid vddr 0 line_switches
+xdut rst cl ref vmid vddr vddr 0 line_switches
 
 * line loads, about 705 fF each
 xccl cl 0 cap_cmim w=21.7u l=21.7u

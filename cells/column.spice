@@ -49,6 +49,6 @@ xwrite wdata wen bl blb vddr vss write_driver
 
 * compute line
 xdac dac3 dac2 dac1 dac0 dach cl ref vddr vss cap_dac
-xswitch rst cl ref vmid vddr vss line_switches
+xswitch rst cl ref vmid vddr vddc vss line_switches
 xcomp cl ref cclk pd dout vddr vddl vss comparator
 .ends column

@@ -2,66 +2,72 @@
 .subckt comparator inp inn clk pd dout vddr vddl vss
 
 * clock onto VDDR
-xclock clk clkr clkrb vddr vss level_shifter
+* The aux head takes its clock from a local inverter, because the shifter's complement
+* output rises through a weak pull-up and came 0.2 to 0.5 ns late.
+xclock clk clkr clkshb vddr vss level_shifter
+xmcn clkrb clkr vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmcp clkrb clkr vddr vddr sg13_lv_pmos w=1.5u l=0.13u
 
 * input stage
-* Long channel because the kit's VTN falls with length and the common mode is only VDDR/2.
-* 4 x 2 um gives 8 um2 a device, about 2.0 mV sigma for the pair.
-xm1p vip inp tail vss sg13_lv_nmos w=4u l=2u
-xm1n vin inn tail vss sg13_lv_nmos w=4u l=2u
-xs0 tail clkr vss vss sg13_lv_nmos w=4u l=0.13u
-* Small S1 because its channel charge lifted Vi 0.1 V above VDDR at the clock edge.
+* 8 x 2 um, 16 um2 a device for 1.4 mV; long channel because the kit's VTN falls with length.
+xm1p vip inp tail vss sg13_lv_nmos w=8u l=2u
+xm1n vin inn tail vss sg13_lv_nmos w=8u l=2u
+* Tail below full strength, so the pair sits nearer weak inversion in the 1.2 V mode.
+xs0 tail clkr vss vss sg13_lv_nmos w=2u l=0.13u
+* Small S1 because its channel charge lifted Vi above VDDR at the clock edge.
 xs1p vip clkr vddr vddr sg13_lv_pmos w=0.4u l=0.13u
 xs1n vin clkr vddr vddr sg13_lv_pmos w=0.4u l=0.13u
 
 * main nMOS latch, precharged high
+* M12 stays small because its gate loads Vi.
 xm12p voutp vip mtail vss sg13_lv_nmos w=0.75u l=0.4u
 xm12n voutn vin mtail vss sg13_lv_nmos w=0.75u l=0.4u
 xm2p voutp voutn mtail vss sg13_lv_nmos w=1u l=0.3u
 xm2n voutn voutp mtail vss sg13_lv_nmos w=1u l=0.3u
 * S3 is kept weaker than M32, so Vout stays clamped near VDDR until Vaux rises.
-xs3 mtail clkr vss vss sg13_lv_nmos w=1.5u l=0.13u
+xs3 mtail clkr vss vss sg13_lv_nmos w=2u l=0.13u
 xs2p voutp clkr vddr vddr sg13_lv_pmos w=1.2u l=0.13u
 xs2n voutn clkr vddr vddr sg13_lv_pmos w=1.2u l=0.13u
 
 * auxiliary pMOS latch, discharged low through M13 while Vi is high
-xm13p vauxp vip vss vss sg13_lv_nmos w=0.75u l=0.4u
-xm13n vauxn vin vss vss sg13_lv_nmos w=0.75u l=0.4u
-xm3p vauxp vauxn atail vddr sg13_lv_pmos w=2u l=0.3u
-xm3n vauxn vauxp atail vddr sg13_lv_pmos w=2u l=0.3u
+* M13 at 1.5 / 0.4 um holds Vaux until Vi has fallen further, which is where the
+* input difference on Vi is large; wider would slow Vi.
+xm13p vauxp vip vss vss sg13_lv_nmos w=1.5u l=0.4u
+xm13n vauxn vin vss vss sg13_lv_nmos w=1.5u l=0.4u
+* 1 um2 a device for matching
+xm3p vauxp vauxn atail vddr sg13_lv_pmos w=2u l=0.5u
+xm3n vauxn vauxp atail vddr sg13_lv_pmos w=2u l=0.5u
 xs4 atail clkrb vddr vddr sg13_lv_pmos w=4u l=0.13u
 
 * cross gm stages
 * M32 clamps Vout near VDDR until the auxiliary latch rises, so the main latch cannot
 * regenerate on its own mismatch before the input pair has built a difference on Vi.
-* M23 is weak, so it cannot hold Vaux down once M13 lets go.
 xm32p voutp vauxn vddr vddr sg13_lv_pmos w=4u l=0.13u
 xm32n voutn vauxp vddr vddr sg13_lv_pmos w=4u l=0.13u
-xm23p vauxp voutn vss vss sg13_lv_nmos w=0.2u l=0.3u
-xm23n vauxn voutp vss vss sg13_lv_nmos w=0.2u l=0.3u
+* M23 is a pMOS from the aux head, off while Vout is high, so its mismatch has no weight
+* before the decision (an nMOS here gave the largest share of the offset).
+xm23p vauxp voutn atail vddr sg13_lv_pmos w=2u l=0.5u
+xm23n vauxn voutp atail vddr sg13_lv_pmos w=2u l=0.5u
 
-* output inverters, so the SR latch never loads Vout by its own state
-* The NAND inputs' Miller capacitance depended on the held decision and gave
-* about 1 mV of hysteresis, so the SR latch now sees only these inverters.
-xmip decp voutp vss vss sg13_lv_nmos w=0.4u l=0.13u
-xmpp decp voutp vddr vddr sg13_lv_pmos w=0.6u l=0.13u
-xmin decn voutn vss vss sg13_lv_nmos w=0.4u l=0.13u
-xmpn decn voutn vddr vddr sg13_lv_pmos w=0.6u l=0.13u
+* decision inverters, so the output latch never loads Vout by its own state
+xmip decp voutp vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpp decp voutp vddr vddr sg13_lv_pmos w=1.2u l=0.13u
+xmin decn voutn vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpn decn voutn vddr vddr sg13_lv_pmos w=1.2u l=0.13u
 
-* SR latch, q = NOR(decp, qb), qb = NOR(decn, q)
-xmsr1 q decp vss vss sg13_lv_nmos w=0.4u l=0.13u
-xmsr2 q qb vss vss sg13_lv_nmos w=0.4u l=0.13u
-xmsr3 sr1 decp vddr vddr sg13_lv_pmos w=1u l=0.13u
-xmsr4 q qb sr1 vddr sg13_lv_pmos w=1u l=0.13u
-xmsr5 qb decn vss vss sg13_lv_nmos w=0.4u l=0.13u
-xmsr6 qb q vss vss sg13_lv_nmos w=0.4u l=0.13u
-xmsr7 sr2 decn vddr vddr sg13_lv_pmos w=1u l=0.13u
-xmsr8 qb q sr2 vddr sg13_lv_pmos w=1u l=0.13u
+* level-shifting output latch on VDDL, set and reset through NMOS
+* The set and reset devices see a VDDR-level gate against a VDDL pull-up, so they must
+* win at VDDR 0.85 V, VDDL 1.32 V, slow NMOS and fast PMOS.
+xmset qb decn vss vss sg13_lv_nmos w=3u l=0.13u
+xmreset q decp vss vss sg13_lv_nmos w=2u l=0.13u
+xmlpq q qb vddl vddl sg13_lv_pmos w=0.5u l=0.13u
+xmlnq q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmlpb qb q vddl vddl sg13_lv_pmos w=1u l=0.13u
+xmlnb qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* up to VDDL, forced low in power-down
-xout q ql qlb vddl vss level_shifter
-xmnd1 dout qlb vss vss sg13_lv_nmos w=0.6u l=0.13u
+* output, forced low in power-down
+xmnd1 dout qb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmnd2 dout pd vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmpd1 dstack pd vddl vddl sg13_lv_pmos w=1.6u l=0.13u
-xmpd2 dout qlb dstack vddl sg13_lv_pmos w=1.6u l=0.13u
+xmpd2 dout qb dstack vddl sg13_lv_pmos w=1.6u l=0.13u
 .ends comparator

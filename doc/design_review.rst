@@ -50,7 +50,7 @@ The plan was reviewed before any design work by reading and hand calculation, wi
    * - 8
      - One SAR cycle per decision is too short at 0.85 V, ss, 0 C.
      - serious
-     - dout is captured on the falling edge and the DAC moves in the low half. The 0.9 V mode runs the SAR clock at 50 MHz.
+     - dout is captured on the falling edge and the DAC moves in the low half. The 0.9 V mode runs the SAR clock at 40 MHz, eight cycles a conversion with a 12.5 ns high half (50 MHz with two idle cycles in the first cut).
      - ``comp_delay`` at every corner, and a design run at 0.5 mV input. At ss_cold the delay is 1.46 ns at 1.08 V and 2.48 ns at 0.85 V, and 1.58 ns and 2.65 ns at 0.5 mV (a copy of the deck, comparator note, section Results).
    * - 9
      - A true offset sigma of 2.46 mV gives a 30-sample estimate above 3 mV about 5 % of the time, and a minimum latch pair adds about 1.5 mV.
@@ -67,3 +67,73 @@ The plan was reviewed before any design work by reading and hand calculation, wi
      - serious
      - A PMOS in parallel with each NMOS switch, gated by the inverse of rst shifted onto VDDR.
      - ``reset_settle`` at ss_cold with vdd 1.32 V and vdd_logic 1.08 V (row ``reset_high_vddc_low_vddl``): 0.45 mV left after 25 ns.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read again block by block with some of its benches rerun, and the revised plan was read against the netlists by a reviewer who had no part in them. The cases below held. Their results come from ``signoff sim`` runs of one bench at one corner on the schematic with the line switches extracted, unless an entry says otherwise; the comparator note and the testbench note give each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result so far
+   * - 10
+     - A sign-off took 334 CPU-minutes, each whole-column run 22 to 31. On a 2-core CI machine that is about 170 minutes against CI's 120.
+     - fatal
+     - Each whole-column program reaches every count once with 18 conversions, the logic-side cases run at tt alone in ``column_cases``, the sleep stops the SAR clock source, the 0.9 V mode runs eight cycles of 25 ns a conversion, and the step limit follows the clock.
+     - The CPU time of every run of the final CI run is in the testbench note. Single runs on a loaded machine: ``column_1v2`` 368 to 446 CPU-s, ``column_cases`` 402 CPU-s, ``sleep`` 184 CPU-s, ``wake`` 109 to 139 CPU-s.
+   * - 11
+     - Comparator offset 8.35 mV against 3 mV, with half of the 1.46 ns delay at ss_cold spent after the decision in stages with no gain.
+     - fatal
+     - One set-reset latch on VDDL driven through NMOS by the decision inverters, M23 as a pMOS from the auxiliary head, a 16 um² input pair, a wider M13 and a weaker input tail (attempt 5 of the comparator note).
+     - ``comp_offset`` with 30 samples at every corner: 2.44 to 2.99 mV at VDDR 0.85 V, met. ``comp_delay`` at ss_cold: 1.22 ns at 1.08 V and 1.98 ns at 0.85 V.
+   * - 12
+     - The sleep current was read 1 to 2 us into sleep while VDDR was still falling, so most of the VMID current was charge following VDDR.
+     - serious
+     - The sleep lasts 150 us with the clock stopped, and the current is read once VDDR has moved less than 1 mV in 1 us.
+     - ``sleep`` at ff_hot: VDDR settled at 6 mV after 45.5 us, 29.3 nA in all (VDDC 18.4, VDDL 7.9, VMID 2.9 nA), so the 50 nA stretch row is met as well.
+   * - 13
+     - The wake bench slept 300 ns, so VDDR and the lines had barely moved.
+     - serious
+     - A second wake that starts from VDDR, CL, REF and the DAC plates at 0 V with every store holding its weight.
+     - ``wake`` at every corner, the worse of the two wakes: 55 ns at tt and ss_cold, first counts right.
+   * - 14
+     - Each device of the input pair draws its own threshold, so the 8 um² pair gave 2.7 mV alone, and the first cut read 19 % more at ff_hot than at tt.
+     - fatal
+     - Input pair of 16 um² a device, 30 samples at every corner in an own row, the pair's gate capacitance checked on the step.
+     - Row ``comp_offset_0v85_every_corner``. ``cl_step`` at 0.85 V: 24.7 mV at ss_cold and 24.1 mV at ff_hot.
+   * - 15
+     - Growing the devices whose gates sit on Vi slows Vi and breaks the 1.5 ns delay at ss_cold.
+     - fatal
+     - M12 stays at 0.75 / 0.4 um and M13 at 1.5 / 0.4 um; area went to M3, M23 and the input pair.
+     - ``comp_delay`` at ss_cold, 1.08 V: 1.22 ns on the schematic, 0.02 ns over the 1.2 ns left for extraction.
+   * - 16
+     - The half-cycle loop from the comparator through the routed logic to the DAC does not close at the slow Liberty corner.
+     - serious
+     - Not built yet, with the OpenROAD flow of the logic.
+     - Listed in ``signoff/pending``.
+   * - 17
+     - A drawn comparator adds a systematic offset that the sigma row does not see.
+     - serious
+     - Common-centroid input pair and mirrored latch pairs, and an own row on the offset of the extracted comparator without mismatch.
+     - Not built yet; the comparator's layout is listed in ``signoff/pending``.
+   * - 18
+     - The offset was measured only with VDDR at 0.85 V, never in the 1.2 V mode.
+     - serious
+     - ``comp_offset`` runs a second comparator on ``vdd``, with an own row at every corner.
+     - Row ``comp_offset_1v2_every_corner``: 2.95 to 3.88 mV, unmet at four corners, listed in ``signoff/pending``.
+   * - 19
+     - The PMOS halves of the line switches had p+ at VMID, CL and REF in a VDDR well, which forward-biases once VDDR collapses in sleep.
+     - serious
+     - Their bodies sit on VDDC.
+     - ``sleep`` at ff_hot with VDDR settled at 6 mV: 2.9 nA from VMID.
+   * - 20
+     - The output latch on VDDL must still flip with VDDR at 0.85 V and VDDL at 1.32 V, slow NMOS and fast PMOS, cold.
+     - serious
+     - Set and reset devices of 3 and 2 um against pull-ups of 0.5 and 1 um.
+     - ``comp_delay`` at sf_cold with vdd_low 0.85 V and vdd_logic 1.32 V: 1.05 ns at ``vdd`` and 1.67 ns at 0.85 V, so no row was needed.

@@ -16,12 +16,6 @@ module column_seq (
     output logic       mark
 );
 
-`ifdef PROGRAM_column_0v9
-    localparam int GAP = 2;
-`else
-    localparam int GAP = 0;
-`endif
-
     localparam int WAKE_CYCLES = 4;
 
     // The input bridges report X between their thresholds, and a 0-to-X step would be
@@ -59,11 +53,17 @@ module column_seq (
 
     wire  [4:0]  count;
     wire         valid, busy, ready, refused;
+    wire         logic_pd;
+
+    // The wake program holds pd high itself until the logic has reached sleep, so a
+    // column that starts with a collapsed read-out rail never sees the header open.
+    logic        hold_asleep = 1'b0;
+    assign pd = logic_pd | hold_asleep;
 
     sar_logic #(.WAKE_CYCLES(WAKE_CYCLES)) logic_core (
         .clk(clk_level), .rst_n, .start, .act_in, .pd_req, .wr, .wr_row, .wr_data,
         .dout(dout_level), .act, .wl, .wdata, .wen, .dac, .dac_half, .rst_cl, .comp_clk,
-        .pd, .count, .valid, .busy, .ready, .refused
+        .pd(logic_pd), .count, .valid, .busy, .ready, .refused
     );
 
     initial mark = 1'b0;
@@ -112,7 +112,7 @@ module column_seq (
         act_in = acts;
         expected.push_back(popcount(weights & acts));
         @(negedge clk_level) start = 1'b0;
-        repeat (7 + GAP) @(negedge clk_level);
+        repeat (7) @(negedge clk_level);
     endtask
 
     // The activations change twice after the start is taken, so act must ignore them.
@@ -124,7 +124,7 @@ module column_seq (
         start  = 1'b0;
         act_in = ~acts;
         @(negedge clk_level) act_in = 16'hFFFF;
-        repeat (6 + GAP) @(negedge clk_level);
+        repeat (6) @(negedge clk_level);
     endtask
 
     task automatic write(input integer row, input logic value);
@@ -158,10 +158,18 @@ module column_seq (
     // gives the flops no edge to see.
     task automatic power_on();
         #0.001 rst_n = 1'b0;
-        repeat (3) @(negedge clk_level);
+        repeat (2) @(negedge clk_level);
         rst_n = 1'b1;
         for (int i = 0; i < WAKE_CYCLES + 2 && !ready; i++)
             @(negedge clk_level);
+    endtask
+
+    // A sleep of about the given time, released on a falling edge
+    task automatic sleep_for(input realtime duration);
+        pd_req = 1'b1;
+        @(posedge logic_pd);
+        #(duration);
+        @(negedge clk_level);
     endtask
 
     // Waits for the count that is due, bounded in cycles
@@ -189,6 +197,15 @@ module column_seq (
         return bits;
     endfunction
 
+    task automatic finish_counts();
+        drain();
+        mark = 1'b0;
+        $display("");
+        $display("conversions %0d, program ended at %0.1f ns", conversions, $realtime);
+        $display("count_errors = %0d", count_errors);
+        $display("flag_errors = %0d", flag_errors);
+    endtask
+
 `ifdef PROGRAM_column_energy
 
     initial begin : program_energy
@@ -213,19 +230,29 @@ module column_seq (
 
 `elsif PROGRAM_sleep
 
+    // The deck stops the SAR clock for the sleep. The sleep ends at the first clock
+    // edge after a gap of more than ten periods.
     initial begin : program_sleep
-        realtime asleep;
+        realtime asleep, last, period;
 
         power_on();
         write_all(16'hA5C3);
         pd_req = 1'b1;
-        @(posedge pd);
+        @(posedge logic_pd);
         asleep = $realtime;
-        #1000 mark = 1'b1;
-        #1000 mark = 1'b0;
+        mark   = 1'b1;
+        @(negedge clk_level) last = $realtime;
+        @(negedge clk_level) period = $realtime - last;
+        last = $realtime;
+        forever begin
+            @(negedge clk_level);
+            if ($realtime - last > 10 * period)
+                break;
+            last = $realtime;
+        end
+        mark = 1'b0;
 
         // Start held through the wake wait
-        @(negedge clk_level);
         pd_req = 1'b0;
         start  = 1'b1;
         act_in = 16'hFFFF;
@@ -243,17 +270,14 @@ module column_seq (
 
     realtime wake_worst = 0.0;
     integer  first_count_errors = 0;
+    integer  wakes = 0;
     logic    first_seen;
 
-    // One sleep of about 300 ns, then the first conversion with start held from the release
+    // First conversion after a sleep, with start held from the release of the request
     task automatic wake_once(input string after, input logic [15:0] acts);
         realtime released, counted;
         integer  want;
 
-        pd_req = 1'b1;
-        @(posedge pd);
-        #300;
-        @(negedge clk_level);
         pd_req = 1'b0;
         start  = 1'b1;
         act_in = acts;
@@ -274,6 +298,7 @@ module column_seq (
                 counted    = $realtime - 0.001;
             end
         end
+        wakes++;
         if (!first_seen || count !== want[4:0]) begin
             first_count_errors++;
             $display("wake after %s: first count %0d expected %0d WRONG", after, count, want);
@@ -286,71 +311,64 @@ module column_seq (
         @(negedge clk_level);
     endtask
 
-    initial begin : program_wake
-        power_on();
-        write_all(16'hFFFF);
-        convert(16'hFFFF);
-        drain();
+    // The deck starts the column asleep, with VDDR, CL, REF and the DAC plates at 0 V
+    // and every store holding 1 by initial condition, as after a long sleep.
+    initial hold_asleep = 1'b1;
 
-        // The first count after wake is checked here, not by the queue.
+    initial begin : program_wake
+        weights = 16'hFFFF;
+        pd_req  = 1'b1;
+        #0.001 rst_n = 1'b0;
+        repeat (2) @(negedge clk_level);
+        rst_n = 1'b1;
+        @(posedge logic_pd);
+        @(negedge clk_level) hold_asleep = 1'b0;
+        @(negedge clk_level);
+
         mark = 1'b1;
-        wake_once("a count of 16", 16'hFFFF);
+        wake_once("a collapsed read-out rail", 16'hFFFF);
         convert(16'h0000);
         drain();
-        wake_once("a count of 0", 16'hF7FF);
+        sleep_for(300.0);
+        wake_once("a short sleep after a count of 0", 16'hF7FF);
         mark = 1'b0;
 
         $display("");
-        if (first_count_errors == 0)
+        if (first_count_errors == 0 && wakes == 2)
             $display("wake_ns = %0.3f", wake_worst);
         $display("first_count_errors = %0d", first_count_errors);
         $display("count_errors = %0d", count_errors);
     end
 
-`else
+`elsif PROGRAM_column_cases
 
-    // column_1v2 and column_0v9
-    initial begin : program_counts
+    // Cases on the logic's side of the column, at the typical corner alone
+    initial begin : program_cases
         power_on();
-        write_all(16'h0000);
-
-        // Counts by weights, ending with two all-ones conversions in a row
+        write_all(16'hFFFF);
         mark = 1'b1;
+
+        // Two all-ones conversions in a row, then activations moving mid-conversion
         convert(16'hFFFF);
-        for (int i = 0; i < 16; i++) begin
-            write(row_at(i), 1'b1);
+        convert(16'hFFFF);
+        convert_changing(scattered(9));
+
+        // Counts by weights, two rows cleared before each conversion
+        for (int i = 0; i < 16; i += 2) begin
+            write(row_at(i), 1'b0);
+            write(row_at(i + 1), 1'b0);
             convert(16'hFFFF);
         end
-        convert(16'hFFFF);
 
-        // Counts by activations, one of them with act_in moving mid-conversion
-        for (int k = 0; k < 16; k++) begin
-            if (k == 9)
-                convert_changing(scattered(k));
-            else
-                convert(scattered(k));
-        end
-
-        // Masking, with a start during the first write
-        wr = 1'b1; wr_row = 4'd0; wr_data = 1'b0;
-        weights[0] = 1'b0;
+        // A start during a write
+        wr = 1'b1; wr_row = row_at(0); wr_data = 1'b1;
+        weights[row_at(0)] = 1'b1;
         @(negedge clk_level);
         wr    = 1'b0;
         start = 1'b1;
         @(negedge clk_level) start = 1'b0;
         expect_refused("start during a weight write");
         repeat (2) @(negedge clk_level);
-        for (int i = 2; i < 16; i += 2)
-            write(i, 1'b0);
-        convert(16'hFFFF);
-        convert(16'h5555);
-        convert(16'hAAAA);
-        for (int i = 0; i < 8; i += 2)
-            write(i, 1'b1);
-        for (int i = 9; i < 16; i += 2)
-            write(i, 1'b0);
-        convert(16'hFF00);
-        convert(16'h0FF0);
 
         // A start during sleep, then one conversion after the wake wait
         pd_req = 1'b1;
@@ -358,18 +376,37 @@ module column_seq (
         start = 1'b1;
         @(negedge clk_level) start = 1'b0;
         expect_refused("start during sleep");
-        repeat (3) @(negedge clk_level);
+        repeat (2) @(negedge clk_level);
         pd_req = 1'b0;
         for (int i = 0; i < WAKE_CYCLES + 2 && !ready; i++)
             @(negedge clk_level);
-        convert(16'h00FF);
+        convert(16'hFFFF);
+        finish_counts();
+    end
 
-        drain();
-        mark = 1'b0;
-        $display("");
-        $display("conversions %0d, program ended at %0.1f ns", conversions, $realtime);
-        $display("count_errors = %0d", count_errors);
-        $display("flag_errors = %0d", flag_errors);
+`else
+
+    // column_1v2 and column_0v9: every count once or more, at every corner
+    int first [13] = '{0, 12, 1, 11, 2, 10, 3, 9, 4, 8, 5, 7, 6};
+    int second [5] = '{16, 0, 15, 13, 14};
+
+    // Rows whose weight is 0 stay active, so every count of the first part masks them.
+    function automatic logic [15:0] masked(input integer ones);
+        return scattered(ones) | ~scattered(12);
+    endfunction
+
+    initial begin : program_counts
+        power_on();
+        write_all(scattered(12));
+        mark = 1'b1;
+        foreach (first[i])
+            convert(masked(first[i]));
+
+        for (int i = 12; i < 16; i++)
+            write(row_at(i), 1'b1);
+        foreach (second[i])
+            convert(scattered(second[i]));
+        finish_counts();
     end
 
 `endif

@@ -1,0 +1,19 @@
+* column_cases: logic-side cases of the whole column at 25 MS/s, typical corner
+.include ../cells/column.spice
+.param vcol={vdd}
+.param tclk=5n
+.param tramp=5n
+.param clock_pulses=0 clock_resume=1
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_cases.vvp"] delay=10p
+.include column_rig.inc
+
+.tran 100p 1.4u 0 1n uic
+.save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata margin.dat v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
+.endc
+.end

@@ -1,0 +1,12 @@
+# Shortest bench of each block at the crossings of the supply, temperature and passive ranges
+
+SIGNOFF ?= signoff
+CROSSINGS_OUT ?= build/crossings
+
+.PHONY: crossings
+
+# The comparator runs last and on its own, so that its netlist can be noted at that moment.
+crossings:
+	$(SIGNOFF) sim sweeps/crossings.toml write reset_settle header_wake level_shift cl_step -j 2 --out $(CROSSINGS_OUT)/blocks
+	git diff --stat cells/comparator.spice
+	$(SIGNOFF) sim sweeps/crossings.toml comp_delay -j 2 --out $(CROSSINGS_OUT)/comparator

@@ -6,41 +6,41 @@ Every row of the specification has a plain ngspice deck in `benches/`, named as 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| column_1v2 | whole column at 25 MS/s from `vdd`: every count 0 to 16 by weights and by activations, two all-ones conversions in a row, a change of the activations in mid-conversion, the masking cases, a start during a write and one during sleep | count_errors, flag_errors, and from `benches/margin.py` the smallest decision margin, VDDR at the decisions and the comparator delay seen at the logic |
-| column_0v9 | the same program at 5 MS/s from `vdd_low`, ten SAR cycles a conversion, period from `conv_period` | the same |
+| column_1v2 | whole column at 25 MS/s from `vdd`: twelve weights written, counts 0 to 12 by activations with the four zero-weight rows always active, the last four weights written, then counts 16, 0, 15, 13 and 14 (18 conversions) | count_errors, flag_errors, and from `benches/margin.py` the smallest decision margin, VDDR at the decisions and the comparator delay seen at the logic |
+| column_0v9 | the same program at 5 MS/s from `vdd_low`, eight SAR cycles of 25 ns a conversion, period from `conv_period` | the same |
+| column_cases | at tt only: two all-ones conversions in a row, activations moving mid-conversion, counts 16 down to 0 by weights (two rows cleared before each conversion), a start during a write and one during sleep, and a conversion after the wake | the same |
 | cl_step | the array and DAC with all weights 1, driven by kit buffers with no logic, stepped through counts 0 to 16 at `vdd_low` | step_min_mv, step_max_mv, and CL − REF at counts 0 and 16 |
-| comp_offset | the comparator between two 705 fF lines fed through 1 kohm, at `vdd_low` | offset_mv (signed, one a sample) |
+| comp_offset | two comparators between 705 fF lines fed through 1 kohm, one on `vdd_low` and one on `vdd`, each searched for its switching point | offset_mv and offset_high_mv (signed, one a sample each) |
 | comp_delay | the comparator at 5 mV input of either sign, on `vdd` and `vdd_low` | delay_high_ns, delay_low_ns, and each edge on its own |
 | column_energy | ten all-ones conversions at 25 MS/s | energy_pj (VDDC, VDDL and VMID pins, logic excluded), energy_vddc_pj |
-| sleep | 1 us of pin current late in a 2 us sleep with a pattern of weights, then one conversion after wake | sleep_na (sum of the magnitudes per pin), the current of each pin, VDDR in sleep, sleep_count_errors |
-| wake | two sleeps, each released with a start held, the first count after each checked | wake_ns, first_count_errors |
+| sleep | a pattern of weights, 150 us of sleep with the SAR clock stopped, then one conversion after wake | sleep_na once VDDR has settled (sum of the magnitudes per pin), the current of each pin, VDDR settled, the time it took, sleep_count_errors |
+| wake | a start from a collapsed read-out rail, then a count of 0 and a 300 ns sleep, each released with a start held, the first count after each checked | wake_ns (the worse of the two), first_count_errors |
 | write | two copies of the write path (1.2 V mode and 0.9 V mode), a cell written 1, 0, 1 among fifteen that must keep their weights | write_errors, write_margin_v |
 | reset_settle | the line switches pulling CL and REF back to VMID from 0.5 V apart | reset_residual_mv after 25 ns |
+| layout_rules | `layout/rules.py` on the drawn blocks | lu_b_errors, wide_space_errors |
 | sar_logic | `make logic-test`: the Icarus testbench and reset test of the logic | failures, unknown_outputs |
 
 The whole-column benches capture `dout` and the comparator clock, and `benches/margin.py` reads them back. It reports CL − REF at each rising comparator clock edge, which is the analog quantity behind every count, and it counts decisions whose `dout` settled after the falling edge that captures them. A count that reads right with a late decision would only be luck of the previous state.
 
+The corner program of `column_1v2` and `column_0v9` reaches every count once or more, and every count up to 12 with four rows whose weight is 0 and activation is 1, so every count is also a masking case. The cases that exercise the logic rather than the analog path (refusals, the mid-conversion change, counts built up by weights) run at tt alone in `column_cases`. The first cut ran all of them at every corner, at 22 to 31 CPU-minutes a run.
+
+### Sleep
+
+The sleep bench writes the weights, asks for power-down and lets the SAR clock source stop after 100 periods, once `pd` is high. A second pulse source in series starts the clock again 150 us later. Stopping the source, rather than gating its output, matters here because a running pulse source keeps its breakpoints and the simulator then takes steps of about 0.2 ns through the whole sleep. The sequencer ends the sleep at the first clock edge after a gap of more than ten periods.
+
+VDDR falls for tens of microseconds after the header opens, so the current is read only once VDDR has settled. The deck steps through the sleep in 0.5 us steps and takes the first point where VDDR has moved by less than 1 mV over the past 1 us, which leaves less than 2.5 nA of displacement current in the 2.5 pF of the rail. The currents are averaged over the 2 us after that point. If VDDR does not settle within the sleep, the deck prints no figure and the rows fail.
+
+### Wake
+
+The wake bench starts the column asleep, with VDDC and VDDL at their values from time zero, every store holding 1 by initial condition, and VDDR, CL, REF and the DAC plates at 0 V, as after a long sleep. The sequencer holds `pd` high until the logic has reached sleep, so the header never opens before the release. CL and REF are pulled to VMID by the reset switches, whose gates come from the logic rail, before the release. The second wake follows a 300 ns sleep after a count of 0. `wake_ns` runs from the fall of `pd` to the first valid count and is the worse of the two.
+
 ## Simulation time
 
-The whole-column decks take `reltol=1e-3` and a 100 ps step limit from the rig, and start from zero (`uic`) with the supplies ramped over 5 ns, because the operating point did not converge at ss_cold. Over the first 400 ns of `column_1v2` at tt we compared settings in scratch copies of the deck. The decision margin was 17.470 mV at `reltol=1e-3` and 17.505 mV at `3e-3`, and the time fell from 140 s to 82 s, but at ss_cold `3e-3` stopped the run with d_cosim "time reversal" errors, so `1e-3` is kept. Trapezoidal integration (103 s) and a 250 ps step limit (211 s) were slower. Raising `abstol` and `vntol` made the comparator resolve about 3 ns late, which is a numerical artifact, so those options are not used.
+The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supplies ramped over 5 ns, and limit the step to 1 ns (5 ns in `column_0v9`, whose cycles are 25 ns and longer, and 50 ns in `sleep`, where the clock is stopped). The step limit barely matters while the clock runs, since the steps are then set by the clock edges. Over 400 ns of the first cut's program at tt, a 100 ps limit took 103 s, 500 ps took 89 s and 1 ns took 90 s.
 
-The table gives the wall time of each single-threaded ngspice run in the full sign-off run `signoff run signoff/column.toml -j 8` of 2026-12-25 (circuits of commit 1175e05), taken from the times of each run's deck and log, with up to eight runs at once on 8 cores. The whole run took 56 minutes; its runs add up to 334 minutes.
+We also tried `set xtrtol=7`, which undoes ngspice's cut of `trtol` from 7 to 1 for circuits with XSPICE devices. It ran `column_1v2` at tt in 275 s instead of 405 s with the same decision margin within 0.03 mV, but other runs then stopped with d_cosim "time reversal" errors, so it is not used. A SAR clock made inside Icarus, which could stop without a second source, was tried only together with `xtrtol=7` and gave the same errors in `column_1v2` and `wake`.
 
-| Bench | Corner | Time (s) |
-|---|---|---|
-| column_1v2 | each of five corners | 1301 to 1356 |
-| column_0v9 | each of five corners | 1550 to 1825 |
-| column_0v9 | tt at 0.8 V, 2 MS/s (stretch row) | 1496 |
-| column_energy | tt | 281 |
-| sleep | ff_hot | 686 |
-| wake | each of five corners | 306 to 333 |
-| cl_step | each of five corners, `vdd_low` 0.85 V | 91 to 102 |
-| write | each of five corners | 16 to 21 |
-| comp_delay | ss_cold | 9 |
-| comp_offset | tt, each of 30 samples | 2 to 4 |
-| reset_settle | each corner | under 2 |
-
-The design review set a budget of 8 CPU-minutes for a whole-column run. `column_1v2` and `column_0v9` miss it, at 22 to 31 minutes a run, and the full sign-off misses the aim of 30 minutes on 8 cores: its eleven whole-column runs need two rounds of the eight cores. Most of the time goes into the SAR clock edges, where about 1000 PSP devices are solved in steps of a few tens of picoseconds. Removing the word-line shifter from each row driver saved 176 devices.
+The CPU time of every run of the final CI run is in the table below.
 
 ## Design failures
 
@@ -51,4 +51,7 @@ The design review set a budget of 8 CPU-minutes for a whole-column run. `column_
 | A whole-column run at `reltol=1e-4` with a 50 ps step limit took more than 23 CPU-minutes | about 1000 PSP devices solved at every clock edge | `reltol=1e-3` with a 100 ps step limit, checked against `3e-3` as above |
 | The whole-column runs at ss_cold stopped in the operating point | the DC solution of the column with the logic's bridges did not converge at ss_cold; not traced further | the decks start from zero (`uic`) and the rig ramps every bench supply and VMID over 5 ns; the programs write every weight first |
 | A whole-column run at ss_cold stopped with "time reversal" errors from d_cosim | at `reltol=3e-3` ngspice retried a step at a time before one the logic had already reached; not traced further | `reltol=1e-3` |
+| The same errors with `set xtrtol=7` | larger steps let ngspice reject a step after the logic had moved past it | not used; the SAR clock comes from a pulse source, as before |
+| A gated SAR clock saved no time in sleep, and a 20 us sleep ran for more than 17 CPU-minutes | the free-running source behind the gate kept its breakpoints, so steps stayed near 0.2 ns | the sleep bench stops the source itself (pulse count) and starts a second one in series |
+| The first settled-current reading failed at ff_hot | VDDR was still falling 32 mV/us after 20 us of sleep | the sleep lasts 150 us; VDDR settled at 6 mV after 45.5 us at ff_hot |
 | Every count of the energy bench read 0, and the first count of the wake bench | the comparator powered up holding a 1, the input bridge held that level from time zero, and the sequencer saw no event, so the logic read 0 | the sequencer reads `dout` again at every clock event |

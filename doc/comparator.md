@@ -13,68 +13,101 @@ The comparator decides whether the compute line (`inp`) is above the replica lin
 | dout | out | VDDL level, 1 when CL > REF, held through the reset half |
 | vddr, vddl, vss | supply | read-out rail, logic rail, ground |
 
-The clock is shifted onto VDDR by the shared `level_shifter`. While `clk` is low, Vi and Vout are precharged to VDDR and Vaux is pulled to VSS by M13, whose gate (Vi) is then high. The latch tail S3 and head S4 are off, so no current flows in reset.
+The clock is shifted onto VDDR by the shared `level_shifter`, and a local inverter makes its complement for the auxiliary head S4. While `clk` is low, Vi and Vout are precharged to VDDR and Vaux is pulled to VSS by M13, whose gate (Vi) is then high. The tails S0 and S3 and the head S4 are off, so no current flows in reset.
 
-When `clk` rises, the NMOS input pair M1 discharges Vi and Vi' at a rate set by the input difference. M12 (nMOS, gate Vi) pulls on Vout through the main-latch tail, and M13 (nMOS, gate Vi) holds Vaux low until Vi has fallen. The nMOS main latch M2 at Vout and the pMOS auxiliary latch M3 at Vaux sit in parallel between the rails, each with one clocked device, so each needs only one threshold plus two saturation voltages. The cross stages couple the two latches: M32 (pMOS, gate Vaux of the other side) clamps Vout near VDDR until the auxiliary latch rises, and M23 (nMOS, gate Vout of the other side) holds Vaux low until the main latch falls. Once the decision is made every latch node is driven to a rail and no current flows.
+When `clk` rises, the NMOS input pair M1 discharges Vi and Vi' at a rate set by the input difference. The nMOS main latch M2 at Vout and the pMOS auxiliary latch M3 at Vaux sit in parallel between the rails, each with one clocked device, so each needs only one threshold plus two saturation voltages. M13 (nMOS, gate Vi) holds Vaux low until Vi has fallen, and it lets go first on the side whose Vi falls faster. The auxiliary latch then regenerates. The cross stages couple the two latches. M32 (pMOS, gate Vaux of the other side) clamps Vout near VDDR until Vaux rises, so the main latch cannot regenerate on its own mismatch. Once the clamp lets go on one side, M2 and M12 pull that Vout down. M23 (pMOS from the auxiliary head, gate Vout of the other side) then drives the winning Vaux up. Once the decision is made every latch node is at a rail and no current flows.
 
-Vout drives two inverters and an SR latch of NOR gates on VDDR, which holds the decision while the core resets. A second `level_shifter` moves it to VDDL, and a NOR with `pd` drives `dout`.
+Vout drives two inverters on VDDR (`decp`, `decn`). They set and reset a latch on VDDL through NMOS devices, and a NOR with `pd` drives `dout`. In reset both inverter outputs are low and the latch holds the decision.
 
 | Device | Size (W/L, um) | Why |
 |---|---|---|
-| M1, M1' | 4 / 2 | 8 um2 for offset, long channel for a lower VTN at a common mode of VDDR/2 |
-| S0 | 4 / 0.13 | input tail |
-| S1 | 0.4 / 0.13 | small, because its channel charge lifted Vi 0.1 V above VDDR at the clock edge |
-| M12, M13 | 0.75 / 0.4 | 0.3 um2, small gate load on Vi |
-| M2 | 1 / 0.3 | main latch |
-| S3 | 1.5 / 0.13 | weaker than M32, so Vout stays clamped until Vaux rises |
-| M3 | 2 / 0.3 | auxiliary latch, pMOS doubled for mobility |
-| M32 | 4 / 0.13 | clamps Vout near VDDR while Vaux is low |
-| M23 | 0.2 / 0.3 | weak, so it cannot hold Vaux down once M13 lets go |
+| M1, M1' | 8 / 2 | 16 um² a device, 1.4 mV for the pair (each device draws its own threshold); long channel for a lower VTN at a common mode of VDDR/2 |
+| S0 | 2 / 0.13 | input tail, below full strength so that the pair stays nearer weak inversion in the 1.2 V mode |
+| S1 | 0.4 / 0.13 | small, because its channel charge lifted Vi above VDDR at the clock edge |
+| M12 | 0.75 / 0.4 | small gate load on Vi |
+| M13 | 1.5 / 0.4 | holds Vaux until Vi has fallen further, where the difference on Vi is larger; twice the first cut's width, which slows Vi a little |
+| M2 | 1 / 0.3 | main latch; a longer or wider M2 broke through the M32 clamp at 0.85 V |
+| S3 | 2 / 0.13 | weaker than M32, so Vout stays clamped until Vaux rises |
 | S2 | 1.2 / 0.13 | reset of Vout |
+| M3 | 2 / 0.5 | auxiliary latch, 1 um² a device |
+| S4 | 4 / 0.13 | auxiliary head |
+| M32 | 4 / 0.13 | clamps Vout near VDDR while Vaux is low |
+| M23 | 2 / 0.5 (pMOS) | off while Vout is high, so its mismatch has no weight before the decision |
+| clock inverter | 0.5 / 1.5 (N / P) | the shifter's complement output rose 0.2 to 0.5 ns late |
+| decision inverters | 0.6 / 1.2 (N / P) | drive the set and reset devices |
+| set, reset | 3 / 0.13, 2 / 0.13 | a VDDR-level gate must beat the latch's VDDL pull-up at VDDR 0.85 V, VDDL 1.32 V, sf, 0 C |
+| latch on VDDL | P 0.5 and 1 / 0.13, N 0.3 / 0.13 | the stronger pull-up on `qb` speeds the falling edge of `dout` |
+
+Vi, Vout and Vaux each carry a 1 fF wire estimate.
 
 ## Results
 
-All figures are from the schematic (transistors). The delay is measured from `clk` to `dout` at 50 % of VDDL for both signs of the input, and the worse one is reported. Delays come from `signoff sim signoff/column.toml comp_delay --corner CORNER -j 2 --out build/signoff/comp2` and offsets from `signoff sim signoff/column.toml comp_offset --corner CORNER --samples 30 -j 2 --out build/signoff/comp2`.
+All figures are from the schematic (transistors). The delay is measured from `clk` to `dout` at 50 % of VDDL for both signs of a 5 mV input, and the worse one is reported. Delays come from `signoff sim signoff/column.toml comp_delay --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2`.
 
-| Corner | delay at 5 mV, VDDR = vdd (ns) | delay at 5 mV, VDDR = vdd_low (ns) | offset sigma at 0.85 V, 30 samples (mV) |
-|---|---|---|---|
-| tt | 1.11 | 1.71 | 8.35 |
-| ss_cold | 1.46 | 2.48 | 7.48 |
-| ff_hot | 0.97 | 1.40 | 9.91 |
-| sf_cold | 1.26 | 1.95 | |
-| fs_hot | 1.06 | 1.59 | |
-| ff_hot, vdd_low 0.85 | 0.97 | 1.66 | |
+| Corner | delay, VDDR = vdd (ns) | delay, VDDR = vdd_low (ns) |
+|---|---|---|
+| tt | 0.96 | 1.48 |
+| ss_cold | 1.22 | 1.98 |
+| ff_hot | 0.89 | 1.28 |
+| sf_cold | 1.09 | 1.67 |
+| fs_hot | 0.94 | 1.41 |
+| sf_cold, VDDR 0.85 V, VDDL 1.32 V | 1.05 | 1.67 |
 
-At ss_cold with 0.5 mV input the delay is 1.58 ns at 1.08 V and 2.65 ns at 0.85 V. That run used a copy of `comp_delay` with `vdiff` set to 0.5 mV in the deck, because `--at` sets only supply, temperature and corner parameters. Each `comp_delay` run takes about 8 CPU-s and each `comp_offset` run about 3.8 CPU-s (114 CPU-s for 30 samples).
+The last line is the crossing where the output latch is weakest, run with `--corner sf_cold --at vdd_low=0.85 --at vdd_logic=1.32`. Note that `--at vdd_low=0.85,vdd_logic=1.32` is read as a sweep of `vdd_low` and fails. The delay at ss_cold, 1.08 V is 1.22 ns, within the specification's 1.5 ns but 0.02 ns over the 1.2 ns that a schematic trial should leave for extraction.
 
-The delay meets the specification's limits (1.5 ns at 1.08 V, 4 ns at 0.85 V) at every corner, but the margin at ss_cold, 1.08 V is only 0.04 ns and the 1.0 ns budget is missed. The rising edge of `dout` is the slower one by about 0.3 ns, because it waits for the weak pull-up inside the shared level shifter. The offset misses the specification's 3 mV at every corner.
+Offsets come from `signoff sim signoff/column.toml comp_offset --corner CORNER --samples 30 -j 2`, which sets VDDR of the low-supply instance to 0.85 V at every corner (the specification's row). The second column is the instance on `vdd` (1.2 V mode, 1.08 V at ss_cold and sf_cold, 1.32 V at ff_hot and fs_hot).
+
+| Corner | sigma at VDDR 0.85 V, 30 samples (mV) | sigma at VDDR = vdd, 30 samples (mV) |
+|---|---|---|
+| tt | 2.62 | 3.28 |
+| ss_cold | 2.46 | 3.08 |
+| ff_hot | 2.95 | 3.88 |
+| sf_cold | 2.44 | 2.95 |
+| fs_hot | 2.99 | 3.86 |
+
+At the corners' own `vdd_low` (`--at vdd_low=0.9` at tt, `--at vdd_low=0.95` at ff_hot, 30 samples) the sigma is 2.67 mV at tt, 0.9 V and 2.91 mV at ff_hot, 0.95 V.
+
+The specification's 3 mV at 0.85 V is met at every corner, with little margin at ff_hot and fs_hot, where the 2.3 mV budget is missed. The 1.2 V mode misses 3 mV at every corner except sf_cold.
+
+Each `comp_offset` sample takes about 4.8 CPU-s (145 CPU-s for 30 samples, two comparators a deck).
+
+The input pair's gate capacitance goes into the compute line. `signoff sim signoff/column.toml cl_step --corner ss_cold` and `--corner ff_hot` give 24.7 mV and 24.1 mV a count at 0.85 V (25.2 mV at ss_cold with the first cut), so Cu can stay.
 
 ## Offset
 
-The testbench finds the switching point by a successive-approximation search of the input difference. After each decision, while `dout` is held in the reset half, a behavioural current source steps the difference by 16 mV, 8 mV, and so on, against the decision. Eight decisions reach ±32 mV and end within 0.125 mV of the switching point, and a sample outside the reach reads the bound, so the measure never fails. The clock period is 10 ns, which is the 50 MHz SAR clock of the 0.9 V mode, and it lets the 1 kOhm and 705 fF lines settle between decisions. The search does not show hysteresis. The ramp testbench used before showed 1 to 2 mV on the first cut, and it has not been rerun on this design.
+The testbench finds the switching point by a successive-approximation search of the input difference. After each decision, while `dout` is held in the reset half, a behavioural current source steps the difference by 16 mV, 8 mV, and so on, against the decision. Eight decisions reach ±31.875 mV and end within 0.125 mV of the switching point. A search that never turned back ends at its reach whatever the offset beyond it, so the measure fails there (and signoff voids the run) instead of reading the bound. The deck holds two comparators, each with its own mismatch draw: one on `vdd_low` (`offset_mv`, the specification's row) and one on `vdd` (`offset_high_mv`). The clock period is 10 ns, which lets the 1 kOhm and 705 fF lines settle between decisions.
 
-The offset is set by the latch side, not by the input pair. With the first cut, runs with mismatch on a single group of devices (kit parameter `mm_ok=0` on all others, 6 to 8 samples at tt, 0.85 V) gave these sigmas: input pair 2.7 mV, M12 12 mV, M2 12 mV, M32 6.5 mV, S1 1.2 mV, M3 0.8 mV, M23 0.6 mV, M13 0.5 mV, S2, SR latch and inverters under 0.1 mV. With the present sizes, the main-latch group (M12, M2, M32, S2, S3) gives 2.1 mV and the auxiliary group (M13, M3, M23, S4, S1) 6.1 mV over the same 6 samples.
+`tests/test_offset_search.py` runs the deck in plain ngspice with behavioural stand-ins for the comparator, the kit buffers, the load and the MIM caps (`tests/cases/comp_offset_standins.spice`). Known offsets of ±7 mV and others on each supply read back within 0.125 mV with their sign, an offset beyond the reach on either instance makes its measure fail, and a deck without a comparator reads nothing.
 
-The gain from the input to Vi is about gm1/Id1 times the fall of Vi before the latch commits. With M12 between Vout and the latch tail, M12 conducts hardest while Vi is still near VDDR and the difference on Vi is small, so its mismatch is weighted about three times more than the signal. Clamping Vout with M32 moves the decision to the auxiliary latch, which releases only when M13 loses strength, that is late in the fall of Vi. In scratch runs a weaker head S4 (1 to 2 um), a larger M13 (1.5 / 0.8 um) and a stronger S0 (8 um) cut the 6-sample sigma from 4.7 to 2.9 mV, but raised the delay at ss_cold, 1.08 V to 1.8 to 2.0 ns, above the 1.5 ns limit, so they were not kept. The input gate capacitance was not measured.
+The gain from the input to Vi is about gm1/Id1 times the fall of Vi before the auxiliary latch lets go. Runs with mismatch on a single group of devices (kit parameter `mm_ok=0` on all others, 6 to 8 samples at tt, scratch runs outside signoff on the same decks) show where the offset comes from. On the first cut with the new output latch, at 0.85 V, the nMOS M23 gave 6.9 mV, M3 5.2, M13 4.6, M2 3.6, the input pair 3.0 and M32 1.3 mV. M23 was a 0.06 um² nMOS held on by Vout during the whole fall of Vi, in parallel with M13. As a pMOS gated by Vout it gives under 0.1 mV. On attempt 5 before its last two changes (S3 2 um, wire estimates), at 1.2 V, the groups give the input pair 1.2, M13 1.6, M3 1.4, M2 0.7 and M32 0.4 mV. Group figures from a few samples share their random draws and do not add up exactly.
+
+The timing of the auxiliary head against the fall of Vi sets the offset on each supply in opposite ways. With the shifter's late complement clock, the 1.2 V offset was 3.6 mV and the 0.85 V offset 4.9 mV (16 samples). With the local inverter they became 6.1 and 3.4 mV. A wider M13 and a weaker S0 brought both down to the present figures, because the auxiliary latch then waits for a larger fall of Vi.
 
 ## Attempts on the offset
-
-The offset row, 3 mV sigma over 30 samples, is unmet after three recorded attempts. It stays in the pending list until the whole specification is built.
 
 | Attempt | Change | Result |
 |---|---|---|
 | 1, first cut | input pair 4 / 2 um, M12 and M2 latch as in the plan | about 8.8 mV sigma (ramp testbench, 5 ns clock, tt, 0.85 V) |
-| 2 | M32 stronger, S3 weaker, weak M23, so Vout is clamped until the auxiliary latch decides; the sizes in the table above | 8.35 mV at tt, 7.48 mV at ss_cold, 9.91 mV at ff_hot (30 samples each) |
-| 3 | scratch runs: weaker S4, larger M13, stronger S0; then a helper's restructuring (M12 removed, input pair 16 / 0.5 um, the SR latch replaced by a set-reset latch on VDDL driven by Vout's inverters) | the scratch sizes gave 2.9 mV over 6 samples but 1.8 to 2.0 ns delay at ss_cold, 1.08 V, above the 1.5 ns limit; the helper stopped without reporting a figure, its netlist was not simulated here and was not kept |
+| 2 | M32 stronger, S3 weaker, weak M23, so Vout is clamped until the auxiliary latch decides | 8.35 mV at tt, 7.48 mV at ss_cold, 9.91 mV at ff_hot (30 samples each); delay 1.46 ns at ss_cold, 1.08 V |
+| 3 | scratch runs: weaker S4, larger M13, stronger S0; then a restructuring that was not simulated | 2.9 mV over 6 samples but 1.8 to 2.0 ns delay at ss_cold, 1.08 V; not kept |
+| 4 | same-type reading of Section II.A: M12, M2 and an nMOS M32 (gate Vaux) on tail S3; a pMOS M13 (gate Vi), M3 and M23 on head S4; Vaux reset by NMOS switches; input pair 8 / 2 um, latch devices 1 um² | no decision. Both Vout fall to VSS and both Vaux rise to VDDR together, because neither stage has a device that restores its losing node. `signoff sim ... comp_delay --corner ss_cold` found no edge, and all 8 samples of `comp_offset --corner tt --samples 8` failed the reach guard |
+| 5 | clamp reading kept; the output path replaced by a set-reset latch on VDDL; M23 as a pMOS from the auxiliary head; input pair 8 / 2 um; M13 1.5 / 0.4 um; M3 2 / 0.5 um; S0 2 um; a local clock inverter for S4; wire estimates | the tables above: 2.44 to 2.99 mV at 0.85 V, 2.95 to 3.88 mV at `vdd`, delay 1.22 ns at ss_cold, 1.08 V |
 
-The committed comparator is that of attempt 2. Any next attempt should start from the finding of the section above: the decision must wait until the input pair has built its difference on Vi, and the ss_cold delay at 1.08 V (1.46 ns against 1.5 ns) leaves almost no room to wait longer, so the input stage has to gain faster rather than the latch later.
+Between attempts 4 and 5 about fifteen scratch variants were run with 8 to 16 samples at tt and `comp_delay` at ss_cold. Larger main-latch devices (M2 2 / 0.5 um, M32 4 / 0.25 um) let the main latch break through the clamp (M2 alone 13 mV at 0.85 V). A weaker M3 (1 / 1 um) added 0.4 ns without lowering the offset, and a larger one (3 / 0.75 um) raised both the offset and the delay. A 16 / 1 um input pair did not decide within the clock's high half at ss_cold.
+
+The 1.2 V mode is the open case. There the pair is nearer strong inversion (common mode 0.54 to 0.66 V), so gm1/Id1 is lower, and the auxiliary latch lets go after a smaller fraction of the fall of Vi. A next attempt should time the auxiliary head from the fall of Vi rather than from the clock, or lower the common mode that the pair sees in that mode.
 
 ## Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
-| About 1 mV of hysteresis on the first cut | the SR latch's NAND inputs loaded Vout with a Miller capacitance that depended on the held decision | the SR latch sees Vout only through two inverters |
-| Offset sigma about 9 mV (ramp testbench, 5 ns clock), a 40 / 8 um input pair did not switch within ±20 mV | the main latch regenerated on the mismatch of M12 and M2 before the input pair had built a difference on Vi | M32 stronger and S3 weaker, so Vout is clamped until the auxiliary latch decides, and a weak M23 (offset still 7.5 to 9.9 mV, open) |
-| Vi 0.1 to 0.18 V above VDDR at the clock edge | channel charge of S1 on a Vi node of about 10 fF | S1 reduced to 0.4 / 0.13 um |
+| About 1 mV of hysteresis on the first cut | the SR latch's NAND inputs loaded Vout with a Miller capacitance that depended on the held decision | the output latch sees Vout only through two inverters |
+| Offset sigma about 9 mV, a 40 / 8 um input pair did not switch within ±20 mV | the main latch regenerated on the mismatch of M12 and M2 before the input pair had built a difference on Vi | M32 stronger and S3 weaker, so Vout is clamped until the auxiliary latch decides |
+| Half of the delay after the decision (1.46 ns at ss_cold, 1.08 V) | inverter, SR latch on VDDR, output shifter and NOR in series | set-reset latch on VDDL driven through NMOS by the decision inverters |
+| M23 the largest share of the offset (6.9 mV at 0.85 V) | a 0.06 um² nMOS held on by Vout in parallel with M13 during the whole fall of Vi | M23 as a pMOS from the auxiliary head, off until Vout falls |
+| Auxiliary head 0.2 to 0.5 ns after the tails | the shifter's complement output rises through its weak pull-up | local inverter on VDDR |
+| Same-type reading never decides | no device restores the losing node of either stage | not kept (attempt 4) |
+| Vi 0.1 to 0.2 V above VDDR at the clock edge | channel charge of S1, and the input pair's channel, which forms as the tail falls and draws charge from Vi (halving S1 did not change the rise) | S1 reduced to 0.4 / 0.13 um; the pair's share is open and costs about 0.1 ns at ss_cold, 1.08 V |
+| The offset search read ±32 mV for a sample beyond its reach | the sum of the steps bounded the result | the measure fails when the search never turned back |
 | Offset testbench at 19 CPU-s a run | an 80-decision ramp | successive-approximation search of 8 decisions |
-| `.meas ... at={tstop}` failed with "out of interval" | the measure point fell on the end of the transient | measured 1 ns before the end |
+| `.meas ... at={tstop}` failed with "out of interval" | the measure point fell on the end of the transient | measured before the end |

@@ -6,7 +6,7 @@ The SAR logic (`rtl/sar_logic.sv`) runs the column from the 1.2 V logic rail. It
 
 | Port | Direction | Meaning |
 |---|---|---|
-| clk, rst_n | in | SAR clock (200 MHz in the 1.2 V mode, 50 MHz in the 0.9 V mode), asynchronous reset |
+| clk, rst_n | in | SAR clock (200 MHz in the 1.2 V mode, 40 MHz in the 0.9 V mode), asynchronous reset |
 | start, act_in[15:0] | in | start of a conversion, activations taken with it |
 | wr, wr_row[3:0], wr_data | in | weight write request |
 | pd_req | in | power-down request, held for as long as the column sleeps |
@@ -27,6 +27,8 @@ A conversion takes eight cycles. The line reset falls on the rising edge that st
 | 3 | decision 1: 16 or DAC to 7 |
 | 4 to 6 | decisions 2 to 4, DAC to the next trial minus one |
 | 7 | decision 5, count and valid, DAC and rows released, line reset |
+
+In the 0.9 V mode the SAR clock runs at 40 MHz, so the eight cycles make the 200 ns conversion with no idle cycle, and the comparator has a 12.5 ns high half. An earlier plan ran 50 MHz with two idle cycles in reset, which cost the simulations two clocked cycles a conversion for nothing.
 
 A count of 16 stops the comparator clock for the rest of the conversion. The comparator clock is `clk` gated by an enable that changes only while `clk` is low, so it carries no glitch. After `pd_req` falls, the logic waits `WAKE_CYCLES` (4) cycles before it takes a start. A start or write during sleep, the wake wait, or a write is refused.
 
