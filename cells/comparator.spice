@@ -9,11 +9,13 @@ xmcn clkrb clkr vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmcp clkrb clkr vddr vddr sg13_lv_pmos w=1.5u l=0.13u
 
 * input stage
-* 8 x 2 um, 16 um2 a device for 1.4 mV; long channel because the kit's VTN falls with length.
-xm1p vip inp tail vss sg13_lv_nmos w=8u l=2u
-xm1n vin inn tail vss sg13_lv_nmos w=8u l=2u
-* Tail below full strength, so the pair sits nearer weak inversion in the 1.2 V mode.
-xs0 tail clkr vss vss sg13_lv_nmos w=2u l=0.13u
+* 20 x 0.8 um, still 16 um2 a device. The wider, shorter pair was faster than 8 x 2 um,
+* and with a larger M13 it also gave the lower offset in the 1.2 V mode.
+xm1p vip inp tail vss sg13_lv_nmos w=20u l=0.8u
+xm1n vin inn tail vss sg13_lv_nmos w=20u l=0.8u
+* Tail below full strength (1.5 um, was 2 um), so the pair sits nearer weak inversion
+* in the 1.2 V mode.
+xs0 tail clkr vss vss sg13_lv_nmos w=1.5u l=0.13u
 * Small S1 because its channel charge lifted Vi above VDDR at the clock edge.
 xs1p vip clkr vddr vddr sg13_lv_pmos w=0.4u l=0.13u
 xs1n vin clkr vddr vddr sg13_lv_pmos w=0.4u l=0.13u
@@ -30,10 +32,11 @@ xs2p voutp clkr vddr vddr sg13_lv_pmos w=1.2u l=0.13u
 xs2n voutn clkr vddr vddr sg13_lv_pmos w=1.2u l=0.13u
 
 * auxiliary pMOS latch, discharged low through M13 while Vi is high
-* M13 at 1.5 / 0.4 um holds Vaux until Vi has fallen further, which is where the
-* input difference on Vi is large; wider would slow Vi.
-xm13p vauxp vip vss vss sg13_lv_nmos w=1.5u l=0.4u
-xm13n vauxn vin vss vss sg13_lv_nmos w=1.5u l=0.4u
+* M13 at 5 / 0.4 um holds Vaux until Vi has fallen to about 0.4 V at 1.08 V,
+* where the input difference on Vi is large. Its gate load on Vi is paid for by the
+* faster input pair.
+xm13p vauxp vip vss vss sg13_lv_nmos w=5u l=0.4u
+xm13n vauxn vin vss vss sg13_lv_nmos w=5u l=0.4u
 * 1 um2 a device for matching
 xm3p vauxp vauxn atail vddr sg13_lv_pmos w=2u l=0.5u
 xm3n vauxn vauxp atail vddr sg13_lv_pmos w=2u l=0.5u

@@ -90,8 +90,8 @@ The landed first cut was read again block by block with some of its benches reru
    * - 11
      - Comparator offset 8.35 mV against 3 mV, with half of the 1.46 ns delay at ss_cold spent after the decision in stages with no gain.
      - fatal
-     - One set-reset latch on VDDL driven through NMOS by the decision inverters, M23 as a pMOS from the auxiliary head, a 16 um² input pair, a wider M13 and a weaker input tail (attempt 5 of the comparator note).
-     - ``comp_offset`` with 30 samples at every corner: 2.44 to 2.99 mV at VDDR 0.85 V, met. ``comp_delay`` at ss_cold: 1.22 ns at 1.08 V and 1.98 ns at 0.85 V.
+     - One set-reset latch on VDDL driven through NMOS by the decision inverters, M23 as a pMOS from the auxiliary head, a 16 um² input pair of 20 / 0.8 um, M13 of 5 / 0.4 um and a weaker input tail (attempts 5 and 6 of the comparator note).
+     - ``comp_offset`` with 30 samples at every corner: 1.67 to 2.28 mV at VDDR 0.85 V and 1.68 to 2.22 mV with VDDR on ``vdd``. ``comp_delay`` at ss_cold: 1.19 ns at 1.08 V and 2.03 ns at 0.85 V.
    * - 12
      - The sleep current was read 1 to 2 us into sleep while VDDR was still falling, so most of the VMID current was charge following VDDR.
      - serious
@@ -106,12 +106,12 @@ The landed first cut was read again block by block with some of its benches reru
      - Each device of the input pair draws its own threshold, so the 8 um² pair gave 2.7 mV alone, and the first cut read 19 % more at ff_hot than at tt.
      - fatal
      - Input pair of 16 um² a device, 30 samples at every corner in an own row, the pair's gate capacitance checked on the step.
-     - Row ``comp_offset_0v85_every_corner``. ``cl_step`` at 0.85 V: 24.7 mV at ss_cold and 24.1 mV at ff_hot.
+     - Row ``comp_offset_0v85_every_corner``. ``cl_step`` at 0.85 V with the 20 / 0.8 um pair: 24.36 mV at ss_cold.
    * - 15
      - Growing the devices whose gates sit on Vi slows Vi and breaks the 1.5 ns delay at ss_cold.
      - fatal
-     - M12 stays at 0.75 / 0.4 um and M13 at 1.5 / 0.4 um; area went to M3, M23 and the input pair.
-     - ``comp_delay`` at ss_cold, 1.08 V: 1.22 ns on the schematic, 0.02 ns over the 1.2 ns left for extraction.
+     - M12 stays at 0.75 / 0.4 um. M13 grew to 5 / 0.4 um only once a wider, shorter input pair had made Vi fall faster; area went to M3, M23 and the input pair.
+     - ``comp_delay`` at ss_cold, 1.08 V: 1.19 ns on the schematic, within the 1.2 ns that leaves room for extraction.
    * - 16
      - The half-cycle loop from the comparator through the routed logic to the DAC does not close at the slow Liberty corner.
      - serious
@@ -126,7 +126,7 @@ The landed first cut was read again block by block with some of its benches reru
      - The offset was measured only with VDDR at 0.85 V, never in the 1.2 V mode.
      - serious
      - ``comp_offset`` runs a second comparator on ``vdd``, with an own row at every corner.
-     - Row ``comp_offset_1v2_every_corner``: 2.95 to 3.88 mV, unmet at four corners, listed in ``signoff/pending``.
+     - Row ``comp_offset_1v2_every_corner``: 1.68 to 2.22 mV at the five corners (2.95 to 3.88 mV before attempt 6).
    * - 19
      - The PMOS halves of the line switches had p+ at VMID, CL and REF in a VDDR well, which forward-biases once VDDR collapses in sleep.
      - serious
@@ -136,4 +136,4 @@ The landed first cut was read again block by block with some of its benches reru
      - The output latch on VDDL must still flip with VDDR at 0.85 V and VDDL at 1.32 V, slow NMOS and fast PMOS, cold.
      - serious
      - Set and reset devices of 3 and 2 um against pull-ups of 0.5 and 1 um.
-     - ``comp_delay`` at sf_cold with vdd_low 0.85 V and vdd_logic 1.32 V: 1.05 ns at ``vdd`` and 1.67 ns at 0.85 V, so no row was needed.
+     - ``comp_delay`` at sf_cold with vdd_low 0.85 V and vdd_logic 1.32 V: 1.02 ns at ``vdd`` and 1.68 ns at 0.85 V, so no row was needed.

@@ -70,7 +70,7 @@ module sar_logic #(
 
     assign free = (mode == IDLE)
                || (mode == CONVERT && phase == 3'd7)
-               || (mode == WRITE && phase == 3'd3)
+               || (mode == WRITE && phase == 3'd2)
                || (mode == WAKE && wait_count == '0);
     assign take_start = free && !pd_req && start;
     assign take_write = free && !pd_req && !start && wr;

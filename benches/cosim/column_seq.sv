@@ -137,7 +137,7 @@ module column_seq (
         wr_data = value;
         weights[row] = value;
         @(negedge clk_level) wr = 1'b0;
-        repeat (3) @(negedge clk_level);
+        repeat (2) @(negedge clk_level);
     endtask
 
     task automatic write_all(input logic [15:0] pattern);

@@ -47,3 +47,7 @@ All figures are from the schematic with estimated wire loads.
 | step per count at VDDC 0.85 V | 25.07 mV | `signoff sim signoff/column.toml cl_step --corner tt` |
 | energy per conversion, all ones | 2.20 pJ | `signoff sim signoff/column.toml column_energy --corner tt` |
 | wake to first correct count | 55 ns | `signoff sim signoff/column.toml wake --corner tt` |
+
+## Mismatch in the whole column
+
+`make column-mismatch` runs `column_1v2` at tt with two fixed-seed mismatch samples of every device (`sweeps/mismatch.toml`, outside CI), with the line switches extracted and the comparator on its schematic. In the run of 2026-12-25 on commit 375ee79 both samples read every count right. The smallest decision margin was 16.05 and 16.38 mV, and no decision settled after its capture edge. The margin is CL − REF at the comparator clock, so it shows the unit caps' mismatch and not the comparator's offset, which is judged by the count itself.

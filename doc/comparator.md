@@ -21,11 +21,11 @@ Vout drives two inverters on VDDR (`decp`, `decn`). They set and reset a latch o
 
 | Device | Size (W/L, um) | Why |
 |---|---|---|
-| M1, M1' | 8 / 2 | 16 um² a device, 1.4 mV for the pair (each device draws its own threshold); long channel for a lower VTN at a common mode of VDDR/2 |
-| S0 | 2 / 0.13 | input tail, below full strength so that the pair stays nearer weak inversion in the 1.2 V mode |
+| M1, M1' | 20 / 0.8 | 16 um² a device, 1.4 mV for the pair (each device draws its own threshold); wider and shorter than the 8 / 2 um of attempt 5, so faster, which pays for M13's gate load |
+| S0 | 1.5 / 0.13 | input tail, below full strength so that the pair stays nearer weak inversion in the 1.2 V mode |
 | S1 | 0.4 / 0.13 | small, because its channel charge lifted Vi above VDDR at the clock edge |
 | M12 | 0.75 / 0.4 | small gate load on Vi |
-| M13 | 1.5 / 0.4 | holds Vaux until Vi has fallen further, where the difference on Vi is larger; twice the first cut's width, which slows Vi a little |
+| M13 | 5 / 0.4 | holds Vaux until Vi has fallen to about 0.4 V at 1.08 V, where the difference on Vi is large |
 | M2 | 1 / 0.3 | main latch; a longer or wider M2 broke through the M32 clamp at 0.85 V |
 | S3 | 2 / 0.13 | weaker than M32, so Vout stays clamped until Vaux rises |
 | S2 | 1.2 / 0.13 | reset of Vout |
@@ -38,40 +38,36 @@ Vout drives two inverters on VDDR (`decp`, `decn`). They set and reset a latch o
 | set, reset | 3 / 0.13, 2 / 0.13 | a VDDR-level gate must beat the latch's VDDL pull-up at VDDR 0.85 V, VDDL 1.32 V, sf, 0 C |
 | latch on VDDL | P 0.5 and 1 / 0.13, N 0.3 / 0.13 | the stronger pull-up on `qb` speeds the falling edge of `dout` |
 
-Vi, Vout and Vaux each carry a 1 fF wire estimate.
+The figures below were taken with a 1 fF wire estimate on each of Vi, Vout and Vaux. The estimates were removed once the comparator was drawn, since its extracted netlist carries the wiring.
 
 ## Results
 
-All figures are from the schematic (transistors). The delay is measured from `clk` to `dout` at 50 % of VDDL for both signs of a 5 mV input, and the worse one is reported. Delays come from `signoff sim signoff/column.toml comp_delay --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2`.
+All figures are from the schematic (transistors, no wire estimates), for the sizes of attempt 6. The delay is measured from `clk` to `dout` at 50 % of VDDL for both signs of a 5 mV input, and the worse one is reported. Delays come from `signoff sim signoff/column.toml comp_delay --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3`, run on 2026-12-25 on the sizes of attempt 6.
 
 | Corner | delay, VDDR = vdd (ns) | delay, VDDR = vdd_low (ns) |
 |---|---|---|
-| tt | 0.96 | 1.48 |
-| ss_cold | 1.22 | 1.98 |
-| ff_hot | 0.89 | 1.28 |
-| sf_cold | 1.09 | 1.67 |
-| fs_hot | 0.94 | 1.41 |
-| sf_cold, VDDR 0.85 V, VDDL 1.32 V | 1.05 | 1.67 |
+| tt | 0.92 | 1.45 |
+| ss_cold | 1.19 | 2.03 |
+| ff_hot | 0.84 | 1.21 |
+| sf_cold | 1.06 | 1.68 |
+| fs_hot | 0.89 | 1.35 |
+| sf_cold, VDDR 0.85 V, VDDL 1.32 V | 1.02 | 1.68 |
 
-The last line is the crossing where the output latch is weakest, run with `--corner sf_cold --at vdd_low=0.85 --at vdd_logic=1.32`. Note that `--at vdd_low=0.85,vdd_logic=1.32` is read as a sweep of `vdd_low` and fails. The delay at ss_cold, 1.08 V is 1.22 ns, within the specification's 1.5 ns but 0.02 ns over the 1.2 ns that a schematic trial should leave for extraction.
+The last line is the crossing where the output latch is weakest, run with `--corner sf_cold --at vdd_low=0.85 --at vdd_logic=1.32`. Note that `--at vdd_low=0.85,vdd_logic=1.32` is read as a sweep of `vdd_low` and fails. The delay at ss_cold, 1.08 V is 1.19 ns, which leaves 0.31 ns of the specification's 1.5 ns for the wiring of the drawn comparator.
 
-Offsets come from `signoff sim signoff/column.toml comp_offset --corner CORNER --samples 30 -j 2`, which sets VDDR of the low-supply instance to 0.85 V at every corner (the specification's row). The second column is the instance on `vdd` (1.2 V mode, 1.08 V at ss_cold and sf_cold, 1.32 V at ff_hot and fs_hot).
+Offsets come from `signoff sim signoff/column.toml comp_offset --corner CORNER --samples 30 --at vdd_low=0.85 -j 2`, which sets VDDR of the low-supply instance to 0.85 V at every corner (the specification's row). The second column is the instance on `vdd` (1.2 V mode, 1.08 V at ss_cold and sf_cold, 1.32 V at ff_hot and fs_hot). These runs were made on a copy of the project with the sizes of attempt 6.
 
 | Corner | sigma at VDDR 0.85 V, 30 samples (mV) | sigma at VDDR = vdd, 30 samples (mV) |
 |---|---|---|
-| tt | 2.62 | 3.28 |
-| ss_cold | 2.46 | 3.08 |
-| ff_hot | 2.95 | 3.88 |
-| sf_cold | 2.44 | 2.95 |
-| fs_hot | 2.99 | 3.86 |
+| tt | 1.78 | 1.87 |
+| ss_cold | 1.70 | 1.80 |
+| ff_hot | 1.98 | 2.18 |
+| sf_cold | 1.67 | 1.68 |
+| fs_hot | 2.28 | 2.22 |
 
-At the corners' own `vdd_low` (`--at vdd_low=0.9` at tt, `--at vdd_low=0.95` at ff_hot, 30 samples) the sigma is 2.67 mV at tt, 0.9 V and 2.91 mV at ff_hot, 0.95 V.
+Both modes meet the specification's 3 mV at every corner, and the 2.3 mV budget too. One fs_hot sample reads 7.87 mV at 0.85 V and carries much of that corner's sigma. Each `comp_offset` sample takes about 4.8 CPU-s (145 CPU-s for 30 samples, two comparators a deck).
 
-The specification's 3 mV at 0.85 V is met at every corner, with little margin at ff_hot and fs_hot, where the 2.3 mV budget is missed. The 1.2 V mode misses 3 mV at every corner except sf_cold.
-
-Each `comp_offset` sample takes about 4.8 CPU-s (145 CPU-s for 30 samples, two comparators a deck).
-
-The input pair's gate capacitance goes into the compute line. `signoff sim signoff/column.toml cl_step --corner ss_cold` and `--corner ff_hot` give 24.7 mV and 24.1 mV a count at 0.85 V (25.2 mV at ss_cold with the first cut), so Cu can stay.
+The input pair's gate capacitance goes into the compute line. With the pair of attempt 6, `signoff sim signoff/column.toml cl_step --corner ss_cold` gives 24.36 mV a count at 0.85 V (24.7 mV with attempt 5, 25.2 mV with the first cut), so Cu can stay.
 
 ## Offset
 
@@ -92,10 +88,11 @@ The timing of the auxiliary head against the fall of Vi sets the offset on each 
 | 3 | scratch runs: weaker S4, larger M13, stronger S0; then a restructuring that was not simulated | 2.9 mV over 6 samples but 1.8 to 2.0 ns delay at ss_cold, 1.08 V; not kept |
 | 4 | same-type reading of Section II.A: M12, M2 and an nMOS M32 (gate Vaux) on tail S3; a pMOS M13 (gate Vi), M3 and M23 on head S4; Vaux reset by NMOS switches; input pair 8 / 2 um, latch devices 1 um² | no decision. Both Vout fall to VSS and both Vaux rise to VDDR together, because neither stage has a device that restores its losing node. `signoff sim ... comp_delay --corner ss_cold` found no edge, and all 8 samples of `comp_offset --corner tt --samples 8` failed the reach guard |
 | 5 | clamp reading kept; the output path replaced by a set-reset latch on VDDL; M23 as a pMOS from the auxiliary head; input pair 8 / 2 um; M13 1.5 / 0.4 um; M3 2 / 0.5 um; S0 2 um; a local clock inverter for S4; wire estimates | the tables above: 2.44 to 2.99 mV at 0.85 V, 2.95 to 3.88 mV at `vdd`, delay 1.22 ns at ss_cold, 1.08 V |
+| 6 | sizes only: input pair 20 / 0.8 um (still 16 um² a device), M13 5 / 0.4 um, S0 1.5 um | the tables above: 1.67 to 2.28 mV at 0.85 V, 1.68 to 2.22 mV at `vdd`, delay 1.19 ns at ss_cold, 1.08 V |
 
 Between attempts 4 and 5 about fifteen scratch variants were run with 8 to 16 samples at tt and `comp_delay` at ss_cold. Larger main-latch devices (M2 2 / 0.5 um, M32 4 / 0.25 um) let the main latch break through the clamp (M2 alone 13 mV at 0.85 V). A weaker M3 (1 / 1 um) added 0.4 ns without lowering the offset, and a larger one (3 / 0.75 um) raised both the offset and the delay. A 16 / 1 um input pair did not decide within the clock's high half at ss_cold.
 
-The 1.2 V mode is the open case. There the pair is nearer strong inversion (common mode 0.54 to 0.66 V), so gm1/Id1 is lower, and the auxiliary latch lets go after a smaller fraction of the fall of Vi. A next attempt should time the auxiliary head from the fall of Vi rather than from the clock, or lower the common mode that the pair sees in that mode.
+Attempt 6 changed only device sizes. The wider pair alone was faster (1.08 ns with 12 / 1.33 um) but raised the offset in both modes, and a larger M13 alone lowered the offset and slowed the comparator. Together the faster pair pays for M13's gate load on Vi. In a nominal run at ss_cold, 1.08 V with a 5 mV input, Vi now rises only 3 mV above VDDR at the clock edge, against about 170 mV before. At 0.82 ns after the edge, as Vaux leaves 0.1 V, Vi has fallen to about 0.38 V with 45 mV between the two sides, against about 0.52 V and 28 mV on attempt 5. We have not separated why the rise of Vi went away. The 8-sample iterations behind this choice (pair, M13, S0, S4 and M3 each varied alone and together) ran on copies of the benches outside the project, and the first six of them still carried 1 fF wire estimates on Vi, Vout and Vaux.
 
 ## Design failures
 
@@ -107,7 +104,8 @@ The 1.2 V mode is the open case. There the pair is nearer strong inversion (comm
 | M23 the largest share of the offset (6.9 mV at 0.85 V) | a 0.06 um² nMOS held on by Vout in parallel with M13 during the whole fall of Vi | M23 as a pMOS from the auxiliary head, off until Vout falls |
 | Auxiliary head 0.2 to 0.5 ns after the tails | the shifter's complement output rises through its weak pull-up | local inverter on VDDR |
 | Same-type reading never decides | no device restores the losing node of either stage | not kept (attempt 4) |
-| Vi 0.1 to 0.2 V above VDDR at the clock edge | channel charge of S1, and the input pair's channel, which forms as the tail falls and draws charge from Vi (halving S1 did not change the rise) | S1 reduced to 0.4 / 0.13 um; the pair's share is open and costs about 0.1 ns at ss_cold, 1.08 V |
+| Vi 0.1 to 0.2 V above VDDR at the clock edge | channel charge of S1, and the input pair's channel, which forms as the tail falls and draws charge from Vi (halving S1 did not change the rise) | S1 reduced to 0.4 / 0.13 um; with the 20 / 0.8 um pair and the weaker S0 of attempt 6 the rise fell to 3 mV, for reasons not separated |
+| One sample of attempt 5 at ss_cold stopped with "timestep too small" on the bench's `vddlow` in the sign-off run | a 2 ohm supply into a few femtofarads of device capacitance; attempt 6 ran all 30 samples at ss_cold without it | open; a trial with 2.4 pF MIM decoupling on the bench supplies changed every sample's draw and read 2.98 mV at ss_cold with every value on the search's step grid (±0.12, ±0.37, ±1.87, ±3.87, ±7.87 mV), which points at the search rather than the comparator; not traced, and the decoupling was not kept |
 | The offset search read ±32 mV for a sample beyond its reach | the sum of the steps bounded the result | the measure fails when the search never turned back |
 | Offset testbench at 19 CPU-s a run | an 80-decision ramp | successive-approximation search of 8 decisions |
 | `.meas ... at={tstop}` failed with "out of interval" | the measure point fell on the end of the transient | measured before the end |

@@ -109,6 +109,16 @@ The specification's limits (1.5 ns at 1.08 V, 4 ns at 0.85 V) are set at the slo
 
 At ss_cold_fast_passives the delay at 1.08 V is within 0.034 ns of the limit, about the same as at ss_cold (1.46 ns in the comparator note), on the schematic. Extraction will add to it. At sf_cold_high_logic the first-cut comparator, whose decision passes from VDDR to VDDL through the shared level shifter, flips normally. Design review finding 20 concerns the planned output latch on VDDL, which was not in the netlist, so this crossing must be run again when the redesign lands. Each run took 6 to 7 s.
 
+The redesigned comparator (attempt 6 of the comparator note, on the schematic) was run again with `signoff sim sweeps/crossings.toml comp_delay -j 3 --out build/crossings/comparator` on 2026-12-25. Its output latch on VDDL flips at sf_cold_high_logic, and every crossing stays below both limits.
+
+| Corner | delay_high_ns | delay_low_ns |
+|---|---|---|
+| ss_cold_high_column | 0.903 | 1.533 |
+| ff_hot_low_column | 1.028 | 1.445 |
+| ss_cold_fast_passives | 1.195 | 2.028 |
+| ff_hot_slow_passives | 0.841 | 1.211 |
+| sf_cold_high_logic | 1.018 | 1.676 |
+
 ### header_wake
 
 The budgets are those of the architecture (section Budgets): VDDR settles within 20 ns of the release, and the header with its shifter leaks at most 15 nA at ff, 70 C, 1.32 V.
@@ -146,7 +156,7 @@ The output reached 100 % of its rail at every corner. The falling output is alwa
 - The whole-column benches, at any crossing.
 - `comp_offset`, and mismatch samples of any bench at the crossings.
 - Extracted netlists, which do not exist yet. Every figure here is from the schematic.
-- The redesigned comparator. `comp_delay` at these crossings, and at sf_cold_high_logic in particular, must be run again on it with `make crossings`.
+- The extracted blocks. The benches ran on the schematics, with the first-cut line switches where the sweep was first run.
 
 ## Problems met
 

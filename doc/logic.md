@@ -30,6 +30,8 @@ A conversion takes eight cycles. The line reset falls on the rising edge that st
 
 In the 0.9 V mode the SAR clock runs at 40 MHz, so the eight cycles make the 200 ns conversion with no idle cycle, and the comparator has a 12.5 ns high half. An earlier plan ran 50 MHz with two idle cycles in reset, which cost the simulations two clocked cycles a conversion for nothing.
 
+A write takes three cycles. The bit lines are driven from the first falling edge, the word line is high from the second to the third, and the bit lines are held until the next falling edge, which already belongs to the next request. The first cut took four cycles a write, with a spare cycle after the bit lines were released.
+
 A count of 16 stops the comparator clock for the rest of the conversion. The comparator clock is `clk` gated by an enable that changes only while `clk` is low, so it carries no glitch. After `pd_req` falls, the logic waits `WAKE_CYCLES` (4) cycles before it takes a start. A start or write during sleep, the wake wait, or a write is refused.
 
 ## Tests
