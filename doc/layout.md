@@ -51,6 +51,85 @@ The schematic column comes from `signoff sim signoff/line_switches.toml reset_se
 
 The run of `signoff run signoff/line_switches.toml -j 2` at 18:35 UTC, after the rule bench had moved to the column's configuration and the planted layout fault had been added, ended in SIGNOFF PASS, with the fault caught by LVS.
 
+## Comparator
+
+The comparator is drawn by `layout/comparator.py` in the same way as the line switches, and `make layout` writes `build/gds/comparator.gds`. It holds the 37 devices of the comparator note (section Circuit), two dummies and the ten devices of its clock shifter. The device sizes sit in a table at the top of the script, and each row lists how many parts a device is drawn in. This is the compact cut. The first cut stood in two long rows around one channel across the whole block, 102 x 22 um, and gave Vi, Vout and Vaux 20 to 33 fF of wiring each.
+
+![Comparator](comparator_layout.png)
+
+The picture is written by `layout/plot.py` (`make layout-plot`), with the same layers as the one above. It does not show Metal4, so the risers between the channels are missing from it.
+
+### Arrangement
+
+The core stands in three rows around the block's axis, each facing a short channel of Metal3 tracks:
+
+| From the bottom | What |
+|---|---|
+| C0 | inp and inn, with the dummies' gates on `vss` |
+| Row P | the input pair, 20 / 0.8 um a device in four quarters of 5 um, gates down into C0 |
+| C1 | tail, Vi from the pair's drains |
+| C1A | Vi for the gates of M12 and M13 |
+| Row A | NMOS of the latch (M2, M12, M13, MI, S3, S0), pins up into C2 |
+| C2 | the latch: Vout, Vaux, the tails, the clocks and the decisions |
+| Row B | PMOS of the latch (M23, M32, M3, S2, S1, MP, S4), pins down into C2 |
+
+The quarters of the pair stand in the order B A A B A B B A (A is M1p) with a dummy at each end, as in the first cut, so both devices have their centroid on the axis and the mirror maps M1p onto M1n. M12 and M13 take their gates down to C1A, just below row A, which keeps Vi off C2. M13 is folded in two 2.5 um halves and S0, S3 and S4 are split into mirrored halves, and LVS merges all of them back.
+
+The latch is drawn for the p side left of the axis and mirrored for the n side with the p and n nets exchanged. The devices on Vout, Vaux and Vi stand next to the axis, so the tracks of each pair reach across it by one or two devices only. In every channel each pair of p and n nets has a grounded track on both sides and one between them, and the stubs of both nets run to the far track of the pair, so both see the same metal.
+
+Nets that reach more than one channel rise on Metal4, which nothing else uses: the tail and Vi from C1 through C1A into C2. S1 and the decision inverter MP meet their Metal4 risers on short Metal3 pieces just below row B. The clock `clkr` has a second track near row B for the gates of S1 and S2, joined to the first by Metal4, so that no stub of row A has to pass one of row B. The shields of C2 end beside the core and reach `vss` through a Metal4 tie on each side. The grounded tracks of C0, C1 and C1A meet a Metal2 strap beyond the left end.
+
+The output latch and NOR on VDDL lie left of the core, and the clock shifter and clock inverter right of it. Each group has its NMOS in row A and its PMOS above them at a lower height than row B, so that they use only the first nine tracks of C2. Stubs, tracks and risers are drawn 0.2 um wide between their vias. Against 0.29 um this took Vout from 19.5 fF to 15.6 fF and `clkr` from 30.9 fF to 24.2 fF on an earlier cut (`signoff extract`). The script stops with the nets' names when two stubs would meet, and the start of row B and a gap before M13 are chosen so that none do.
+
+| Port | Layer | Where |
+|---|---|---|
+| vss | Metal3 | first track of C2, full width |
+| inp, inn | Metal3 | second and fourth track of C0, below the pair |
+| dout, pd | Metal3 | sixth and seventh track of C2, left of the core |
+| vddl | Metal3 | ninth track of C2, left of the core |
+| clk | Metal3 | third track of C2, right of the core |
+| vddr | Metal3 | fifteenth track of C2, over the core |
+
+### Results
+
+All figures come from one run of `signoff run signoff/comparator.toml -j 2` at 19:45 UTC on the layout that `make layout` writes now, with the sizes of `cells/comparator.spice` as of 19:27 UTC (pair 20 / 0.8 um, S0 1.5 um, M13 5 um). The offsets are those of the extracted comparator without mismatch, so they are its systematic offset.
+
+| Check | Result |
+|---|---|
+| Size | 1909.0 um² (LVS figure `comparator.area_um2`), 51.9 x 36.8 um |
+| KLayout DRC, kit deck | no violation (density and antenna rules not run by signoff) |
+| Magic and netgen LVS | match |
+| Extracted wiring capacitance | 162.7 fF in all (`comparator.wiring_fF`), 307.6 fF in the first cut |
+| Own rules, `layout/rules.py` | 0 LU.b errors over 36 N+ areas and 7 ties, 0 wide-metal spacing errors |
+
+The wiring capacitance per node is summed from `build/extracted/comparator.spice`, written by `signoff extract signoff/comparator.toml comparator` on the same layout.
+
+| Node pair | p side | n side | between them | First cut, p side |
+|---|---|---|---|---|
+| inp, inn | 6.40 fF | 6.40 fF | 0.59 fF | 14.58 fF |
+| Vi | 11.25 fF | 11.25 fF | 0.78 fF | 22.61 fF |
+| Vout | 16.21 fF | 16.26 fF | 2.30 fF | 32.94 fF |
+| Vaux | 12.35 fF | 12.35 fF | 1.86 fF | 19.45 fF |
+
+The clock `clkr` carries 21.0 fF and the tail 16.9 fF.
+
+| Row | Corner | Extracted | Limit |
+|---|---|---|---|
+| delay, VDDR = vdd (1.08 V) | ss_cold | 1.84 ns | 1.5 ns, missed |
+| delay, VDDR = vdd_low (0.85 V) | ss_cold | 3.22 ns | 4 ns |
+| offset, VDDR = vdd | tt | -0.12 mV | ±1 mV |
+| offset, VDDR = vdd | ss_cold | -0.10 mV | ±1 mV |
+| offset, VDDR = vdd | ff_hot | -0.12 mV | ±1 mV |
+| offset, VDDR 0.85 V | tt | -0.12 mV | ±1 mV |
+| offset, VDDR 0.85 V | ss_cold | -16.10 mV | ±1 mV, missed |
+| offset, VDDR 0.85 V | ff_hot | -0.12 mV | ±1 mV |
+
+On the schematic with the same sizes and no wiring, the delays at ss_cold are 1.19 ns and 2.03 ns and the offset at VDDR 0.85 V is 0.12 mV (`signoff sim signoff/comparator.toml comp_delay --corner ss_cold --schematic -j 1` and the same for `comp_offset`, 19:38 UTC).
+
+The compact cut halves the wiring and takes 0.9 ns off the delay at 1.08 V, but it still misses 1.5 ns by 0.34 ns. We looked for where the delay goes by removing the wiring capacitors of one group of nets at a time from a copy of signoff's extracted deck and running ngspice on it by hand (ss_cold, on the cut of 19:35 UTC, 1.90 ns with all wiring). Without the wiring of Vi, Vout and Vaux it came to 1.55 ns, without that of the clock nets 1.58 ns, without the decisions, the output latch and `dout` 1.64 ns, and without the three tails 1.79 ns. No single group closes the gap, so the next cut has to shrink all of them, in particular `clkr` and the stubs that cross C2.
+
+As far as we can tell, the offset at ss_cold, VDDR 0.85 V, does not come from a drawn asymmetry. The search ends at -16.1 mV because the comparator decides a -16 mV input the wrong way. In copies of the same run at 19:41 UTC, whose layout differed only by 0.1 um of N-well, the offset comes back to 0.11 to 0.12 mV when the wiring of either the clock nets or of Vi, Vout and Vaux is removed, while removing the couplings that differ between the p and n sides (the decisions to Vout and Vaux, Vaux to `vddr` against `vss`) leaves it at -16.1 mV. We take it for the race that M32 is meant to prevent, in which the main latch regenerates before the input pair has built its difference on Vi, and which the slower wiring lets through at this corner. It should go with the delay.
+
 ## Rule script
 
 The kit's DRC deck as signoff runs it leaves out LU.b and the wide-metal spacing rules, so `layout/rules.py` measures both on a GDS:
@@ -86,3 +165,11 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 | DRC V2.a on the `rst` track | the gate stubs of the input PMOS and of the REF NMOS land 175 nm apart, so their vias merged | a stub that close shares its neighbour's via through a Metal2 bridge |
 | LVS refused the schematic | the wire estimate `cvmid` is an ideal capacitor | removed from `cells/line_switches.spice`, since extraction now gives the wiring |
 | The rule script missed two wide lines side by side | a region separation check between the metal and its own wide part skips overlapping polygons | the check runs on edges, and a test keeps that case |
+| The layout script reported no error and wrote no GDS | `klayout -zz` ends with exit code 0 and no message on `SystemExit` | the script raises `RuntimeError` |
+| The first comparator cut decided a 5 mV input the wrong way at ss_cold, and two of three offset searches found no value | each member of a pair had a different neighbour track, so Vout saw 6.5 fF to `mtail` on one side and 2.4 fF on the other | every pair between two grounded tracks, stubs of both nets to the far track |
+| Offset of -0.6 to -1.7 mV at VDDR = vdd on the second cut | in the order A B B A the mirror maps M1p onto itself, so `vip` and `vin` had different pins, and their capacitance to the inputs differed by 0.28 fF and to the tail by 0.44 fF | the pair in quarters, B A A B A B B A, which the mirror maps onto each other |
+| Delay 2.73 ns at ss_cold, 1.08 V against 1.5 ns | 20 to 33 fF of wiring on Vi, Vout and Vaux in a 60 um wide core | the compact cut, with short channels around the input pair and 0.2 um wires: 1.84 ns, still open |
+| DRC M2.b in the compact cut, twice | two stubs of one net 400 to 470 nm apart (`voutn` to the gates of M2p and M23p) leave a notch or a gap below 0.21 um | the script fills Metal2 between close stubs of one net |
+| DRC M3.d in the compact cut | a Metal3 piece of `clkshb` between two stacked devices was 0.53 um long, 0.106 um² | short pieces grow to 0.8 um |
+| LVS mismatch of M1, S0 and M13 in the middle of the work | `cells/comparator.spice` moved to a 20 / 0.8 um pair, a 1.5 um S0 and a 5 um M13 | the sizes table at the top of the script follows the netlist |
+| Offset -16.1 mV at ss_cold, VDDR 0.85 V, in the compact cut | a -16 mV input is decided the wrong way; 0.11 mV without the wiring of either the clock nets or the pair nets, unchanged without the couplings that differ between p and n | open: a race made visible by the wiring delay, to go with the delay |
