@@ -111,7 +111,7 @@ The landed first cut was read again block by block with some of its benches reru
      - Growing the devices whose gates sit on Vi slows Vi and breaks the 1.5 ns delay at ss_cold.
      - fatal
      - M12 stays at 0.75 / 0.4 um. M13 grew to 5 / 0.4 um only once a wider, shorter input pair had made Vi fall faster; area went to M3, M23 and the input pair.
-     - ``comp_delay`` at ss_cold, 1.08 V: 1.19 ns on the schematic, within the 1.2 ns that leaves room for extraction.
+     - ``comp_delay`` at ss_cold, 1.08 V: 1.19 ns on the schematic, within the 1.2 ns that leaves room for extraction. The drawn comparator reads 1.73 ns extracted, with 10 to 17 fF of wiring on Vi, Vout, Vaux and the clock, so row ``delay_1v08`` of ``signoff/comparator.toml`` is open in ``signoff/pending``.
    * - 16
      - The half-cycle loop from the comparator through the routed logic to the DAC does not close at the slow Liberty corner.
      - serious
@@ -121,7 +121,7 @@ The landed first cut was read again block by block with some of its benches reru
      - A drawn comparator adds a systematic offset that the sigma row does not see.
      - serious
      - Common-centroid input pair and mirrored latch pairs, and an own row on the offset of the extracted comparator without mismatch.
-     - Not built yet; the comparator's layout is listed in ``signoff/pending``.
+     - Rows ``systematic_offset_0v85`` and ``systematic_offset_vdd`` of ``signoff/comparator.toml``: -0.11 to -0.12 mV at tt, ss_cold and ff_hot in both modes on the extracted third layout cut. The second cut, with one channel of tracks across the latch, read -16.1 mV at ss_cold, 0.85 V (layout note).
    * - 18
      - The offset was measured only with VDDR at 0.85 V, never in the 1.2 V mode.
      - serious

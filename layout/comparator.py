@@ -149,32 +149,34 @@ def tap(kind, x, y, width, height):
 # Channels
 # Short channels of Metal3 tracks: C0 below the input pair for its gates, C1 above it for the tail
 # and Vi, and C2 between row A (NMOS, pins up) and row B (PMOS, pins down) for the latch. Each pair
-# of p and n nets has a grounded track on both sides and one between them, and the stubs of both
-# nets run to the far track of the pair, so both see the same metal. Names starting with "shield"
-# are grounded tracks. Tracks are listed from the rows outwards; nets of the outer groups reuse
-# the first tracks of C2 beyond the core.
+# of p and n nets lies between two grounded tracks, in C0 with a third between them, and the
+# stubs of both nets run to the far track of the pair, so both see the same metal. Names starting
+# with "shield" are grounded tracks. Tracks are listed from the rows outwards; nets of the outer
+# groups reuse the first tracks of C2 beyond the core. The mtail and atail nets have no track, as
+# their pins meet on lanes (below).
 C0 = ["vss", "inp", "shield_in", "inn", "shield_in2"]
-C1 = ["tail", "shield_vi0", "vip", "shield_vi1", "vin", "vss"]
+C1 = ["tail", "shield_vi0", "vip", "vin", "vss"]
 # The gates of M12 and M13 come down to tracks of their own above C1, clear of the pair's stubs.
-C1A = ["vip", "shield_vi2", "vin", "shield_vi3"]
+C1A = ["vip", "vin", "shield_vi3"]
 C2 = [
     ["vss"],
     ["decp", "inb"],
     ["decn", "clk"],
-    ["clkr", "q"],
-    ["mtail", "qb", "clkshb"],
-    ["tail", "dout", "n2"],
-    ["shield_vout", "pd", "n1"],
-    ["voutp", "dstack", "clkrb/o"],
-    ["shield_vout2", "vddl", "vddr/o"],
+    # In the core the tracks beside the clock stay empty, and so does the one between clkrb and the
+    # clock's second track. A grounded track beside the clock was slower than an empty one.
+    ["q"],
+    ["clkr", "qb", "clkshb"],
+    ["dout", "n2"],
+    ["tail", "pd", "n1"],
+    ["shield_vout", "clkrb/o"],
+    ["voutp", "vddl", "vddr/o"],
     ["voutn"],
     ["shield_vaux"],
     ["vauxp"],
-    ["shield_vaux2"],
     ["vauxn"],
     ["vddr"],
     ["clkrb"],
-    ["atail"],
+    [],
     ["clkr/b"],
 ]
 # These nets have pins in both rows of the core. The pins of row B reach a second track near row B,
@@ -374,6 +376,75 @@ box(NWELL, core_b_end - 400, ROW_B - 310, -core_b_end + 400, ROW_B + tallest(cor
 box(NWELL, outer_b_left_end + 200, ROW_O - 310, outer_start - 300, ROW_O + tallest(outer_b_left) + 310)
 box(NWELL, -outer_b_right_end - 200, ROW_O - 310, -outer_start + 300, ROW_O + tallest(outer_b_right) + 310)
 
+# Lanes
+# Pins of one net in one row are joined on Metal1 lanes just outside the row, reached from each
+# pin by Metal2, and only the pin nearest the axis goes on to its track. A net whose pins all lie
+# in one row needs no track at all. Lanes are handed out in mirrored pairs, so both sides stay alike.
+LANE_FIRST = 380
+LANE_PITCH = 450
+LANES = 4
+METAL1_SPACE = 180
+lane_pins = {}
+for index, (net, x, y, channel, up) in enumerate(pins):
+    if channel not in ("c2", "c2o") or net in ("vss", "vddr", "vddl") or x == 0:
+        continue
+    row = "a" if y <= 0 else "b" if abs(x) < -outer_start else "o"
+    lane_pins.setdefault((row, net), []).append(index)
+groups = {}
+for (row, net), indices in lane_pins.items():
+    if net not in SWAP and len([p for p in pins if p[0] == net]) == len(indices):
+        groups[row, net, 0] = indices
+        continue
+    for side in (-1, 1):
+        on_side = [i for i in indices if pins[i][1] * side > 0]
+        if len(on_side) > 1:
+            groups[row, net, side] = on_side
+
+
+def interval(key):
+    xs = [pins[i][1] for i in groups[key]]
+    return min(xs) - 2 * PAD - METAL1_SPACE, max(xs) + 2 * PAD + METAL1_SPACE
+
+
+def apart(a, b):
+    return a[1] < b[0] or b[1] < a[0]
+
+
+# Longest groups first; a group that finds no free lane keeps its stubs.
+lane_of = {}
+for key in sorted(groups, key=lambda k: interval(k)[0] - interval(k)[1]):
+    if key in lane_of:
+        continue
+    row, net, side = key
+    mirror = (row, SWAP.get(net, net), -side)
+    pair_keys = [key] + ([mirror] if mirror != key and mirror in groups else [])
+    if len(pair_keys) == 2 and not apart(interval(key), interval(mirror)):
+        continue
+    for lane in range(LANES):
+        taken = [interval(k) for k, v in lane_of.items() if v == lane and k[0] == row]
+        if all(apart(interval(k), other) for k in pair_keys for other in taken):
+            lane_of.update((k, lane) for k in pair_keys)
+            break
+lane_stubs = []
+dropped = set()
+for key, lane in lane_of.items():
+    row, net, side = key
+    offset = LANE_FIRST + LANE_PITCH * lane
+    y_lane = offset if row == "a" else {"b": ROW_B, "o": ROW_O}[row] - offset
+    indices = groups[key]
+    xs = [pins[i][1] for i in indices]
+    box(METAL1, min(xs) - PAD, y_lane - WIRE, max(xs) + PAD, y_lane + WIRE)
+    kept = None if side == 0 else min(indices, key=lambda i: abs(pins[i][1]))
+    # The kept pin runs to the lane as well, since its track may lie nearer the row.
+    for i in indices:
+        _, x, y, _, _ = pins[i]
+        via1_pad(x, y_lane)
+        box(METAL2, x - WIRE, y, x + WIRE, y_lane)
+        lane_stubs.append((net, x, min(y, y_lane) - PAD, max(y, y_lane) + PAD))
+        if i != kept:
+            dropped.add(i)
+pins = [p for i, p in enumerate(pins) if i not in dropped]
+
 # Spans
 nets = {}
 for net, x, y, channel, up in pins:
@@ -458,7 +529,7 @@ for net, x, channels in risers:
         box(VIA3, x - VIA, y - VIA, x + VIA, y + VIA)
 
 # Stubs
-stubs = []
+stubs = list(lane_stubs)
 for (channel, net), points in nets.items():
     y_track = track_y[channel, net]
     low, high = reach.get((channel, net), (y_track, y_track))

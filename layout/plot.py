@@ -8,7 +8,7 @@ PICTURES = {
     "line_switches": ("doc/line_switches.png", 900, 820),
     "comparator": ("doc/comparator_layout.png", 1400, 520),
 }
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (14, 0), (6, 0), (19, 0), (29, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (14, 0), (6, 0), (19, 0), (29, 0), (49, 0), (50, 0)}
 
 for block, (picture, width, height) in PICTURES.items():
     view = pya.LayoutView()

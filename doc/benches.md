@@ -36,7 +36,7 @@ The wake bench starts the column asleep, with VDDC and VDDL at their values from
 
 ## Simulation time
 
-The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supplies ramped over 5 ns, and limit the step to 1 ns (5 ns in `column_0v9`, whose cycles are 25 ns and longer, and 50 ns in `sleep`, where the clock is stopped). The step limit barely matters while the clock runs, since the steps are then set by the clock edges. Over 400 ns of the first cut's program at tt, a 100 ps limit took 103 s, 500 ps took 89 s and 1 ns took 90 s.
+The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supplies ramped over 5 ns, and limit the step to 1 ns in `column_cases`, `column_energy` and `wake`, 2 ns in `column_1v2`, 10 ns in `column_0v9`, whose cycles are 25 ns and longer, and 50 ns in `sleep`, where the clock is stopped. Raising the limit of `column_1v2` from 1 ns to 2 ns left its smallest margin at tt unchanged (16.577 mV), and raising that of `column_0v9` from 5 ns to 10 ns moved it from 12.89 to 12.74 mV. The step limit barely matters while the clock runs, since the steps are then set by the clock edges. Over 400 ns of the first cut's program at tt, a 100 ps limit took 103 s, 500 ps took 89 s and 1 ns took 90 s.
 
 We also tried `set xtrtol=7`, which undoes ngspice's cut of `trtol` from 7 to 1 for circuits with XSPICE devices. It ran `column_1v2` at tt in 275 s instead of 405 s with the same decision margin within 0.03 mV, but other runs then stopped with d_cosim "time reversal" errors, so it is not used. A SAR clock made inside Icarus, which could stop without a second source, was tried only together with `xtrtol=7` and gave the same errors in `column_1v2` and `wake`.
 

@@ -53,11 +53,11 @@ The run of `signoff run signoff/line_switches.toml -j 2` at 18:35 UTC, after the
 
 ## Comparator
 
-The comparator is drawn by `layout/comparator.py` in the same way as the line switches, and `make layout` writes `build/gds/comparator.gds`. It holds the 37 devices of the comparator note (section Circuit), two dummies and the ten devices of its clock shifter. The device sizes sit in a table at the top of the script, and each row lists how many parts a device is drawn in. This is the compact cut. The first cut stood in two long rows around one channel across the whole block, 102 x 22 um, and gave Vi, Vout and Vaux 20 to 33 fF of wiring each.
+The comparator is drawn by `layout/comparator.py` in the same way as the line switches, and `make layout` writes `build/gds/comparator.gds`. It holds the 37 devices of the comparator note (section Circuit), two dummies and the ten devices of its clock shifter. The device sizes sit in a table at the top of the script, and each row lists how many parts a device is drawn in. This is the third cut. It keeps the rows and channels of the compact second cut and joins the pins of one net within a row on Metal1 lanes beside the row, so that fewer stubs cross the latch channel. The first cut stood in two long rows around one channel across the whole block, 102 x 22 um, and gave Vi, Vout and Vaux 20 to 33 fF of wiring each.
 
 ![Comparator](comparator_layout.png)
 
-The picture is written by `layout/plot.py` (`make layout-plot`), with the same layers as the one above. It does not show Metal4, so the risers between the channels are missing from it.
+The picture is written by `layout/plot.py` (`make layout-plot`), with the same layers as the one above and Via3 and Metal4 as well. The long horizontal tracks are Metal3, the vertical stubs Metal2, the Metal4 risers green, and the lanes are the short Metal1 lines just outside the rows.
 
 ### Arrangement
 
@@ -70,16 +70,30 @@ The core stands in three rows around the block's axis, each facing a short chann
 | C1 | tail, Vi from the pair's drains |
 | C1A | Vi for the gates of M12 and M13 |
 | Row A | NMOS of the latch (M2, M12, M13, MI, S3, S0), pins up into C2 |
-| C2 | the latch: Vout, Vaux, the tails, the clocks and the decisions |
+| C2 | the latch: Vout, Vaux, the tail, the clocks and the decisions |
 | Row B | PMOS of the latch (M23, M32, M3, S2, S1, MP, S4), pins down into C2 |
 
 The quarters of the pair stand in the order B A A B A B B A (A is M1p) with a dummy at each end, as in the first cut, so both devices have their centroid on the axis and the mirror maps M1p onto M1n. M12 and M13 take their gates down to C1A, just below row A, which keeps Vi off C2. M13 is folded in two 2.5 um halves and S0, S3 and S4 are split into mirrored halves, and LVS merges all of them back.
 
-The latch is drawn for the p side left of the axis and mirrored for the n side with the p and n nets exchanged. The devices on Vout, Vaux and Vi stand next to the axis, so the tracks of each pair reach across it by one or two devices only. In every channel each pair of p and n nets has a grounded track on both sides and one between them, and the stubs of both nets run to the far track of the pair, so both see the same metal.
+The latch is drawn for the p side left of the axis and mirrored for the n side with the p and n nets exchanged. The devices on Vout, Vaux and Vi stand next to the axis, so the tracks of each pair reach across it by one or two devices only. Each pair of p and n nets lies between two grounded tracks, and the stubs of both nets run to the far track of the pair, so both see the same metal. C0 also has a grounded track between `inp` and `inn`. The second cut had one between Vi, Vout and Vaux as well. Without it the two nets of a pair couple more to each other, but each of them less to ground.
+
+Pins of one net in one row meet on Metal1 lanes in the first 2 um outside the row, up to four lanes a row, reached from each pin by Metal2. Only the pin nearest the axis goes on to the net's track. The script hands the lanes out longest group first, and a p net's group and its mirror together, so both sides get the same lane. The tails of the main and the auxiliary latch (`mtail`, `atail`) have all their pins in one row, so they run on a lane across the axis and need no track. That and dropping the grounded tracks between the pairs took C2 from 18 tracks to 14. We then spent three of them on distance for the clock. In the core the tracks on both sides of `clkr` carry no net, and neither does the one between `clkrb` and the clock's second track near row B, so C2 has 17 tracks. The tail and `clkrb` move against the clock at its edge, which weighs their coupling to it up to twice. The table lists the steps, each from `signoff extract` and `signoff sim signoff/comparator.toml comp_delay --corner ss_cold -j 1`, extracted, between 19:51 and 20:13 UTC.
+
+| Step | Delay at ss_cold, 1.08 V | clkr |
+|---|---|---|
+| second cut | 1.84 ns | 21.0 fF |
+| no grounded track between the nets of Vout and of Vaux | 1.81 ns | 21.0 fF |
+| lanes, no tracks for `mtail` and `atail` | 1.80 ns | 20.3 fF |
+| lanes in the outer groups | 1.77 ns | 20.5 fF |
+| a grounded track between the clock and the tail, four lanes a row | 1.75 ns | 20.1 fF |
+| that track left empty | 1.75 ns | 19.3 fF |
+| no grounded track between `vip` and `vin` in C1 and C1A | 1.74 ns | 19.3 fF |
+| empty tracks on both sides of the clock | 1.73 ns | 17.9 fF |
+| an empty track between `clkrb` and the clock's second track | 1.73 ns | 17.0 fF |
 
 Nets that reach more than one channel rise on Metal4, which nothing else uses: the tail and Vi from C1 through C1A into C2. S1 and the decision inverter MP meet their Metal4 risers on short Metal3 pieces just below row B. The clock `clkr` has a second track near row B for the gates of S1 and S2, joined to the first by Metal4, so that no stub of row A has to pass one of row B. The shields of C2 end beside the core and reach `vss` through a Metal4 tie on each side. The grounded tracks of C0, C1 and C1A meet a Metal2 strap beyond the left end.
 
-The output latch and NOR on VDDL lie left of the core, and the clock shifter and clock inverter right of it. Each group has its NMOS in row A and its PMOS above them at a lower height than row B, so that they use only the first nine tracks of C2. Stubs, tracks and risers are drawn 0.2 um wide between their vias. Against 0.29 um this took Vout from 19.5 fF to 15.6 fF and `clkr` from 30.9 fF to 24.2 fF on an earlier cut (`signoff extract`). The script stops with the nets' names when two stubs would meet, and the start of row B and a gap before M13 are chosen so that none do.
+The output latch and NOR on VDDL lie left of the core, and the clock shifter and clock inverter right of it. Each group has its NMOS in row A and its PMOS above them at a lower height than row B, so that they use only the first nine tracks of C2, and they have lanes of their own. Stubs, tracks and risers are drawn 0.2 um wide between their vias. The script stops with the nets' names when two stubs would meet, lane connections included.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -88,47 +102,71 @@ The output latch and NOR on VDDL lie left of the core, and the clock shifter and
 | dout, pd | Metal3 | sixth and seventh track of C2, left of the core |
 | vddl | Metal3 | ninth track of C2, left of the core |
 | clk | Metal3 | third track of C2, right of the core |
-| vddr | Metal3 | fifteenth track of C2, over the core |
+| vddr | Metal3 | fourteenth track of C2, over the core |
 
 ### Results
 
-All figures come from one run of `signoff run signoff/comparator.toml -j 2` at 19:45 UTC on the layout that `make layout` writes now, with the sizes of `cells/comparator.spice` as of 19:27 UTC (pair 20 / 0.8 um, S0 1.5 um, M13 5 um). The offsets are those of the extracted comparator without mismatch, so they are its systematic offset.
+All figures come from one run of `signoff run signoff/comparator.toml -j 2` at 20:14 UTC on the layout that `make layout` writes now, with the sizes of `cells/comparator.spice` as of 19:27 UTC. The offsets are those of the extracted comparator without mismatch, so they are its systematic offset.
 
 | Check | Result |
 |---|---|
-| Size | 1909.0 um² (LVS figure `comparator.area_um2`), 51.9 x 36.8 um |
+| Size | 1805.3 um² (LVS figure `comparator.area_um2`), 51.9 x 34.8 um (second cut 1909.0 um²) |
 | KLayout DRC, kit deck | no violation (density and antenna rules not run by signoff) |
 | Magic and netgen LVS | match |
-| Extracted wiring capacitance | 162.7 fF in all (`comparator.wiring_fF`), 307.6 fF in the first cut |
+| Extracted wiring capacitance | 142.7 fF in all (`comparator.wiring_fF`), 162.7 fF in the second cut, 307.6 fF in the first |
 | Own rules, `layout/rules.py` | 0 LU.b errors over 36 N+ areas and 7 ties, 0 wide-metal spacing errors |
 
-The wiring capacitance per node is summed from `build/extracted/comparator.spice`, written by `signoff extract signoff/comparator.toml comparator` on the same layout.
+The wiring capacitance per node is summed from `build/extracted/comparator.spice`, written by `signoff extract signoff/comparator.toml comparator` on the same layout. The second cut's figures come from its run of 19:45 UTC.
 
-| Node pair | p side | n side | between them | First cut, p side |
+| Node pair | p side | n side | between them | Second cut, p side |
 |---|---|---|---|---|
-| inp, inn | 6.40 fF | 6.40 fF | 0.59 fF | 14.58 fF |
-| Vi | 11.25 fF | 11.25 fF | 0.78 fF | 22.61 fF |
-| Vout | 16.21 fF | 16.26 fF | 2.30 fF | 32.94 fF |
-| Vaux | 12.35 fF | 12.35 fF | 1.86 fF | 19.45 fF |
+| inp, inn | 6.39 fF | 6.40 fF | 0.59 fF | 6.40 fF |
+| Vi | 10.66 fF | 10.67 fF | 1.47 fF | 11.25 fF |
+| Vout | 14.05 fF | 14.03 fF | 2.69 fF | 16.21 fF |
+| Vaux | 10.82 fF | 10.82 fF | 2.24 fF | 12.35 fF |
 
-The clock `clkr` carries 21.0 fF and the tail 16.9 fF.
+| Node | Third cut | Second cut |
+|---|---|---|
+| clkr | 17.02 fF | 21.03 fF |
+| clkrb | 9.34 fF | 11.53 fF |
+| tail | 14.67 fF | 16.89 fF |
+| mtail | 6.09 fF | 10.39 fF |
+| atail | 8.28 fF | 9.92 fF |
+| decp, decn | 4.94 fF, 6.03 fF | 5.49 fF, 8.59 fF |
+| q, qb | 5.27 fF, 7.33 fF | 5.95 fF, 8.77 fF |
+| dout | 2.90 fF | 4.22 fF |
 
-| Row | Corner | Extracted | Limit |
-|---|---|---|---|
-| delay, VDDR = vdd (1.08 V) | ss_cold | 1.84 ns | 1.5 ns, missed |
-| delay, VDDR = vdd_low (0.85 V) | ss_cold | 3.22 ns | 4 ns |
-| offset, VDDR = vdd | tt | -0.12 mV | ±1 mV |
-| offset, VDDR = vdd | ss_cold | -0.10 mV | ±1 mV |
-| offset, VDDR = vdd | ff_hot | -0.12 mV | ±1 mV |
-| offset, VDDR 0.85 V | tt | -0.12 mV | ±1 mV |
-| offset, VDDR 0.85 V | ss_cold | -16.10 mV | ±1 mV, missed |
-| offset, VDDR 0.85 V | ff_hot | -0.12 mV | ±1 mV |
+| Row | Corner | Extracted | Second cut, extracted | Limit |
+|---|---|---|---|---|
+| delay, VDDR = vdd (1.08 V) | ss_cold | 1.73 ns | 1.84 ns | 1.5 ns, missed |
+| delay, VDDR = vdd_low (0.85 V) | ss_cold | 3.04 ns | 3.22 ns | 4 ns |
+| offset, VDDR = vdd | tt | -0.12 mV | -0.12 mV | ±1 mV |
+| offset, VDDR = vdd | ss_cold | -0.11 mV | -0.10 mV | ±1 mV |
+| offset, VDDR = vdd | ff_hot | -0.12 mV | -0.12 mV | ±1 mV |
+| offset, VDDR 0.85 V | tt | -0.12 mV | -0.12 mV | ±1 mV |
+| offset, VDDR 0.85 V | ss_cold | -0.11 mV | -16.10 mV | ±1 mV |
+| offset, VDDR 0.85 V | ff_hot | -0.12 mV | -0.12 mV | ±1 mV |
 
 On the schematic with the same sizes and no wiring, the delays at ss_cold are 1.19 ns and 2.03 ns and the offset at VDDR 0.85 V is 0.12 mV (`signoff sim signoff/comparator.toml comp_delay --corner ss_cold --schematic -j 1` and the same for `comp_offset`, 19:38 UTC).
 
-The compact cut halves the wiring and takes 0.9 ns off the delay at 1.08 V, but it still misses 1.5 ns by 0.34 ns. We looked for where the delay goes by removing the wiring capacitors of one group of nets at a time from a copy of signoff's extracted deck and running ngspice on it by hand (ss_cold, on the cut of 19:35 UTC, 1.90 ns with all wiring). Without the wiring of Vi, Vout and Vaux it came to 1.55 ns, without that of the clock nets 1.58 ns, without the decisions, the output latch and `dout` 1.64 ns, and without the three tails 1.79 ns. No single group closes the gap, so the next cut has to shrink all of them, in particular `clkr` and the stubs that cross C2.
+The offset at ss_cold, VDDR 0.85 V, is back at -0.11 mV, as the reading of the second cut expected, but it is the outcome of a race, and we have not checked how far this cut is from losing it again. The run fails on the pending row `comparator:spec:systematic_offset_0v85` in `signoff/pending`, which nothing fails under any more.
 
-As far as we can tell, the offset at ss_cold, VDDR 0.85 V, does not come from a drawn asymmetry. The search ends at -16.1 mV because the comparator decides a -16 mV input the wrong way. In copies of the same run at 19:41 UTC, whose layout differed only by 0.1 um of N-well, the offset comes back to 0.11 to 0.12 mV when the wiring of either the clock nets or of Vi, Vout and Vaux is removed, while removing the couplings that differ between the p and n sides (the decisions to Vout and Vaux, Vaux to `vddr` against `vss`) leaves it at -16.1 mV. We take it for the race that M32 is meant to prevent, in which the main latch regenerates before the input pair has built its difference on Vi, and which the slower wiring lets through at this corner. It should go with the delay.
+The delay at 1.08 V still misses 1.5 ns by 0.23 ns. We looked for where it goes on an intermediate state of this cut, with the lanes but before the track above the clock was emptied and the shields between Vi were removed (1.75 ns, `signoff sim signoff/comparator.toml comp_delay --corner ss_cold -j 1` at about 20:01 UTC). We removed the wiring capacitors of one net at a time from a copy of that deck and ran ngspice on it by hand, all extracted, at ss_cold and 1.08 V:
+
+| Wiring removed | Delay | Wiring of that net |
+|---|---|---|
+| none | 1.75 ns | |
+| `clkr` | 1.52 ns | 20.1 fF |
+| `voutp` alone | 1.61 ns | 13.5 fF |
+| `qb` | 1.65 ns | 7.3 fF |
+| `decp` | 1.68 ns | 4.9 fF |
+| `q` | 1.68 ns | 5.3 fF |
+| `tail` | 1.71 ns | 15.5 fF |
+| `clkrb` | 1.72 ns | 10.1 fF |
+| `decn` | 1.72 ns | 7.3 fF |
+| `dout` | 1.73 ns | 2.9 fF |
+
+On a deck of 19:57 UTC (1.80 ns) the delay was 1.04 ns with all wiring capacitors removed, and unchanged with the drain and source areas (ad, as, pd, ps) removed. So the whole gap is wiring. The clock is the largest single part, as it is driven by the shifter's 0.6 / 1.2 um output inverter. Its 17 fF come from two Metal3 tracks of about 27 and 15 um, the Metal4 riser between them and the gate risers of S0, S1, S2 and S3, which the lanes do not shorten. Other changes that we tried did not help and are not in the script. A separate Metal4 riser for the clock on each side, to drop the long track near row B, gave 1.76 ns against 1.75 ns. Lanes for `vddr` gave 1.744 ns against 1.740 ns, and an empty track between `voutp` and `voutn` 1.729 ns against 1.728 ns. S1 and S2 next to the axis in row B took the clock to 17.5 fF but Vout to 14.6 fF, with 1.77 ns, and left `vip` and `vin` 0.3 fF apart. Closer or wider tracks did not help either. With a pitch of 0.5 um in C2 and 0.6 um in C0 and C1 the second cut came to 1.85 ns, and with 0.7 um in C2 to 1.85 ns, against 1.84 ns. Meeting 1.5 ns needs the clock nearer its loads. That calls for the shifter's output stage beside S0 to S3 in the core, or a stronger clock driver in the schematic, and for the output latch nearer the decision inverters.
 
 ## Rule script
 
@@ -168,8 +206,10 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 | The layout script reported no error and wrote no GDS | `klayout -zz` ends with exit code 0 and no message on `SystemExit` | the script raises `RuntimeError` |
 | The first comparator cut decided a 5 mV input the wrong way at ss_cold, and two of three offset searches found no value | each member of a pair had a different neighbour track, so Vout saw 6.5 fF to `mtail` on one side and 2.4 fF on the other | every pair between two grounded tracks, stubs of both nets to the far track |
 | Offset of -0.6 to -1.7 mV at VDDR = vdd on the second cut | in the order A B B A the mirror maps M1p onto itself, so `vip` and `vin` had different pins, and their capacitance to the inputs differed by 0.28 fF and to the tail by 0.44 fF | the pair in quarters, B A A B A B B A, which the mirror maps onto each other |
-| Delay 2.73 ns at ss_cold, 1.08 V against 1.5 ns | 20 to 33 fF of wiring on Vi, Vout and Vaux in a 60 um wide core | the compact cut, with short channels around the input pair and 0.2 um wires: 1.84 ns, still open |
+| Delay 2.73 ns at ss_cold, 1.08 V against 1.5 ns | 20 to 33 fF of wiring on Vi, Vout and Vaux in a 60 um wide core | the compact cut, with short channels around the input pair and 0.2 um wires: 1.84 ns. The third cut, with Metal1 lanes and room around the clock: 1.73 ns, still open, the clock's 17 fF the largest part |
 | DRC M2.b in the compact cut, twice | two stubs of one net 400 to 470 nm apart (`voutn` to the gates of M2p and M23p) leave a notch or a gap below 0.21 um | the script fills Metal2 between close stubs of one net |
 | DRC M3.d in the compact cut | a Metal3 piece of `clkshb` between two stacked devices was 0.53 um long, 0.106 um² | short pieces grow to 0.8 um |
 | LVS mismatch of M1, S0 and M13 in the middle of the work | `cells/comparator.spice` moved to a 20 / 0.8 um pair, a 1.5 um S0 and a 5 um M13 | the sizes table at the top of the script follows the netlist |
-| Offset -16.1 mV at ss_cold, VDDR 0.85 V, in the compact cut | a -16 mV input is decided the wrong way; 0.11 mV without the wiring of either the clock nets or the pair nets, unchanged without the couplings that differ between p and n | open: a race made visible by the wiring delay, to go with the delay |
+| Offset -16.1 mV at ss_cold, VDDR 0.85 V, in the compact cut | a -16 mV input is decided the wrong way. It was 0.11 mV without the wiring of either the clock nets or the pair nets, and unchanged without the couplings that differ between p and n | a race made visible by the wiring delay. It is -0.11 mV in the third cut, with less wiring |
+| LVS found `tail` and `clkrb` open in the third cut | the lanes took every pin of a net in one row for a whole-row lane with no stub, counting only the pins in C2, while the tail also reaches C1 and `clkrb` a track of the outer groups | a net goes without a track only when all its pins anywhere lie in the row |
+| LVS found the gates of S1 open while lanes were tried for the clock near row B | the lane lay further from the row than the track the kept stub ends on | the kept pin also runs on Metal2 down to its lane |
