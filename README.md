@@ -19,28 +19,30 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-Every figure is from transistor-level schematics with estimated wire loads (no block is drawn yet), simulated in ngspice 45 with the PDK's models. Unless a row says otherwise, it comes from the full sign-off run `signoff run signoff/column.toml -j 8` of 2026-12-25 on the circuits of commit 1175e05 (56 minutes on 8 cores; its single-threaded runs add up to 334 minutes), at the corners that the specification sets for the row. Rows whose limit asks for an extracted layout are met on the schematic only; the extraction stays open in the pending list.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit 657c6e2 on 2026-12-25 (33 minutes on 8 cores, at most four sign-off runs at once), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The line switches are drawn and every whole-column bench simulates them extracted. The comparator is drawn too, but its extracted delay misses its row, so the column still simulates the comparator's schematic, and every row that asks for the extracted comparator is met on its schematic only.
 
-| Row | Limit | Result | Bench, corner | Status |
+| Row | Limit | Result | Bench, corners | Status |
 |---|---|---|---|---|
-| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 40 conversions, smallest decision margin 17.25 mV | column_1v2, tt | met |
-| counts_1v2 | 0 count errors, every corner, extracted comparator | 0 errors at all five corners, smallest margin 15.16 mV at ss_cold | column_1v2 | met on the schematic |
-| counts_0v9 | 0 count errors, every corner, extracted comparator | 0 errors at all five corners, smallest margin 12.50 mV at sf_cold | column_0v9 | met on the schematic |
-| cl_step_0v85 | at least 20 mV, extracted | 24.76 mV (ff_hot) to 25.24 mV (ss_cold) | cl_step, five corners | met on the schematic |
-| comp_offset_sigma | at most 3 mV | 8.35 mV at tt (30 samples); 7.48 mV at ss_cold and 9.91 mV at ff_hot from the comparator note's runs | comp_offset | open: unmet after three attempts |
-| comp_delay_1v08 | at most 1.5 ns, extracted | 1.464 ns | comp_delay, ss_cold | met on the schematic |
-| comp_delay_0v85 | at most 4 ns, extracted | 2.476 ns | comp_delay, ss_cold | met on the schematic |
-| energy_1v2 | at most 6 pJ | 2.19 pJ | column_energy, tt | met |
-| sleep_current | at most 150 nA | 69.8 nA | sleep, ff_hot | met |
-| wake_1v2 | at most 80 ns | 55.0 ns at all five corners | wake | met |
+| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 16.58 mV | column_1v2, tt | met |
+| counts_1v2 | 0 count errors, every corner, extracted comparator | 0 errors at all five corners, smallest margin 13.94 mV at ss_cold | column_1v2 | met with the comparator's schematic |
+| counts_0v9 | 0 count errors, every corner, extracted comparator | 0 errors at all five corners, smallest margin 12.02 mV at sf_cold | column_0v9 | met with the comparator's schematic |
+| cl_step_0v85 | at least 20 mV, extracted | 23.74 mV (ff_hot) to 24.36 mV | cl_step, five corners | met with the comparator's schematic |
+| comp_offset_sigma | at most 3 mV | 1.78 mV at tt (30 samples) | comp_offset, tt | met on the schematic |
+| comp_delay_1v08 | at most 1.5 ns, extracted | 1.19 ns on the schematic, 1.73 ns extracted | comp_delay, ss_cold | met on the schematic, missed extracted |
+| comp_delay_0v85 | at most 4 ns, extracted | 2.03 ns on the schematic, 3.04 ns extracted | comp_delay, ss_cold | met, extracted too |
+| energy_1v2 | at most 6 pJ | 2.53 pJ | column_energy, tt | met |
+| sleep_current | at most 150 nA | 29.4 nA once VDDR has settled (VDDC 18.4, VDDL 8.0, VMID 3.0 nA) | sleep, ff_hot | met |
+| wake_1v2 | at most 80 ns | 55 ns at all five corners, the worse of a collapsed rail and a short sleep | wake | met |
 | wake_first_count | 0 errors | 0 at all five corners | wake | met |
 | model_step | within 5 % | | model | open: model not built |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | sar_logic (Icarus) | met |
 | logic_setup_slack, logic_hold_slack, logic_route | no negative slack, no violation | | sar_flow | open: flow not built |
-| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 11.55 mV | column_0v9, tt, 0.8 V | met on the schematic |
-| sleep_current_50na (stretch) | at most 50 nA | 69.8 nA | sleep, ff_hot | missed |
+| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 11.18 mV | column_0v9, tt, 0.8 V | met with the comparator's schematic |
+| sleep_current_50na (stretch) | at most 50 nA | 29.4 nA | sleep, ff_hot | met |
 
-The project adds rows of its own for cases of its design review, all met in the same run: the reset residual after a wake (0.0033 mV at worst, ss_cold), the same with VDDC at 1.32 V and VDDL at 1.08 V (0.45 mV at ss_cold), every weight write at every corner (no error at any of the five corners), and the weights kept through sleep (every count after sleep right at ff_hot).
+The extracted comparator figures come from `signoff/comparator.toml` in the same CI run, which also holds its systematic offset without mismatch within ±0.12 mV at tt, ss_cold and ff_hot in both modes. `signoff/line_switches.toml` signs off the drawn switches (SIGNOFF PASS).
+
+The project adds rows of its own, all met in the same run: the comparator's offset with 30 samples at every corner, 1.67 to 2.28 mV at VDDR 0.85 V and 1.68 to 2.22 mV with VDDR on `vdd`; the step with mismatch on five samples (23.96 mV at worst); the logic-side cases at tt (counts by weights, two all-ones conversions in a row, activations moving mid-conversion, a start refused during a write and during sleep); the reset residual after a wake (0.0039 mV at worst) and with VDDC 1.32 V against VDDL 1.08 V (0.47 mV); every weight write at every corner; the weights kept through a 150 us sleep; and the project's own LU.b and wide-metal spacing measurement on both layouts (no error).
 
 The rows still open are listed, with their best figures and reasons, in [signoff/pending](signoff/pending), which CI prints. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
 
@@ -53,22 +55,24 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog 13 | the SAR logic inside the SPICE benches, and its own testbench |
-| IHP SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models, standard cells and the KLayout PCells |
+| KLayout with its Python module | the layout scripts and the project's rule script |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
 | Python 3 with numpy, scipy, pytest and matplotlib | measurement scripts and their tests (`requirements.txt`) |
 
-One conversion run of the whole column in the 1.2 V mode at the typical corner (SAR logic in Icarus, every analog block as transistors):
+`make` builds the co-simulation programs and the two layouts into `build/`. One conversion run of the whole column in the 1.2 V mode at the typical corner (SAR logic in Icarus, every analog block as transistors):
 
 ```
 make convert
 ```
 
-The tests (pytest for the Python measurement code, the Icarus testbench and reset test of the SAR logic):
+The tests (pytest for the Python measurement code and the rule script, the Icarus testbench and reset test of the SAR logic):
 
 ```
 make test
 ```
 
-The full sign-off, as CI runs it, is `make signoff` (`signoff run signoff/column.toml`). It took 56 minutes on 8 cores in the run above.
+CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/comparator.toml`, `signoff/line_switches.toml`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note) and `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note).
 
 ## Layout of the repository
 
@@ -78,6 +82,8 @@ The full sign-off, as CI runs it, is `make signoff` (`signoff run signoff/column
 | `benches/` | ngspice testbenches, named as the rows they feed, and the measurement script `margin.py` |
 | `benches/cosim/` | the bench-side sequencer that plays each testbench's program around the SAR logic, and the SPICE harness of bridges and kit buffers |
 | `rtl/` | the SAR logic in SystemVerilog |
-| `tests/` | pytest tests, and the Icarus testbench and reset test of the logic |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open rows |
-| `doc/` | design notes, the design review table, design failures and CPU times |
+| `layout/` | the klayout.db scripts of the comparator and the line switches, the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the Icarus testbench and reset test of the logic |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
+| `sweeps/` | configurations of the sweeps that CI does not run |
+| `doc/` | design notes, the design review table, design failures, CPU times and the layout pictures |

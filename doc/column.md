@@ -29,24 +29,25 @@ The DAC units are repeated cap_cmim instances (3.6 x 3.6 um, the half unit 3.6 x
 
 ## Line switches
 
-An NMOS switch of 4 / 0.5 um on each line is gated by `rst` from VDDL, which gives 0.65 V of gate drive at a 0.85 V column supply. A PMOS of 4 / 0.13 um in parallel is gated by `rst` shifted onto VDDR. It carries the reset when VDDC is high and VDDL low, where the NMOS has only 0.42 V of drive (design review case R2). Both lines see identical switches, so their charge injection cancels to first order.
+An NMOS switch of 4 / 0.5 um on each line is gated by `rst` from VDDL, which gives 0.65 V of gate drive at a 0.85 V column supply. A PMOS of 4 / 0.13 um in parallel is gated by `rst` shifted onto VDDR. It carries the reset when VDDC is high and VDDL low, where the NMOS has only 0.42 V of drive (design review case R2). Both lines see identical switches, so their charge injection cancels to first order. The PMOS bodies sit on VDDC rather than VDDR, because in sleep VDDR collapses below VMID and their p+ at VMID, CL and REF would forward-bias into a VDDR well. The switches are drawn mirrored about the CL/REF pair (layout note) and every whole-column bench simulates their extracted netlist.
 
 ## Level shifter
 
 Every logic input that drives a node on VDDR goes through the shared `level_shifter`: an input inverter on the output rail, a cross-coupled pair with 1.2 um pull-downs against weak 0.3 / 0.25 um loads, and buffered true and complement outputs. The input inverter sits on the output rail, so nothing on VDDL stays powered in sleep.
 
-## Results at typical
+## Results
 
-All figures are from the schematic with estimated wire loads.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit 657c6e2 (2026-12-25), with the line switches extracted and the comparator on its schematic. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, and VDDR is its lowest value at a decision.
 
-| Figure | Value | Run |
-|---|---|---|
-| counts 0 to 16 and masking cases, 1.2 V mode | 0 errors in 40 conversions | `signoff sim signoff/column.toml column_1v2 --corner tt` |
-| smallest decision margin, 1.2 V mode | 17.2 mV | same run |
-| counts, 0.9 V mode at 5 MS/s | 0 errors in 40 conversions | `signoff sim signoff/column.toml column_0v9 --corner tt` |
-| step per count at VDDC 0.85 V | 25.07 mV | `signoff sim signoff/column.toml cl_step --corner tt` |
-| energy per conversion, all ones | 2.20 pJ | `signoff sim signoff/column.toml column_energy --corner tt` |
-| wake to first correct count | 55 ns | `signoff sim signoff/column.toml wake --corner tt` |
+| Corner | 1.2 V mode, margin (mV) | VDDR (V) | 0.9 V mode, margin (mV) | VDDR (V) |
+|---|---|---|---|---|
+| tt | 16.58 | 1.184 | 12.74 | 0.900 |
+| ss_cold | 13.94 | 1.053 | 12.11 | 0.850 |
+| ff_hot | 18.22 | 1.312 | 12.89 | 0.950 |
+| sf_cold | 14.88 | 1.063 | 12.02 | 0.850 |
+| fs_hot | 18.20 | 1.302 | 13.24 | 0.950 |
+
+Every count was read right in both modes at every corner, and at 0.8 V and 2 MS/s at tt (margin 11.18 mV). Against these margins, the comparator's offset sigma is 1.67 to 2.28 mV at 0.85 V and 1.68 to 2.22 mV on `vdd` (comparator note), so the smallest margin is more than five sigma in both modes. The step per count at 0.85 V is 23.74 mV at worst (ff_hot), and 2.53 pJ are spent per all-ones conversion at tt.
 
 ## Mismatch in the whole column
 
