@@ -10,7 +10,7 @@ all: cosim layout
 
 include mk/logic.mk
 include mk/layout.mk
-include mk/crossings.mk
+include mk/sweeps.mk
 
 test: cosim
 	$(PYTHON) -m pytest -q

@@ -1,7 +1,12 @@
 # Comparator of one column, drawn with the kit's PCells; run by klayout -zz -r
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import shapes
+from shapes import METAL1, METAL2, METAL3, METAL3_PIN, METAL4, NWELL, PAD, VIA, VIA2, VIA3
 
 OUTPUT = "build/gds/comparator.gds"
 
@@ -48,23 +53,7 @@ SIZES = {
 # The dummies match a quarter of the input pair.
 SIZES["dummy"] = ("nmos", SIZES["m1"][1] // 4, SIZES["m1"][2])
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-NWELL = (31, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-
-# Lengths in nm. Pads are 290 nm square around a 190 nm via, so every via has 50 nm of metal on all sides.
-PAD = 145
-VIA = 95
+# Lengths in nm
 PITCH = 600
 # The long tracks of C0 and C1 lie further apart, where coupling outweighs stub length.
 PAIR_PITCH = 800
@@ -74,76 +63,9 @@ METAL2_SPACE = 210
 WIRE = 100
 VIA_CLEAR = 2 * VIA + 220
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("comparator")
-
-
-def box(layer, x1, y1, x2, y2, trans=db.Trans()):
-    index = layout.layer(*layer)
-    top.shapes(index).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(trans))
-
-
-def via1_pad(x, y, trans=db.Trans()):
-    box(METAL1, x - PAD, y - PAD, x + PAD, y + PAD, trans)
-    box(VIA1, x - VIA, y - VIA, x + VIA, y + VIA, trans)
-    box(METAL2, x - PAD, y - PAD, x + PAD, y + PAD, trans)
-
-
-def device(kind, w, l, trans, riser=True):
-    """Place one MOS PCell with its pins; return the pins in top coordinates.
-
-    In the PCell's own frame the active area spans x 0 to 680 + l and y 0 to w, with the source
-    contacts at x 150 and the drain contacts at x 530 + l. Source and drain pins sit at the top end
-    of the active area. The gate pad sits below it. With a riser, a Metal2 strap takes the gate to
-    x 1060 + l, beside the drain, so that all three pins reach one channel; without, the gate pin
-    is the pad itself and leaves downwards.
-    """
-    pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "ng": 1})
-    top.insert(db.CellInstArray(pcell.cell_index(), trans))
-
-    # gate pad
-    gate_x = 340 + l // 2
-    riser_x = 1060 + l if riser else gate_x
-    half = max(l, 300) // 2
-    box(GATPOLY, gate_x - half, -530, gate_x + half, -180, trans)
-    box(CONT, gate_x - 80, -460, gate_x + 80, -300, trans)
-    box(METAL1, gate_x - PAD, -540, gate_x + PAD, -200, trans)
-    box(VIA1, gate_x - VIA, -475, gate_x + VIA, -285, trans)
-    box(METAL2, gate_x - PAD, -525, riser_x + PAD, -235, trans)
-
-    # source and drain pins
-    # The Metal1 pad reaches 40 nm past the strip end to meet the minimum Metal1 area on 0.3 um devices.
-    for x in (150, 530 + l):
-        box(METAL1, x - PAD, w - 2 * PAD, x + PAD, w + 40, trans)
-        box(VIA1, x - VIA, w - PAD - VIA, x + VIA, w - PAD + VIA, trans)
-        box(METAL2, x - PAD, w - 2 * PAD, x + PAD, w, trans)
-
-    def pin(x, y):
-        point = trans * db.Point(x, y)
-        return point.x, point.y
-
-    return {"s": pin(150, w - PAD), "d": pin(530 + l, w - PAD), "g": pin(riser_x, -380)}
-
-
-def tap(kind, x, y, width, height):
-    """Draw a substrate ("p") or well ("n") tie centred on (x, y); return its pin."""
-    x1, y1 = x - width // 2, y - height // 2
-    box(ACTIV, x1, y1, x1 + width, y1 + height)
-    if kind == "p":
-        box(PSD, x1 - 30, y1 - 30, x1 + width + 30, y1 + height + 30)
-
-    columns = (width - 140 + 180) // 340
-    rows = (height - 140 + 180) // 340
-    cx0 = x - (columns * 340 - 180) // 2
-    cy0 = y - (rows * 340 - 180) // 2
-    for i in range(columns):
-        for j in range(rows):
-            box(CONT, cx0 + 340 * i, cy0 + 340 * j, cx0 + 340 * i + 160, cy0 + 340 * j + 160)
-    box(METAL1, cx0 - 50, cy0 - 50, cx0 + columns * 340 - 130, cy0 + rows * 340 - 130)
-    via1_pad(x, y)
-    return x, y
+drawing = shapes.Drawing("comparator")
+layout, top = drawing.layout, drawing.top
+box, via1_pad, device, tap = drawing.box, drawing.via1_pad, drawing.device, drawing.tap
 
 
 # Channels

@@ -156,10 +156,14 @@ module column_seq (
 
     // The reset is asserted just after time zero, since a variable that starts at 0
     // gives the flops no edge to see.
-    task automatic power_on();
+    task automatic reset_logic();
         #0.001 rst_n = 1'b0;
         repeat (2) @(negedge clk_level);
         rst_n = 1'b1;
+    endtask
+
+    task automatic power_on();
+        reset_logic();
         for (int i = 0; i < WAKE_CYCLES + 2 && !ready; i++)
             @(negedge clk_level);
     endtask
@@ -318,9 +322,7 @@ module column_seq (
     initial begin : program_wake
         weights = 16'hFFFF;
         pd_req  = 1'b1;
-        #0.001 rst_n = 1'b0;
-        repeat (2) @(negedge clk_level);
-        rst_n = 1'b1;
+        reset_logic();
         @(posedge logic_pd);
         @(negedge clk_level) hold_asleep = 1'b0;
         @(negedge clk_level);

@@ -1,4 +1,4 @@
-# Shortest bench of each block at the crossings of the supply, temperature and passive ranges
+# Sweeps outside CI: the crossings of the supply, temperature and passive ranges, and mismatch in the whole column
 
 SIGNOFF ?= signoff
 CROSSINGS_OUT ?= build/crossings

@@ -82,7 +82,7 @@ CI runs `make all`, `make test` and then `signoff run` on every configuration in
 | `benches/` | ngspice testbenches, named as the rows they feed, and the measurement script `margin.py` |
 | `benches/cosim/` | the bench-side sequencer that plays each testbench's program around the SAR logic, and the SPICE harness of bridges and kit buffers |
 | `rtl/` | the SAR logic in SystemVerilog |
-| `layout/` | the klayout.db scripts of the comparator and the line switches, the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
+| `layout/` | the klayout.db scripts of the comparator and the line switches with their shared PCell and tie drawing (`shapes.py`), the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the Icarus testbench and reset test of the logic |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `sweeps/` | configurations of the sweeps that CI does not run |

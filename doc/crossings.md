@@ -2,7 +2,7 @@
 
 The signoff corners move process, supplies, temperature and passives together, so a slow corner always has a low column supply, a low logic rail and slow passives. Some blocks are weakest where these move apart. The NMOS reset switches, for example, get their gate drive from VDDL but pass VMID, which follows VDDC. We therefore run the shortest bench of each block once at the crossings of the ranges, outside CI, and keep the figures here.
 
-The sweep lives in `sweeps/crossings.toml`. It takes the same cells, models and simulator options as `signoff/column.toml`, defines the crossings below as corners of its own, and is run by the target `crossings` of `mk/crossings.mk`. Its one row, the compute-line step, is there because signoff wants a written reason for a deck that never uses `vdd`. It holds the step to the specification's 20 mV. The whole-column benches (`column_1v2`, `column_0v9`, `wake`, `sleep`, `column_energy`) take 5 to 30 minutes each and are not part of the sweep.
+The sweep lives in `sweeps/crossings.toml`. It takes the same cells, models and simulator options as `signoff/column.toml`, defines the crossings below as corners of its own, and is run by the target `crossings` of `mk/sweeps.mk`. Its one row, the compute-line step, is there because signoff wants a written reason for a deck that never uses `vdd`. It holds the step to the specification's 20 mV. The whole-column benches (`column_1v2`, `column_0v9`, `wake`, `sleep`, `column_energy`) take 5 to 30 minutes each and are not part of the sweep.
 
 ## Corners
 
@@ -35,7 +35,7 @@ The power header had no short bench for its wake, and the level shifter had none
 
 ## Runs
 
-The sweep was run once with `make -f mk/crossings.mk crossings` on 2026-12-25 at 17:48 UTC, from commit 1d7fc79 with the working tree as it was then. It took 4 min 38 s of wall time and 9 min 8 s of CPU time on two cores. The target ran these three commands in turn:
+The sweep was run once with `make -f mk/crossings.mk crossings` (the file has since been renamed `mk/sweeps.mk`) on 2026-12-25 at 17:48 UTC, from commit 1d7fc79 with the working tree as it was then. It took 4 min 38 s of wall time and 9 min 8 s of CPU time on two cores. The target ran these three commands in turn:
 
 ```
 signoff sim sweeps/crossings.toml write reset_settle header_wake level_shift cl_step -j 2 --out build/crossings/blocks
