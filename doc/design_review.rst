@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reading and hand calculation, wi
      - About 23 whole-column transients were needed, at 80 CPU-minutes for a deck whose tmax followed a 10 ps print step.
      - serious
      - Explicit tmax in every deck, ``cl_step`` without the logic, and the CPU time of each bench kept in ``doc/cpu_time.md``.
-     - Recorded in the testbench note, section Simulation time. The whole-column runs miss the budget: 22 to 23 minutes a run for ``column_1v2`` and 25 to 31 minutes for ``column_0v9``, with eight runs at once on 8 cores, in the full sign-off run of 2026-12-25.
+     - Recorded in the testbench note, section Simulation time. The first cut missed the budget at 22 to 31 minutes a whole-column run. In the CI run on commit 27ee42d every whole-column run took 370 to 395 s (finding 10).
    * - 8
      - One SAR cycle per decision is too short at 0.85 V, ss, 0 C.
      - serious
@@ -86,7 +86,7 @@ The landed first cut was read again block by block with some of its benches reru
      - A sign-off took 334 CPU-minutes, each whole-column run 22 to 31. On a 2-core CI machine that is about 170 minutes against CI's 120.
      - fatal
      - Each whole-column program reaches every count once with 18 conversions, the logic-side cases run at tt alone in ``column_cases``, the sleep stops the SAR clock source, the 0.9 V mode runs eight cycles of 25 ns a conversion, and the step limit follows the clock.
-     - The CPU time of every run of the final CI run is in the testbench note. Single runs on a loaded machine: ``column_1v2`` 368 to 446 CPU-s, ``column_cases`` 402 CPU-s, ``sleep`` 184 CPU-s, ``wake`` 109 to 139 CPU-s.
+     - CI run on commit 27ee42d (testbench note): whole-column runs 370.4 to 395.3 s against 480, about 116.7 CPU-minutes in all against 150.
    * - 11
      - Comparator offset 8.35 mV against 3 mV, with half of the 1.46 ns delay at ss_cold spent after the decision in stages with no gain.
      - fatal

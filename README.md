@@ -19,7 +19,7 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-The figures come from the CI run `bash .ci/run` on a clean clone of commit 657c6e2 on 2026-12-25 (33 minutes on 8 cores, at most four sign-off runs at once), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The line switches are drawn and every whole-column bench simulates them extracted. The comparator is drawn too, but its extracted delay misses its row, so the column still simulates the comparator's schematic, and every row that asks for the extracted comparator is met on its schematic only.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit 27ee42d on 2026-12-25 (31 minutes on 8 cores, at most four sign-off runs at once), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The line switches are drawn and every whole-column bench simulates them extracted. The comparator is drawn too, but its extracted delay misses its row, so the column still simulates the comparator's schematic, and every row that asks for the extracted comparator is met on its schematic only.
 
 | Row | Limit | Result | Bench, corners | Status |
 |---|---|---|---|---|

@@ -40,28 +40,27 @@ The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supp
 
 We also tried `set xtrtol=7`, which undoes ngspice's cut of `trtol` from 7 to 1 for circuits with XSPICE devices. It ran `column_1v2` at tt in 275 s instead of 405 s with the same decision margin within 0.03 mV, but other runs then stopped with d_cosim "time reversal" errors, so it is not used. A SAR clock made inside Icarus, which could stop without a second source, was tried only together with `xtrtol=7` and gave the same errors in `column_1v2` and `wake`.
 
-The table gives the time of every single-threaded run of the CI run `bash .ci/run` on a clean clone of commit 657c6e2 (2026-12-25, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. The whole CI run took 1987 s, of which the sign-off of `signoff/column.toml` took 1918 s.
+The table gives the time of every single-threaded run of the CI run `bash .ci/run` on a clean clone of commit 27ee42d (2026-12-25, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. The whole CI run took 1841 s, of which the sign-off of `signoff/column.toml` took 1778 s.
 
 | Bench | Runs | Time of each run (s) | Sum (s) |
 |---|---|---|---|
-| column_1v2 | five corners | 402.5 to 433.4 | 2101.2 |
-| column_0v9 | five corners and the 0.8 V stretch run at tt | 404.7 to 421.6 | 2472.1 |
-| column_cases | tt | 340.0 | 340.0 |
-| column_energy | tt | 180.4 | 180.4 |
-| sleep | ff_hot | 152.4 | 152.4 |
-| wake | five corners | 121.9 to 130.7 | 631.4 |
-| cl_step | five corners | 72.3 to 79.8 | 372.3 |
-| cl_step | five mismatch samples at tt | 73.1 to 82.9 | 389.1 |
-| comp_offset | 30 samples at each of five corners | 4.0 to 5.6 | 728.0 |
+| column_1v2 | five corners | 370.4 to 392.7 | 1911.3 |
+| column_0v9 | five corners and the 0.8 V stretch run at tt | 374.1 to 395.3 | 2299.5 |
+| column_cases | tt | 309.2 | 309.2 |
+| column_energy | tt | 167.4 | 167.4 |
+| sleep | ff_hot | 143.5 | 143.5 |
+| wake | five corners | 115.1 to 123.7 | 597.4 |
+| cl_step | five corners | 67.7 to 73.8 | 354.6 |
+| cl_step | five mismatch samples at tt | 64.0 to 82.8 | 382.6 |
+| comp_offset | 30 samples at each of five corners | 3.9 to 5.5 | 687.1 |
 | comp_delay | ss_cold | 4.6 | 4.6 |
-| write | five corners | 13.4 to 16.3 | 73.3 |
-| reset_settle | five corners and the crossing run | 0.2 to 0.3 | 1.4 |
-| the planted fault of `signoff/column.toml` | write at five corners | | 31 (check time) |
-| `signoff/comparator.toml` | comp_delay and comp_offset, extracted | 5.4 to 12.1 | 51.7 |
-| `signoff/line_switches.toml` | reset_settle, extracted | 0.3 to 0.9 | 1.7 |
+| write | five corners | 11.6 to 16.4 | 68.6 |
+| reset_settle | five corners and the crossing run | 0.2 to 0.3 | 1.5 |
+| the planted fault of `signoff/column.toml` | write at five corners | | 26 (check time) |
+| `signoff/comparator.toml` | comp_delay and comp_offset, extracted | 5.0 to 9.0 | 47.2 |
+| `signoff/line_switches.toml` | reset_settle, extracted | 0.3 to 0.8 | 1.5 |
 
-The runs add up to about 7530 s, or 125.5 CPU-minutes, against the budget of 150, and the longest whole-column run takes 433.4 s against 480. A machine with two cores runs two at a time, so the sign-off takes a little over an hour there. This has not been run on such a machine.
-
+The runs add up to about 7000 s, or 116.7 CPU-minutes, against the budget of 150, and the longest whole-column run takes 395.3 s against 480. A machine with two cores runs two at a time, so the sign-off takes about an hour there. This has not been run on such a machine. An earlier CI run on commit 657c6e2, with two other simulations sharing the machine, took 402.5 to 433.4 s a whole-column run and 125.5 CPU-minutes in all.
 
 ## Design failures
 

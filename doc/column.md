@@ -37,7 +37,7 @@ Every logic input that drives a node on VDDR goes through the shared `level_shif
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit 657c6e2 (2026-12-25), with the line switches extracted and the comparator on its schematic. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, and VDDR is its lowest value at a decision.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit 27ee42d (2026-12-25), with the line switches extracted and the comparator on its schematic. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, and VDDR is its lowest value at a decision.
 
 | Corner | 1.2 V mode, margin (mV) | VDDR (V) | 0.9 V mode, margin (mV) | VDDR (V) |
 |---|---|---|---|---|
