@@ -45,7 +45,7 @@ The plan was reviewed before any design work by reading and hand calculation, wi
    * - 7
      - About 23 whole-column transients were needed, at 80 CPU-minutes for a deck whose tmax followed a 10 ps print step.
      - serious
-     - Explicit tmax in every deck, ``cl_step`` without the logic, and the CPU time of each bench kept in ``doc/cpu_time.md``.
+     - Explicit tmax in every deck, ``cl_step`` without the logic, and the CPU time of each bench kept in the testbench note.
      - Recorded in the testbench note, section Simulation time. The first cut missed the budget at 22 to 31 minutes a whole-column run. In the CI run on commit 27ee42d every whole-column run took 370 to 395 s (finding 10).
    * - 8
      - One SAR cycle per decision is too short at 0.85 V, ss, 0 C.
