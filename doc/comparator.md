@@ -13,61 +13,64 @@ The comparator decides whether the compute line (`inp`) is above the replica lin
 | dout | out | VDDL level, 1 when CL > REF, held through the reset half |
 | vddr, vddl, vss | supply | read-out rail, logic rail, ground |
 
-The clock is shifted onto VDDR by the shared `level_shifter`, and a local inverter makes its complement for the auxiliary head S4. While `clk` is low, Vi and Vout are precharged to VDDR and Vaux is pulled to VSS by M13, whose gate (Vi) is then high. The tails S0 and S3 and the head S4 are off, so no current flows in reset.
+The clock is shifted onto VDDR by the comparator's own shifter, whose output inverter drives the five clocked switches, and a local inverter makes the complement for the auxiliary head S4. While `clk` is low, Vi and Vout are precharged to VDDR and Vaux is pulled to VSS by M13, whose gate (Vi) is then high. The tails S0 and S3 and the head S4 are off, so no current flows in reset.
 
 When `clk` rises, the NMOS input pair M1 discharges Vi and Vi' at a rate set by the input difference. The nMOS main latch M2 at Vout and the pMOS auxiliary latch M3 at Vaux sit in parallel between the rails, each with one clocked device, so each needs only one threshold plus two saturation voltages. M13 (nMOS, gate Vi) holds Vaux low until Vi has fallen, and it lets go first on the side whose Vi falls faster. The auxiliary latch then regenerates. The cross stages couple the two latches. M32 (pMOS, gate Vaux of the other side) clamps Vout near VDDR until Vaux rises, so the main latch cannot regenerate on its own mismatch. Once the clamp lets go on one side, M2 and M12 pull that Vout down. M23 (pMOS from the auxiliary head, gate Vout of the other side) then drives the winning Vaux up. Once the decision is made every latch node is at a rail and no current flows.
 
-Vout drives two inverters on VDDR (`decp`, `decn`). They set and reset a latch on VDDL through NMOS devices, and a NOR with `pd` drives `dout`. In reset both inverter outputs are low and the latch holds the decision.
+Vout drives two inverters on VDDR (`decp`, `decn`). They set and reset a latch on VDDL through NMOS devices, and a NOR with `pd` drives `dout`. A low decision also pulls `dout` down straight from `decp`, ahead of the latch. In reset both inverter outputs are low and the latch holds the decision.
 
 | Device | Size (W/L, um) | Why |
 |---|---|---|
 | M1, M1' | 20 / 0.8 | 16 um² a device, 1.4 mV for the pair (each device draws its own threshold); wider and shorter than the 8 / 2 um of attempt 5, so faster, which pays for M13's gate load |
 | S0 | 1.5 / 0.13 | input tail, below full strength so that the pair stays nearer weak inversion in the 1.2 V mode |
-| S1 | 0.4 / 0.13 | small, because its channel charge lifted Vi above VDDR at the clock edge |
-| M12 | 0.75 / 0.4 | small gate load on Vi |
+| S1 | 1.2 / 0.13 | brings Vi back to VDDR within the 2.5 ns reset of the 1.2 V mode (0.4 um gave hysteresis, see below) |
+| M12 | 1.5 / 0.4 | twice the first cut, so the Vi difference outweighs the mismatch of M2 on Vout |
 | M13 | 5 / 0.4 | holds Vaux until Vi has fallen to about 0.4 V at 1.08 V, where the difference on Vi is large |
-| M2 | 1 / 0.3 | main latch; a longer or wider M2 broke through the M32 clamp at 0.85 V |
+| M2 | 2 / 0.5 | main latch; wide for the 14 fF of wiring on Vout, long so that its mismatch stays small |
 | S3 | 2 / 0.13 | weaker than M32, so Vout stays clamped until Vaux rises |
 | S2 | 1.2 / 0.13 | reset of Vout |
 | M3 | 2 / 0.5 | auxiliary latch, 1 um² a device |
 | S4 | 4 / 0.13 | auxiliary head |
 | M32 | 4 / 0.13 | clamps Vout near VDDR while Vaux is low |
 | M23 | 2 / 0.5 (pMOS) | off while Vout is high, so its mismatch has no weight before the decision |
-| clock inverter | 0.5 / 1.5 (N / P) | the shifter's complement output rose 0.2 to 0.5 ns late |
-| decision inverters | 0.6 / 1.2 (N / P) | drive the set and reset devices |
-| set, reset | 3 / 0.13, 2 / 0.13 | a VDDR-level gate must beat the latch's VDDL pull-up at VDDR 0.85 V, VDDL 1.32 V, sf, 0 C |
-| latch on VDDL | P 0.5 and 1 / 0.13, N 0.3 / 0.13 | the stronger pull-up on `qb` speeds the falling edge of `dout` |
+| clock shifter | pull-downs 2 / 0.13, loads 0.3 / 0.25 | beat the loads with a 0.85 V gate against a 1.32 V rail |
+| clock driver | 1.8 / 3.6 (N / P) | about 17 fF of clock wiring in the drawn block |
+| clock inverter | 0.5 / 1.5 (N / P) | a complement taken from the shifter's weak side came 0.2 to 0.5 ns late |
+| decision inverters | 1.2 / 2.4 (N / P) | drive the set and reset devices and 5 to 7 fF of wiring |
+| set, reset | 6 / 0.13, 4 / 0.13 | a VDDR-level gate must beat the latch's VDDL pull-up at VDDR 0.85 V, VDDL 1.32 V, sf, 0 C |
+| latch on VDDL | P 1 and 2 / 0.13, N 0.6 / 0.13 | the stronger pull-up on `qb` speeds the falling edge of `dout` |
+| NOR | N 0.6, P 2.4 / 0.13 | drives `dout` and the logic's input |
+| direct pull-down | 1.2 / 0.13 | takes the latch out of the path of a falling `dout` |
 
 The figures below were taken with a 1 fF wire estimate on each of Vi, Vout and Vaux. The estimates were removed once the comparator was drawn, since its extracted netlist carries the wiring.
 
 ## Results
 
-All figures are from the schematic (transistors, no wire estimates), for the sizes of attempt 6. The delay is measured from `clk` to `dout` at 50 % of VDDL for both signs of a 5 mV input, and the worse one is reported. Delays come from `signoff sim signoff/column.toml comp_delay --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3`, run on 2026-12-25 on the sizes of attempt 6.
+The delay is measured from `clk` to `dout` at 50 % of VDDL for both signs of a 5 mV input, and the worse one is reported. The schematic figures (transistors, no wire estimates) come from `signoff sim signoff/column.toml comp_delay --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --schematic -j 3` on the sizes of attempt 7, run on 2026-12-25 at 22:54 UTC. The extracted figures at ss_cold come from `signoff run signoff/comparator.toml -j 1` on the fourth layout cut, at 22:50 UTC.
 
 | Corner | delay, VDDR = vdd (ns) | delay, VDDR = vdd_low (ns) |
 |---|---|---|
-| tt | 0.92 | 1.45 |
-| ss_cold | 1.19 | 2.03 |
-| ff_hot | 0.84 | 1.21 |
-| sf_cold | 1.06 | 1.68 |
-| fs_hot | 0.89 | 1.35 |
-| sf_cold, VDDR 0.85 V, VDDL 1.32 V | 1.02 | 1.68 |
+| tt | 0.83 | 1.34 |
+| ss_cold | 1.06 | 1.84 |
+| ff_hot | 0.79 | 1.15 |
+| sf_cold | 0.96 | 1.56 |
+| fs_hot | 0.82 | 1.26 |
+| sf_cold, VDDR 0.85 V, VDDL 1.32 V | 0.94 | 1.56 |
+| ss_cold, extracted | 1.38 | 2.54 |
 
-The last line is the crossing where the output latch is weakest, run with `--corner sf_cold --at vdd_low=0.85 --at vdd_logic=1.32`. Note that `--at vdd_low=0.85,vdd_logic=1.32` is read as a sweep of `vdd_low` and fails. The delay at ss_cold, 1.08 V is 1.19 ns, which leaves 0.31 ns of the specification's 1.5 ns for the wiring of the drawn comparator.
+The sf_cold line with VDDL 1.32 V is the crossing where the output latch is weakest, run with `--corner sf_cold --at vdd_low=0.85 --at vdd_logic=1.32`. Note that `--at vdd_low=0.85,vdd_logic=1.32` is read as a sweep of `vdd_low` and fails. The specification's 1.5 ns at ss_cold, 1.08 V is met extracted with 0.12 ns to spare.
 
-Offsets come from `signoff sim signoff/column.toml comp_offset --corner CORNER --samples 30 --at vdd_low=0.85 -j 2`, which sets VDDR of the low-supply instance to 0.85 V at every corner (the specification's row). The second column is the instance on `vdd` (1.2 V mode, 1.08 V at ss_cold and sf_cold, 1.32 V at ff_hot and fs_hot). These runs were made on a copy of the project with the sizes of attempt 6.
+Offsets come from `signoff sim signoff/column.toml comp_offset -j 6` on the schematic of attempt 7 (22:50 UTC), which sets VDDR of the low-supply instance to 0.85 V at every corner (the specification's row). The second column is the instance on `vdd` (1.2 V mode, 1.08 V at ss_cold and sf_cold, 1.32 V at ff_hot and fs_hot).
 
 | Corner | sigma at VDDR 0.85 V, 30 samples (mV) | sigma at VDDR = vdd, 30 samples (mV) |
 |---|---|---|
-| tt | 1.78 | 1.87 |
-| ss_cold | 1.70 | 1.80 |
-| ff_hot | 1.98 | 2.18 |
-| sf_cold | 1.67 | 1.68 |
-| fs_hot | 2.28 | 2.22 |
+| tt | 1.88 | 2.12 |
+| ss_cold | 1.85 | 1.94 |
+| ff_hot | 2.02 | 2.45 |
+| sf_cold | 1.70 | 1.82 |
+| fs_hot | 2.20 | 2.53 |
 
-Both modes meet the specification's 3 mV at every corner, and the 2.3 mV budget too. One fs_hot sample reads 7.87 mV at 0.85 V and carries much of that corner's sigma. Each `comp_offset` sample takes about 4.8 CPU-s (145 CPU-s for 30 samples, two comparators a deck).
-
-The input pair's gate capacitance goes into the compute line. With the pair of attempt 6, `signoff sim signoff/column.toml cl_step --corner ss_cold` gives 24.36 mV a count at 0.85 V (24.7 mV with attempt 5, 25.2 mV with the first cut), so Cu can stay.
+Both modes meet the specification's 3 mV at every corner. The figures of attempt 6 were lower (1.67 to 2.28 mV), but they were read through the hysteresis described below and are not comparable. Each `comp_offset` sample takes about 5 CPU-s (two comparators a deck). In the sign-off the column simulates the extracted comparator, so its offset rows there hold the extracted figures.
 
 ## Offset
 
@@ -75,7 +78,20 @@ The testbench finds the switching point by a successive-approximation search of 
 
 `tests/test_offset_search.py` runs the deck in plain ngspice with behavioural stand-ins for the comparator, the kit buffers, the load and the MIM caps (`tests/cases/comp_offset_standins.spice`). Known offsets of ±7 mV and others on each supply read back within 0.125 mV with their sign, an offset beyond the reach on either instance makes its measure fail, and a deck without a comparator reads nothing.
 
-The gain from the input to Vi is about gm1/Id1 times the fall of Vi before the auxiliary latch lets go. Runs with mismatch on a single group of devices (kit parameter `mm_ok=0` on all others, 6 to 8 samples at tt, scratch runs outside signoff on the same decks) show where the offset comes from. On the first cut with the new output latch, at 0.85 V, the nMOS M23 gave 6.9 mV, M3 5.2, M13 4.6, M2 3.6, the input pair 3.0 and M32 1.3 mV. M23 was a 0.06 um² nMOS held on by Vout during the whole fall of Vi, in parallel with M13. As a pMOS gated by Vout it gives under 0.1 mV. On attempt 5 before its last two changes (S3 2 um, wire estimates), at 1.2 V, the groups give the input pair 1.2, M13 1.6, M3 1.4, M2 0.7 and M32 0.4 mV. Group figures from a few samples share their random draws and do not add up exactly.
+The gain from the input to Vi is about gm1/Id1 times the fall of Vi before the auxiliary latch lets go. Earlier attempts split the offset by running with mismatch on one group of devices at a time (kit parameter `mm_ok=0` on all others). That method does not work in this kit. Turning a device's mismatch off changes the random draws of every device after it in the netlist, so on one fs_hot sample every group alone read under 0.9 mV while all devices together read -11 mV, and turning off the output latch alone moved the other comparator of the deck by 4 mV. The group figures of attempts 1 to 6 are therefore not a reliable split, and the changes made on them were judged by the full 30-sample runs only.
+
+Attempt 7 splits the offset by sensitivity instead. A nominal run (no mismatch) at fs_hot with a 20 mV source in series with the gate of one device gives how far the switching point moves per millivolt of threshold shift of that device. Times the kit's threshold mismatch (3.9 mV um for NMOS, 2.2 mV um for PMOS, over the square root of the gate area) and times the square root of two for the pair of devices, this gives each pair's share. The shares of the sizes that first came out of the delay work (M2 2 / 0.3 um, M12 0.75 / 0.4 um), at 0.85 V, were:
+
+| Devices | Shift of the switching point per mV | Share of the sigma |
+|---|---|---|
+| input pair | 0.99 | 1.36 mV |
+| M2 | 0.36 | 2.58 mV |
+| M32 | 0.28 | 1.19 mV |
+| M13 | 0.20 | 0.78 mV |
+| M3 | 0.25 | 0.78 mV |
+| M12, M23, S1, S2, decision inverters | under 0.04 | under 0.3 mV |
+
+Their sum in quadrature, 3.35 mV, agrees with the 3.41 mV of the 30-sample run on the same sizes. A wide, short M2 regenerates on its own mismatch before M12 has brought the Vi difference onto Vout. With M2 at 2 / 0.5 um and M12 at 1.5 / 0.4 um, the shift per mV of M2 fell to 0.15 and of M32 to 0.15, and the sum to 2.08 mV, against 2.20 mV from the 30 samples. These scratch runs used copies of the sign-off decks outside the project.
 
 The timing of the auxiliary head against the fall of Vi sets the offset on each supply in opposite ways. With the shifter's late complement clock, the 1.2 V offset was 3.6 mV and the 0.85 V offset 4.9 mV (16 samples). With the local inverter they became 6.1 and 3.4 mV. A wider M13 and a weaker S0 brought both down to the present figures, because the auxiliary latch then waits for a larger fall of Vi.
 
@@ -88,7 +104,10 @@ The timing of the auxiliary head against the fall of Vi sets the offset on each 
 | 3 | scratch runs: weaker S4, larger M13, stronger S0; then a restructuring that was not simulated | 2.9 mV over 6 samples but 1.8 to 2.0 ns delay at ss_cold, 1.08 V; not kept |
 | 4 | same-type reading of Section II.A: M12, M2 and an nMOS M32 (gate Vaux) on tail S3; a pMOS M13 (gate Vi), M3 and M23 on head S4; Vaux reset by NMOS switches; input pair 8 / 2 um, latch devices 1 um² | no decision. Both Vout fall to VSS and both Vaux rise to VDDR together, because neither stage has a device that restores its losing node. `signoff sim ... comp_delay --corner ss_cold` found no edge, and all 8 samples of `comp_offset --corner tt --samples 8` failed the reach guard |
 | 5 | clamp reading kept; the output path replaced by a set-reset latch on VDDL; M23 as a pMOS from the auxiliary head; input pair 8 / 2 um; M13 1.5 / 0.4 um; M3 2 / 0.5 um; S0 2 um; a local clock inverter for S4; wire estimates | the tables above: 2.44 to 2.99 mV at 0.85 V, 2.95 to 3.88 mV at `vdd`, delay 1.22 ns at ss_cold, 1.08 V |
-| 6 | sizes only: input pair 20 / 0.8 um (still 16 um² a device), M13 5 / 0.4 um, S0 1.5 um | the tables above: 1.67 to 2.28 mV at 0.85 V, 1.68 to 2.22 mV at `vdd`, delay 1.19 ns at ss_cold, 1.08 V |
+| 6 | sizes only: input pair 20 / 0.8 um (still 16 um² a device), M13 5 / 0.4 um, S0 1.5 um | 1.67 to 2.28 mV at 0.85 V, 1.68 to 2.22 mV at `vdd`, read through 2 to 4 mV of hysteresis; delay 1.19 ns at ss_cold, 1.08 V, 1.73 ns extracted |
+| 7 | own clock shifter with a 1.8 / 3.6 um driver, decision inverters and output latch twice as wide, a direct pull-down of `dout`, S1 1.2 um, M2 2 / 0.5 um, M12 1.5 / 0.4 um | the tables above: 1.70 to 2.20 mV at 0.85 V, 1.82 to 2.53 mV at `vdd`, hysteresis under 0.13 mV; delay 1.06 ns at ss_cold, 1.08 V, 1.38 ns extracted |
+
+Attempt 7 started from the extracted netlist of the third layout cut, with the wiring capacitors of one net at a time removed (layout note, section Comparator) and with devices resized in that netlist. The clock driver three times as wide gave 1.59 ns against 1.73 ns, the decision inverters and output latch twice as wide 0.05 ns each, and M2 twice as wide 0.14 ns. M2 at 2 / 0.3 um took the offset at fs_hot, 0.85 V to 3.3 to 3.4 mV, which the sensitivity split above traced to M2 itself.
 
 Between attempts 4 and 5 about fifteen scratch variants were run with 8 to 16 samples at tt and `comp_delay` at ss_cold. Larger main-latch devices (M2 2 / 0.5 um, M32 4 / 0.25 um) let the main latch break through the clamp (M2 alone 13 mV at 0.85 V). A weaker M3 (1 / 1 um) added 0.4 ns without lowering the offset, and a larger one (3 / 0.75 um) raised both the offset and the delay. A 16 / 1 um input pair did not decide within the clock's high half at ss_cold.
 
@@ -104,8 +123,9 @@ Attempt 6 changed only device sizes. The wider pair alone was faster (1.08 ns wi
 | M23 the largest share of the offset (6.9 mV at 0.85 V) | a 0.06 um² nMOS held on by Vout in parallel with M13 during the whole fall of Vi | M23 as a pMOS from the auxiliary head, off until Vout falls |
 | Auxiliary head 0.2 to 0.5 ns after the tails | the shifter's complement output rises through its weak pull-up | local inverter on VDDR |
 | Same-type reading never decides | no device restores the losing node of either stage | not kept (attempt 4) |
-| Vi 0.1 to 0.2 V above VDDR at the clock edge | channel charge of S1, and the input pair's channel, which forms as the tail falls and draws charge from Vi (halving S1 did not change the rise) | S1 reduced to 0.4 / 0.13 um; with the 20 / 0.8 um pair and the weaker S0 of attempt 6 the rise fell to 3 mV, for reasons not separated |
-| One sample of attempt 5 at ss_cold stopped with "timestep too small" on the bench's `vddlow` in the sign-off run | a 2 ohm supply into a few femtofarads of device capacitance; attempt 6 ran all 30 samples at ss_cold without it | open; a trial with 2.4 pF MIM decoupling on the bench supplies changed every sample's draw and read 2.98 mV at ss_cold with every value on the search's step grid (±0.12, ±0.37, ±1.87, ±3.87, ±7.87 mV), which points at the search rather than the comparator; not traced, and the decoupling was not kept |
+| Vi 0.1 to 0.2 V above VDDR at the clock edge | channel charge of S1, and the input pair's channel, which forms as the tail falls and draws charge from Vi (halving S1 did not change the rise) | S1 reduced to 0.4 / 0.13 um; with the 20 / 0.8 um pair and the weaker S0 of attempt 6 the rise fell to 3 mV, for reasons not separated. Attempt 7 took S1 back to 1.2 um for the precharge (row below), and Vi now rises 13 mV above VDDR at ss_cold, 1.08 V |
+| One sample of attempt 5 at ss_cold stopped with "timestep too small" on the bench's `vddlow` in the sign-off run | a 2 ohm supply into a few femtofarads of device capacitance; attempt 6 ran all 30 samples at ss_cold without it | open; it came back once on an intermediate sizing of attempt 7 and not on the final one. A trial with 2.4 pF MIM decoupling on the bench supplies read every value at ±0.12, ±0.37, ±1.87, ±3.87 or ±7.87 mV, which is the pattern that the hysteresis above gives a search that approaches from one side; the decoupling was not kept |
+| 2 to 4 mV of hysteresis at fs_hot, 0.85 V (attempts 5 and 6): a slow input ramp switched at -4.98 mV going up and -7.20 mV going down on one sample | S1 (0.4 um) left Vi about 0.1 V below VDDR at the next clock edge, and the residue differed by 20 to 40 mV between the two sides according to the last decision, through M13 discharging the winning Vaux | S1 at 1.2 / 0.13 um; the same sample's ramps now agree within the ramp's 0.13 mV step. An equaliser between Vi and Vi' alone left 1.5 mV |
 | The offset search read ±32 mV for a sample beyond its reach | the sum of the steps bounded the result | the measure fails when the search never turned back |
 | Offset testbench at 19 CPU-s a run | an 80-decision ramp | successive-approximation search of 8 decisions |
 | `.meas ... at={tstop}` failed with "out of interval" | the measure point fell on the end of the transient | measured before the end |

@@ -53,7 +53,7 @@ The run of `signoff run signoff/line_switches.toml -j 2` at 18:35 UTC, after the
 
 ## Comparator
 
-The comparator is drawn by `layout/comparator.py` in the same way as the line switches, and `make layout` writes `build/gds/comparator.gds`. It holds the 37 devices of the comparator note (section Circuit), two dummies and the ten devices of its clock shifter. The device sizes sit in a table at the top of the script, and each row lists how many parts a device is drawn in. This is the third cut. It keeps the rows and channels of the compact second cut and joins the pins of one net within a row on Metal1 lanes beside the row, so that fewer stubs cross the latch channel. The first cut stood in two long rows around one channel across the whole block, 102 x 22 um, and gave Vi, Vout and Vaux 20 to 33 fF of wiring each.
+The comparator is drawn by `layout/comparator.py` in the same way as the line switches, and `make layout` writes `build/gds/comparator.gds`. It holds the 46 devices of the comparator note (section Circuit), with its clock shifter, and two dummies. The device sizes sit in a table at the top of the script, and each row lists how many parts a device is drawn in. This is the fourth cut. It has the floorplan of the third, which kept the rows and channels of the compact second cut and joined the pins of one net within a row on Metal1 lanes beside the row, so that fewer stubs cross the latch channel. The fourth cut draws the sizes of attempt 7 in the comparator note, which were chosen on the third cut's extracted netlist. The first cut stood in two long rows around one channel across the whole block, 102 x 22 um, and gave Vi, Vout and Vaux 20 to 33 fF of wiring each.
 
 ![Comparator](comparator_layout.png)
 
@@ -106,52 +106,46 @@ The output latch and NOR on VDDL lie left of the core, and the clock shifter and
 
 ### Results
 
-All figures come from one run of `signoff run signoff/comparator.toml -j 2` at 20:14 UTC on the layout that `make layout` writes now, with the sizes of `cells/comparator.spice` as of 19:27 UTC. The offsets are those of the extracted comparator without mismatch, so they are its systematic offset.
+All figures of the fourth cut come from one run of `signoff run signoff/comparator.toml -j 1` at 22:50 UTC on the layout that `make layout` writes now. The offsets are those of the extracted comparator without mismatch, so they are its systematic offset. The third cut's figures come from its run of 20:14 UTC.
 
-| Check | Result |
-|---|---|
-| Size | 1805.3 um² (LVS figure `comparator.area_um2`), 51.9 x 34.8 um (second cut 1909.0 um²) |
-| KLayout DRC, kit deck | no violation (density and antenna rules not run by signoff) |
-| Magic and netgen LVS | match |
-| Extracted wiring capacitance | 142.7 fF in all (`comparator.wiring_fF`), 162.7 fF in the second cut, 307.6 fF in the first |
-| Own rules, `layout/rules.py` | 0 LU.b errors over 36 N+ areas and 7 ties, 0 wide-metal spacing errors |
-
-The wiring capacitance per node is summed from `build/extracted/comparator.spice`, written by `signoff extract signoff/comparator.toml comparator` on the same layout. The second cut's figures come from its run of 19:45 UTC.
-
-| Node pair | p side | n side | between them | Second cut, p side |
-|---|---|---|---|---|
-| inp, inn | 6.39 fF | 6.40 fF | 0.59 fF | 6.40 fF |
-| Vi | 10.66 fF | 10.67 fF | 1.47 fF | 11.25 fF |
-| Vout | 14.05 fF | 14.03 fF | 2.69 fF | 16.21 fF |
-| Vaux | 10.82 fF | 10.82 fF | 2.24 fF | 12.35 fF |
-
-| Node | Third cut | Second cut |
+| Check | Fourth cut | Third cut |
 |---|---|---|
-| clkr | 17.02 fF | 21.03 fF |
-| clkrb | 9.34 fF | 11.53 fF |
-| tail | 14.67 fF | 16.89 fF |
-| mtail | 6.09 fF | 10.39 fF |
-| atail | 8.28 fF | 9.92 fF |
-| decp, decn | 4.94 fF, 6.03 fF | 5.49 fF, 8.59 fF |
-| q, qb | 5.27 fF, 7.33 fF | 5.95 fF, 8.77 fF |
-| dout | 2.90 fF | 4.22 fF |
+| Size | 1981.1 um² (LVS figure `comparator.area_um2`), 56.9 x 34.8 um | 1805.3 um², 51.9 x 34.8 um |
+| KLayout DRC, kit deck | no violation (density and antenna rules not run by signoff) | no violation |
+| Magic and netgen LVS | match | match |
+| Extracted wiring capacitance | 153.0 fF in all (`comparator.wiring_fF`) | 142.7 fF |
+| Own rules, `layout/rules.py` | 0 LU.b errors over 38 N+ areas and 7 ties, 0 wide-metal spacing errors | 0 and 0 |
 
-| Row | Corner | Extracted | Second cut, extracted | Limit |
+The wiring capacitance per node is summed from `build/extracted/comparator.spice`, written by `signoff extract signoff/comparator.toml comparator` on the same layout.
+
+| Node pair | p side | n side | between them | Third cut, p side |
 |---|---|---|---|---|
-| delay, VDDR = vdd (1.08 V) | ss_cold | 1.73 ns | 1.84 ns | 1.5 ns, missed |
-| delay, VDDR = vdd_low (0.85 V) | ss_cold | 3.04 ns | 3.22 ns | 4 ns |
-| offset, VDDR = vdd | tt | -0.12 mV | -0.12 mV | ±1 mV |
-| offset, VDDR = vdd | ss_cold | -0.11 mV | -0.10 mV | ±1 mV |
-| offset, VDDR = vdd | ff_hot | -0.12 mV | -0.12 mV | ±1 mV |
-| offset, VDDR 0.85 V | tt | -0.12 mV | -0.12 mV | ±1 mV |
-| offset, VDDR 0.85 V | ss_cold | -0.11 mV | -16.10 mV | ±1 mV |
-| offset, VDDR 0.85 V | ff_hot | -0.12 mV | -0.12 mV | ±1 mV |
+| inp, inn | 6.39 fF | 6.40 fF | 0.59 fF | 6.39 fF |
+| Vi | 10.78 fF | 10.79 fF | 1.49 fF | 10.66 fF |
+| Vout | 14.66 fF | 14.64 fF | 2.78 fF | 14.05 fF |
+| Vaux | 10.85 fF | 10.85 fF | 2.24 fF | 10.82 fF |
 
-On the schematic with the same sizes and no wiring, the delays at ss_cold are 1.19 ns and 2.03 ns and the offset at VDDR 0.85 V is 0.12 mV (`signoff sim signoff/comparator.toml comp_delay --corner ss_cold --schematic -j 1` and the same for `comp_offset`, 19:38 UTC).
+| Node | Fourth cut | Third cut |
+|---|---|---|
+| clkr | 18.59 fF | 17.02 fF |
+| clkrb | 9.59 fF | 9.34 fF |
+| tail | 14.72 fF | 14.67 fF |
+| mtail | 6.49 fF | 6.09 fF |
+| atail | 8.28 fF | 8.28 fF |
+| decp, decn | 9.61 fF, 7.64 fF | 4.94 fF, 6.03 fF |
+| q, qb | 7.13 fF, 9.79 fF | 5.27 fF, 7.33 fF |
+| dout | 4.51 fF | 2.90 fF |
 
-The offset at ss_cold, VDDR 0.85 V, is back at -0.11 mV, as the reading of the second cut expected, but it is the outcome of a race, and we have not checked how far this cut is from losing it again. The run fails on the pending row `comparator:spec:systematic_offset_0v85` in `signoff/pending`, which nothing fails under any more.
+| Row | Corner | Fourth cut | Third cut | Limit |
+|---|---|---|---|---|
+| delay, VDDR = vdd (1.08 V) | ss_cold | 1.38 ns | 1.73 ns | 1.5 ns |
+| delay, VDDR = vdd_low (0.85 V) | ss_cold | 2.54 ns | 3.04 ns | 4 ns |
+| offset, VDDR = vdd | tt, ss_cold, ff_hot | -0.12 to -0.10 mV | -0.12 to -0.11 mV | ±1 mV |
+| offset, VDDR 0.85 V | tt, ss_cold, ff_hot | -0.12 to -0.10 mV | -0.12 to -0.11 mV | ±1 mV |
 
-The delay at 1.08 V still misses 1.5 ns by 0.23 ns. We looked for where it goes on an intermediate state of this cut, with the lanes but before the track above the clock was emptied and the shields between Vi were removed (1.75 ns, `signoff sim signoff/comparator.toml comp_delay --corner ss_cold -j 1` at about 20:01 UTC). We removed the wiring capacitors of one net at a time from a copy of that deck and ran ngspice on it by hand, all extracted, at ss_cold and 1.08 V:
+On the schematic with the same sizes and no wiring, the delays at ss_cold are 1.06 ns and 1.84 ns (comparator note, section Results). The wiring still adds about 0.32 ns at 1.08 V, but the stages that drive it are now sized for it.
+
+The third cut missed 1.5 ns by 0.23 ns. We looked for where the delay went on an intermediate state of that cut, with the lanes but before the track above the clock was emptied and the shields between Vi were removed (1.75 ns, `signoff sim signoff/comparator.toml comp_delay --corner ss_cold -j 1` at about 20:01 UTC). We removed the wiring capacitors of one net at a time from a copy of that deck and ran ngspice on it by hand, all extracted, at ss_cold and 1.08 V:
 
 | Wiring removed | Delay | Wiring of that net |
 |---|---|---|
@@ -166,7 +160,7 @@ The delay at 1.08 V still misses 1.5 ns by 0.23 ns. We looked for where it goes 
 | `decn` | 1.72 ns | 7.3 fF |
 | `dout` | 1.73 ns | 2.9 fF |
 
-On a deck of 19:57 UTC (1.80 ns) the delay was 1.04 ns with all wiring capacitors removed, and unchanged with the drain and source areas (ad, as, pd, ps) removed. So the whole gap is wiring. The clock is the largest single part, as it is driven by the shifter's 0.6 / 1.2 um output inverter. Its 17 fF come from two Metal3 tracks of about 27 and 15 um, the Metal4 riser between them and the gate risers of S0, S1, S2 and S3, which the lanes do not shorten. Other changes that we tried did not help and are not in the script. A separate Metal4 riser for the clock on each side, to drop the long track near row B, gave 1.76 ns against 1.75 ns. Lanes for `vddr` gave 1.744 ns against 1.740 ns, and an empty track between `voutp` and `voutn` 1.729 ns against 1.728 ns. S1 and S2 next to the axis in row B took the clock to 17.5 fF but Vout to 14.6 fF, with 1.77 ns, and left `vip` and `vin` 0.3 fF apart. Closer or wider tracks did not help either. With a pitch of 0.5 um in C2 and 0.6 um in C0 and C1 the second cut came to 1.85 ns, and with 0.7 um in C2 to 1.85 ns, against 1.84 ns. Meeting 1.5 ns needs the clock nearer its loads. That calls for the shifter's output stage beside S0 to S3 in the core, or a stronger clock driver in the schematic, and for the output latch nearer the decision inverters.
+On a deck of 19:57 UTC (1.80 ns) the delay was 1.04 ns with all wiring capacitors removed, and unchanged with the drain and source areas (ad, as, pd, ps) removed. So the whole gap was wiring, against stages sized for device loads only. The clock was the largest single part, as it was driven by the shared shifter's 0.6 / 1.2 um output inverter. Its 17 fF come from two Metal3 tracks of about 27 and 15 um, the Metal4 riser between them and the gate risers of S0, S1, S2 and S3, which the lanes do not shorten. Layout changes alone did not close the gap. A separate Metal4 riser for the clock on each side gave 1.76 ns against 1.75 ns, lanes for `vddr` and an empty track between `voutp` and `voutn` gave under 0.01 ns, and S1 and S2 next to the axis in row B took the clock to 17.5 fF but Vout to 14.6 fF, with 1.77 ns. Closer or wider tracks did not help either (1.85 ns with a pitch of 0.5 um or 0.7 um in the second cut, against 1.84 ns). On the third cut's extracted netlist, a clock driver three times as wide gave 1.59 ns, and with the wider decision inverters, output latch and main latch 1.36 ns. The fourth cut draws those sizes, with the offset fixes of attempt 7, and the layout script needed only its device table and rows changed.
 
 ## Rule script
 
@@ -206,7 +200,7 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 | The layout script reported no error and wrote no GDS | `klayout -zz` ends with exit code 0 and no message on `SystemExit` | the script raises `RuntimeError` |
 | The first comparator cut decided a 5 mV input the wrong way at ss_cold, and two of three offset searches found no value | each member of a pair had a different neighbour track, so Vout saw 6.5 fF to `mtail` on one side and 2.4 fF on the other | every pair between two grounded tracks, stubs of both nets to the far track |
 | Offset of -0.6 to -1.7 mV at VDDR = vdd on the second cut | in the order A B B A the mirror maps M1p onto itself, so `vip` and `vin` had different pins, and their capacitance to the inputs differed by 0.28 fF and to the tail by 0.44 fF | the pair in quarters, B A A B A B B A, which the mirror maps onto each other |
-| Delay 2.73 ns at ss_cold, 1.08 V against 1.5 ns | 20 to 33 fF of wiring on Vi, Vout and Vaux in a 60 um wide core | the compact cut, with short channels around the input pair and 0.2 um wires: 1.84 ns. The third cut, with Metal1 lanes and room around the clock: 1.73 ns, still open, the clock's 17 fF the largest part |
+| Delay 2.73 ns at ss_cold, 1.08 V against 1.5 ns | 20 to 33 fF of wiring on Vi, Vout and Vaux in a 60 um wide core | the compact cut, with short channels around the input pair and 0.2 um wires: 1.84 ns. The third cut, with Metal1 lanes and room around the clock: 1.73 ns. The fourth cut, with a clock driver and output stages sized for the wiring: 1.38 ns |
 | DRC M2.b in the compact cut, twice | two stubs of one net 400 to 470 nm apart (`voutn` to the gates of M2p and M23p) leave a notch or a gap below 0.21 um | the script fills Metal2 between close stubs of one net |
 | DRC M3.d in the compact cut | a Metal3 piece of `clkshb` between two stacked devices was 0.53 um long, 0.106 um² | short pieces grow to 0.8 um |
 | LVS mismatch of M1, S0 and M13 in the middle of the work | `cells/comparator.spice` moved to a 20 / 0.8 um pair, a 1.5 um S0 and a 5 um M13 | the sizes table at the top of the script follows the netlist |
