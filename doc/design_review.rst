@@ -110,8 +110,8 @@ The landed first cut was read again block by block with some of its benches reru
    * - 15
      - Growing the devices whose gates sit on Vi slows Vi and breaks the 1.5 ns delay at ss_cold.
      - fatal
-     - M12 stays at 0.75 / 0.4 um. M13 grew to 5 / 0.4 um only once a wider, shorter input pair had made Vi fall faster; area went to M3, M23 and the input pair.
-     - ``comp_delay`` at ss_cold, 1.08 V: 1.19 ns on the schematic, within the 1.2 ns that leaves room for extraction. The drawn comparator reads 1.73 ns extracted, with 10 to 17 fF of wiring on Vi, Vout, Vaux and the clock, so row ``delay_1v08`` of ``signoff/comparator.toml`` is open in ``signoff/pending``.
+     - M13 grew to 5 / 0.4 um only once a wider, shorter input pair had made Vi fall faster. M12 grew to 1.5 / 0.4 um in attempt 7, where it outweighs the mismatch of the wider main latch. The stages after the decision and the clock driver are sized for the wiring of the drawn block.
+     - ``comp_delay`` at ss_cold, 1.08 V: 1.06 ns on the schematic and 1.38 ns extracted on the fourth layout cut (rows ``delay_1v08`` of ``signoff/comparator.toml`` and ``comp_delay_1v08`` of the column, extracted). The third cut read 1.73 ns.
    * - 16
      - The half-cycle loop from the comparator through the routed logic to the DAC does not close at the slow Liberty corner.
      - serious
@@ -121,12 +121,12 @@ The landed first cut was read again block by block with some of its benches reru
      - A drawn comparator adds a systematic offset that the sigma row does not see.
      - serious
      - Common-centroid input pair and mirrored latch pairs, and an own row on the offset of the extracted comparator without mismatch.
-     - Rows ``systematic_offset_0v85`` and ``systematic_offset_vdd`` of ``signoff/comparator.toml``: -0.11 to -0.12 mV at tt, ss_cold and ff_hot in both modes on the extracted third layout cut. The second cut, with one channel of tracks across the latch, read -16.1 mV at ss_cold, 0.85 V (layout note).
+     - Rows ``systematic_offset_0v85`` and ``systematic_offset_vdd`` of ``signoff/comparator.toml``: -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes on the extracted fourth layout cut. The second cut, with one channel of tracks across the latch, read -16.1 mV at ss_cold, 0.85 V (layout note).
    * - 18
      - The offset was measured only with VDDR at 0.85 V, never in the 1.2 V mode.
      - serious
      - ``comp_offset`` runs a second comparator on ``vdd``, with an own row at every corner.
-     - Row ``comp_offset_1v2_every_corner``: 1.68 to 2.22 mV at the five corners (2.95 to 3.88 mV before attempt 6).
+     - Row ``comp_offset_1v2_every_corner``: 1.82 to 2.53 mV at the five corners on the schematic of attempt 7, which also removed 2 to 4 mV of hysteresis that had lowered the readings of attempt 6 (comparator note).
    * - 19
      - The PMOS halves of the line switches had p+ at VMID, CL and REF in a VDDR well, which forward-biases once VDDR collapses in sleep.
      - serious
@@ -135,5 +135,5 @@ The landed first cut was read again block by block with some of its benches reru
    * - 20
      - The output latch on VDDL must still flip with VDDR at 0.85 V and VDDL at 1.32 V, slow NMOS and fast PMOS, cold.
      - serious
-     - Set and reset devices of 3 and 2 um against pull-ups of 0.5 and 1 um.
-     - ``comp_delay`` at sf_cold with vdd_low 0.85 V and vdd_logic 1.32 V: 1.02 ns at ``vdd`` and 1.68 ns at 0.85 V, so no row was needed.
+     - Set and reset devices of 6 and 4 um against pull-ups of 1 and 2 um.
+     - ``comp_delay`` at sf_cold with vdd_low 0.85 V and vdd_logic 1.32 V: 0.94 ns at ``vdd`` and 1.56 ns at 0.85 V on the schematic of attempt 7, so no row was needed.

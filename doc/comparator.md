@@ -95,6 +95,18 @@ Their sum in quadrature, 3.35 mV, agrees with the 3.41 mV of the 30-sample run o
 
 The timing of the auxiliary head against the fall of Vi sets the offset on each supply in opposite ways. With the shifter's late complement clock, the 1.2 V offset was 3.6 mV and the 0.85 V offset 4.9 mV (16 samples). With the local inverter they became 6.1 and 3.4 mV. A wider M13 and a weaker S0 brought both down to the present figures, because the auxiliary latch then waits for a larger fall of Vi.
 
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator's noise is an estimate. `benches/comp_noise.sp` first runs the comparator with a 5 mV input and takes the integration window, from the clock on VDDR to the release of the auxiliary latch (Vaux at 0.1 V). It then biases a copy of the input pair and tail as they stand during the fall of Vi (tail switch on, Vi held at half the rail), runs `.noise` on the difference of the two drain currents, and integrates the input-referred noise from 10 kHz to 1/(2T), the noise bandwidth of an integrator over a window T. Noise below 10 kHz changes slower than a conversion and reads as offset. The latch's noise is left out, because it reaches the input divided by the gain that the pair has built on Vi by the time the latch decides.
+
+| Corner | window at 0.85 V | noise at 0.85 V | window at `vdd` | noise at `vdd` |
+|---|---|---|---|---|
+| tt | 0.89 ns | 0.130 mV | 0.47 ns | 0.134 mV |
+| ss_cold | 1.47 ns | 0.115 mV | 0.68 ns | 0.122 mV |
+| ff_hot | 0.65 ns | 0.150 mV | 0.38 ns | 0.154 mV |
+
+These come from `signoff sim signoff/comparator.toml comp_noise --corner tt,ss_cold,ff_hot -j 3` at 23:05 UTC, extracted. The white part is about 5.5 nV/√Hz at tt and flicker noise reaches 53 nV/√Hz at 10 kHz. Against the smallest decision margin of the column (12 mV in the 0.9 V mode) the estimate is about 80 sigma, so noise does not bear on the counts. Rows `input_noise_estimate` and `input_noise_estimate_vdd` of `signoff/comparator.toml` hold it below 1 mV. The pair and tail in the deck must keep the sizes of `cells/comparator.spice`.
+
 ## Attempts on the offset
 
 | Attempt | Change | Result |

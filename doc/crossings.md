@@ -151,12 +151,25 @@ No row or budget bounds the shifter alone. Its delays belong to the blocks that 
 
 The output reached 100 % of its rail at every corner. The falling output is always the slow edge, because it waits for the weak 0.3 / 0.25 um load PMOS to pull the internal node up. The worst case is slow MOS, 0 C, onto a 0.85 V rail, and the crossings add nothing to it. Each run took about 1 s.
 
+## Second run, on the extracted blocks
+
+Once the comparator and the line switches were drawn, `sweeps/crossings.toml` gained their layout keys and `make crossings` ran again on 2026-12-25 from 23:02 to 23:07 UTC, on commit b06b6e8 (comparator attempt 7, fourth layout cut), with `git diff --stat cells/comparator.spice` printing nothing. `write`, `header_wake` and `level_shift` hold no drawn block and gave the figures above again to the digits shown. The three benches that hold a drawn block changed as follows.
+
+| Corner | reset_residual_mv | residual at 8.5 ns (mV) | step_min_mv | delay_high_ns | delay_low_ns |
+|---|---|---|---|---|---|
+| ss_cold_high_column | 0.474 | 50.4 | 27.08 | 1.014 | 1.839 |
+| ff_hot_low_column | below 0.001 | below 0.001 | 23.60 | 1.203 | 1.737 |
+| ss_cold_fast_passives | below 0.001 | 9.44 | 23.71 | 1.387 | 2.546 |
+| ff_hot_slow_passives | below 0.001 | 0.001 | 26.99 | 0.955 | 1.441 |
+| sf_cold_high_logic | below 0.001 | below 0.001 | 23.98 | 1.212 | 2.090 |
+
+Every figure meets its limit. The reset at ss_cold_high_column settles to 0.47 mV after 25 ns against 2 mV, a little slower than on the schematic, since the extracted lines carry the wiring of both blocks. The step fell by about 1.1 mV at every corner, from the gate capacitance of the larger input pair (20 / 0.8 um since attempt 6, 4 / 2 um in the first run) and from the wiring of the drawn comparator and line switches on CL. At ss_cold_fast_passives the extracted comparator reads 1.387 ns at 1.08 V, against 1.384 ns at ss_cold in the sign-off, and the output latch on VDDL flips at sf_cold_high_logic in 1.21 ns. The whole sweep took about 9 CPU-minutes on two cores.
+
 ## Not run
 
 - The whole-column benches, at any crossing.
 - `comp_offset`, and mismatch samples of any bench at the crossings.
-- Extracted netlists, which do not exist yet. Every figure here is from the schematic.
-- The extracted blocks. The benches ran on the schematics, with the first-cut line switches where the sweep was first run.
+- The first run had no extracted netlist. The second run simulated the drawn comparator and line switches extracted and every other block on its schematic.
 
 ## Problems met
 
