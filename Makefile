@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORES ?= $(shell nproc)
 
-.PHONY: all test convert signoff clean
+.PHONY: all test convert signoff datasheet-plots clean
 
 all: cosim layout
 
@@ -22,6 +22,12 @@ convert: cosim
 
 signoff: all
 	$(SIGNOFF) run signoff/column.toml -j $(CORES)
+
+# plots of the datasheet from a sign-off of the column, plus a delay sweep of their own
+SIGNOFF_DIR ?= build/signoff/column
+
+datasheet-plots:
+	$(PYTHON) doc/plots.py $(SIGNOFF_DIR)
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ import pya
 # block: (picture, width, height) in pixels
 PICTURES = {
     "line_switches": ("doc/line_switches.png", 900, 820),
-    "comparator": ("doc/comparator_layout.png", 1400, 520),
+    "comparator": ("doc/comparator_layout.png", 1000, 640),
 }
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (14, 0), (6, 0), (19, 0), (29, 0), (49, 0), (50, 0)}
 

@@ -12,6 +12,7 @@ Every row of the specification has a plain ngspice deck in `benches/`, named as 
 | cl_step | the array and DAC with all weights 1, driven by kit buffers with no logic, stepped through counts 0 to 16 at `vdd_low` | step_min_mv, step_max_mv, and CL − REF at counts 0 and 16 |
 | comp_offset | two comparators between 705 fF lines fed through 1 kohm, one on `vdd_low` and one on `vdd`, each searched for its switching point | offset_mv and offset_high_mv (signed, one a sample each) |
 | comp_delay | the comparator at 5 mV input of either sign, on `vdd` and `vdd_low` | delay_high_ns, delay_low_ns, and each edge on its own |
+| comp_noise | the comparator's integration window from a transient, then `.noise` on a copy of its input pair and tail biased as during the fall of Vi (in `signoff/comparator.toml`) | window_low_ns, window_high_ns, noise_low_mv and noise_high_mv, an estimate |
 | column_energy | ten all-ones conversions at 25 MS/s | energy_pj (VDDC, VDDL and VMID pins, logic excluded), energy_vddc_pj |
 | sleep | a pattern of weights, 150 us of sleep with the SAR clock stopped, then one conversion after wake | sleep_na once VDDR has settled (sum of the magnitudes per pin), the current of each pin, VDDR settled, the time it took, sleep_count_errors |
 | wake | a start from a collapsed read-out rail, then a count of 0 and a 300 ns sleep, each released with a start held, the first count after each checked | wake_ns (the worse of the two), first_count_errors |
