@@ -11,6 +11,8 @@ all: cosim layout
 include mk/logic.mk
 include mk/layout.mk
 include mk/sweeps.mk
+include mk/model.mk
+include mk/flow.mk
 
 test: cosim
 	$(PYTHON) -m pytest -q

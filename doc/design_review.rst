@@ -115,8 +115,8 @@ The landed first cut was read again block by block with some of its benches reru
    * - 16
      - The half-cycle loop from the comparator through the routed logic to the DAC does not close at the slow Liberty corner.
      - serious
-     - Not built yet, with the OpenROAD flow of the logic.
-     - Listed in ``signoff/pending``.
+     - Both next states of every register that takes a decision are computed from registers a cycle ahead, and ``dout`` selects between them through one kit mux a bit. The SDC gives ``dout`` 1.65 ns after the comparator clock and the column 1.8 ns to settle, and the whole-column benches delay the DAC and row lines by the same 0.7 ns (logic note, section Place and route).
+     - Rows ``logic_setup_slack``, ``logic_hold_slack`` and ``logic_route`` of the bench ``sar_flow``: 0.124 ns setup and 0.155 ns hold slack over the slow and fast Liberty corners with a 5 % derate, 0 violations. The whole-column benches run with the delayed lines.
    * - 17
      - A drawn comparator adds a systematic offset that the sigma row does not see.
      - serious
@@ -126,7 +126,7 @@ The landed first cut was read again block by block with some of its benches reru
      - The offset was measured only with VDDR at 0.85 V, never in the 1.2 V mode.
      - serious
      - ``comp_offset`` runs a second comparator on ``vdd``, with an own row at every corner.
-     - Row ``comp_offset_1v2_every_corner``: 1.82 to 2.53 mV at the five corners on the schematic of attempt 7, which also removed 2 to 4 mV of hysteresis that had lowered the readings of attempt 6 (comparator note).
+     - Row ``comp_offset_1v2_every_corner``: 1.82 to 2.53 mV at the five corners on the schematic of attempt 7, which also removed 2 to 4 mV of hysteresis that had lowered the readings of attempt 6 (comparator note). The model's count-error record (``make model-records``) runs its own 30-sample ``comp_offset`` at the same corner and takes the sigma at both supplies, and ``model_step`` carries no offset (model note).
    * - 19
      - The PMOS halves of the line switches had p+ at VMID, CL and REF in a VDDR well, which forward-biases once VDDR collapses in sleep.
      - serious

@@ -1,7 +1,7 @@
 # SAR logic: Icarus testbench, reset test and the co-simulation programs
 
 LOGIC_RTL      := rtl/sar_logic.sv
-LOGIC_MODEL    := tests/logic/column_model.sv
+LOGIC_MODEL    := model/column_model.sv tests/logic/column_protocol.sv
 LOGIC_BENCHES  := sar_logic_tb sar_reset_tb
 LOGIC_PROGRAMS := column_1v2 column_0v9 column_cases column_energy sleep wake
 LOGIC_FLAGS    := -g2012 -Wall

@@ -3,7 +3,9 @@
 // the DAC steps to full scale, and five comparator decisions follow, the first of which
 // separates a count of 16 before a 4-bit binary search. Everything that reaches the
 // column changes on the falling clock edge, except the release of the line reset, so
-// the column has half a cycle to settle before each comparator clock. Between
+// the column has half a cycle to settle before each comparator clock. The next state of
+// every register that takes a decision is worked out for both values of dout from
+// registers alone, so dout passes one mux on its way to the falling-edge flops. Between
 // conversions the module writes weights one row at a time and puts the read-out rail
 // to sleep, with a wake wait before the next conversion is taken.
 
@@ -63,7 +65,17 @@ module sar_logic #(
     logic                 sixteen;
     logic [3:0]           result;
     logic [3:0]           trial;
-    logic [3:0]           decided;
+
+    // Next state of the decision registers for dout high and for dout low
+    logic [3:0] dac_if_high, dac_if_low;
+    logic [3:0] result_if_high, result_if_low;
+    logic [4:0] count_if_high, count_if_low;
+    logic       sixteen_if_high, sixteen_if_low;
+    logic       compare_if_high, compare_if_low;
+
+    localparam int DECISION_BITS = 15;
+
+    logic [DECISION_BITS-1:0] next_if_high, next_if_low, next_decided;
 
     // Requests, taken at the last edge of a conversion or write as well as in idle
     logic free, take_start, take_write;
@@ -133,10 +145,81 @@ module sar_logic #(
         end
     end
 
-    // Search step
+    // Search step, both outcomes
     always_comb begin
-        decided = dout ? (result | trial) : result;
+        dac_if_high     = dac;
+        dac_if_low      = dac;
+        result_if_high  = result;
+        result_if_low   = result;
+        count_if_high   = count;
+        count_if_low    = count;
+        sixteen_if_high = sixteen;
+        sixteen_if_low  = sixteen;
+        compare_if_high = compare;
+        compare_if_low  = compare;
+
+        if (mode != CONVERT) begin
+            dac_if_high     = '0;
+            dac_if_low      = '0;
+            compare_if_high = 1'b0;
+            compare_if_low  = 1'b0;
+        end else begin
+            case (phase)
+                3'd2: begin
+                    dac_if_high     = 4'd15;
+                    dac_if_low      = 4'd15;
+                    compare_if_high = 1'b1;
+                    compare_if_low  = 1'b1;
+                end
+
+                // A count of 16 ends the search and stops the comparator clock
+                3'd3: begin
+                    sixteen_if_high = 1'b1;
+                    sixteen_if_low  = 1'b0;
+                    compare_if_high = 1'b0;
+                    compare_if_low  = 1'b1;
+                    result_if_high  = '0;
+                    result_if_low   = '0;
+                    dac_if_low      = 4'd7;
+                end
+
+                3'd4, 3'd5, 3'd6:
+                    if (!sixteen) begin
+                        result_if_high = result | trial;
+                        result_if_low  = result;
+                        dac_if_high    = (result | trial | (trial >> 1)) - 4'd1;
+                        dac_if_low     = (result | (trial >> 1)) - 4'd1;
+                    end
+
+                3'd7: begin
+                    count_if_high   = sixteen ? 5'd16 : {1'b0, result | trial};
+                    count_if_low    = sixteen ? 5'd16 : {1'b0, result};
+                    dac_if_high     = '0;
+                    dac_if_low      = '0;
+                    compare_if_high = 1'b0;
+                    compare_if_low  = 1'b0;
+                end
+
+                default: ;
+            endcase
+        end
     end
+
+    // Decision select
+    assign next_if_high = {dac_if_high, result_if_high, count_if_high, sixteen_if_high, compare_if_high};
+    assign next_if_low  = {dac_if_low, result_if_low, count_if_low, sixteen_if_low, compare_if_low};
+
+    // Synthesis gets one kit mux a bit, so that dout cannot be folded into the search
+    // arithmetic or into register enables, and stays one gate away from the flops.
+`ifdef SYNTHESIS
+    for (genvar index = 0; index < DECISION_BITS; index++) begin : decision_select
+        sg13g2_mux2_1 select (
+            .A0(next_if_low[index]), .A1(next_if_high[index]), .S(dout), .X(next_decided[index])
+        );
+    end
+`else
+    assign next_decided = dout ? next_if_high : next_if_low;
+`endif
 
     // Column drive and decisions
     always_ff @(negedge clk or negedge rst_n) begin
@@ -162,53 +245,32 @@ module sar_logic #(
             wl         <= (mode == WRITE && phase == 3'd1) ? 16'd1 << row : '0;
             pd         <= (mode == SLEEP);
             line_close <= (mode == CONVERT && phase == 3'd7);
-            valid      <= 1'b0;
+            valid      <= (mode == CONVERT && phase == 3'd7);
 
-            if (mode != CONVERT) begin
-                dac      <= '0;
+            {dac, result, count, sixteen, compare} <= next_decided;
+
+            if (mode != CONVERT)
                 dac_half <= 1'b0;
-                compare  <= 1'b0;
-            end else begin
-                case (phase)
-                    3'd2: begin
-                        dac      <= 4'd15;
-                        dac_half <= 1'b1;
-                        compare  <= 1'b1;
-                    end
+            else if (phase == 3'd2)
+                dac_half <= 1'b1;
+            else if (phase == 3'd7)
+                dac_half <= 1'b0;
 
-                    // A count of 16 ends the search and stops the comparator clock
-                    3'd3: begin
-                        sixteen <= dout;
-                        compare <= !dout;
-                        result  <= '0;
-                        trial   <= 4'b1000;
-                        if (!dout)
-                            dac <= 4'd7;
-                    end
-
-                    3'd4, 3'd5, 3'd6:
-                        if (!sixteen) begin
-                            result <= decided;
-                            trial  <= trial >> 1;
-                            dac    <= (decided | (trial >> 1)) - 4'd1;
-                        end
-
-                    3'd7: begin
-                        count    <= sixteen ? 5'd16 : {1'b0, decided};
-                        valid    <= 1'b1;
-                        dac      <= '0;
-                        dac_half <= 1'b0;
-                        compare  <= 1'b0;
-                    end
-
-                    default: ;
-                endcase
-            end
+            if (mode == CONVERT && phase == 3'd3)
+                trial <= 4'b1000;
+            else if (mode == CONVERT && (phase == 3'd4 || phase == 3'd5 || phase == 3'd6) && !sixteen)
+                trial <= trial >> 1;
         end
     end
 
-    // The enable changes only while clk is low, so comp_clk carries no glitch.
+    // The enable changes only while clk is low, so comp_clk carries no glitch. Synthesis
+    // gets the gate as a named kit cell, because the constraints start the comparator
+    // clock at its output.
+`ifdef SYNTHESIS
+    sg13g2_and2_2 comp_clk_gate (.A(clk), .B(compare), .X(comp_clk));
+`else
     assign comp_clk = clk & compare;
+`endif
     assign rst_cl   = !line_open || line_close;
 
     assign busy  = (mode == CONVERT || mode == WRITE);

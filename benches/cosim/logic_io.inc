@@ -14,13 +14,59 @@ alogic [seqd_clk seqd_dout]
 + seqd_wdata seqd_wen seqd_dac3 seqd_dac2 seqd_dac1 seqd_dac0 seqd_dach seqd_rst
 + seqd_cclk seqd_pd seqd_mark] seq
 
+* The routed logic may deliver its column outputs up to 0.7 ns after the falling edge,
+* since its constraints leave the column 1.8 ns of the 2.5 ns half cycle before the
+* comparator clock, so those lines pass a digital delay here. The comparator clock and pd
+* do not. Verilog delays inside the sequencer gave d_cosim time reversal errors.
+.model column_settle d_buffer rise_delay=0.7n fall_delay=0.7n
+adelay_act15 seqd_act15 seqe_act15 column_settle
+adelay_act14 seqd_act14 seqe_act14 column_settle
+adelay_act13 seqd_act13 seqe_act13 column_settle
+adelay_act12 seqd_act12 seqe_act12 column_settle
+adelay_act11 seqd_act11 seqe_act11 column_settle
+adelay_act10 seqd_act10 seqe_act10 column_settle
+adelay_act9 seqd_act9 seqe_act9 column_settle
+adelay_act8 seqd_act8 seqe_act8 column_settle
+adelay_act7 seqd_act7 seqe_act7 column_settle
+adelay_act6 seqd_act6 seqe_act6 column_settle
+adelay_act5 seqd_act5 seqe_act5 column_settle
+adelay_act4 seqd_act4 seqe_act4 column_settle
+adelay_act3 seqd_act3 seqe_act3 column_settle
+adelay_act2 seqd_act2 seqe_act2 column_settle
+adelay_act1 seqd_act1 seqe_act1 column_settle
+adelay_act0 seqd_act0 seqe_act0 column_settle
+adelay_wl15 seqd_wl15 seqe_wl15 column_settle
+adelay_wl14 seqd_wl14 seqe_wl14 column_settle
+adelay_wl13 seqd_wl13 seqe_wl13 column_settle
+adelay_wl12 seqd_wl12 seqe_wl12 column_settle
+adelay_wl11 seqd_wl11 seqe_wl11 column_settle
+adelay_wl10 seqd_wl10 seqe_wl10 column_settle
+adelay_wl9 seqd_wl9 seqe_wl9 column_settle
+adelay_wl8 seqd_wl8 seqe_wl8 column_settle
+adelay_wl7 seqd_wl7 seqe_wl7 column_settle
+adelay_wl6 seqd_wl6 seqe_wl6 column_settle
+adelay_wl5 seqd_wl5 seqe_wl5 column_settle
+adelay_wl4 seqd_wl4 seqe_wl4 column_settle
+adelay_wl3 seqd_wl3 seqe_wl3 column_settle
+adelay_wl2 seqd_wl2 seqe_wl2 column_settle
+adelay_wl1 seqd_wl1 seqe_wl1 column_settle
+adelay_wl0 seqd_wl0 seqe_wl0 column_settle
+adelay_wdata seqd_wdata seqe_wdata column_settle
+adelay_wen seqd_wen seqe_wen column_settle
+adelay_dac3 seqd_dac3 seqe_dac3 column_settle
+adelay_dac2 seqd_dac2 seqe_dac2 column_settle
+adelay_dac1 seqd_dac1 seqe_dac1 column_settle
+adelay_dac0 seqd_dac0 seqe_dac0 column_settle
+adelay_dach seqd_dach seqe_dach column_settle
+adelay_rst seqd_rst seqe_rst column_settle
+
 * Outputs with real edges, each through one kit buffer on vbuf
 alogic_out
-+ [seqd_act15 seqd_act14 seqd_act13 seqd_act12 seqd_act11 seqd_act10 seqd_act9 seqd_act8
-+ seqd_act7 seqd_act6 seqd_act5 seqd_act4 seqd_act3 seqd_act2 seqd_act1 seqd_act0
-+ seqd_wl15 seqd_wl14 seqd_wl13 seqd_wl12 seqd_wl11 seqd_wl10 seqd_wl9 seqd_wl8
-+ seqd_wl7 seqd_wl6 seqd_wl5 seqd_wl4 seqd_wl3 seqd_wl2 seqd_wl1 seqd_wl0
-+ seqd_wdata seqd_wen seqd_dac3 seqd_dac2 seqd_dac1 seqd_dac0 seqd_dach seqd_rst
++ [seqe_act15 seqe_act14 seqe_act13 seqe_act12 seqe_act11 seqe_act10 seqe_act9 seqe_act8
++ seqe_act7 seqe_act6 seqe_act5 seqe_act4 seqe_act3 seqe_act2 seqe_act1 seqe_act0
++ seqe_wl15 seqe_wl14 seqe_wl13 seqe_wl12 seqe_wl11 seqe_wl10 seqe_wl9 seqe_wl8
++ seqe_wl7 seqe_wl6 seqe_wl5 seqe_wl4 seqe_wl3 seqe_wl2 seqe_wl1 seqe_wl0
++ seqe_wdata seqe_wen seqe_dac3 seqe_dac2 seqe_dac1 seqe_dac0 seqe_dach seqe_rst
 + seqd_cclk seqd_pd seqd_mark]
 + [seqa_act15 seqa_act14 seqa_act13 seqa_act12 seqa_act11 seqa_act10 seqa_act9 seqa_act8
 + seqa_act7 seqa_act6 seqa_act5 seqa_act4 seqa_act3 seqa_act2 seqa_act1 seqa_act0

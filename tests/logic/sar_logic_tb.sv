@@ -1,4 +1,4 @@
-// Self-checking testbench of sar_logic around the behavioural column
+// Self-checking testbench of sar_logic around the real-number column model
 `timescale 1ns/1ps
 
 module sar_logic_tb;
@@ -26,6 +26,10 @@ module sar_logic_tb;
 
     column_model column (
         .clk, .act, .wl, .wdata, .wen, .dac, .dac_half, .rst_cl, .comp_clk, .pd, .dout
+    );
+
+    column_protocol protocol (
+        .clk, .act, .wl, .wdata, .wen, .dac, .dac_half, .rst_cl, .comp_clk, .pd
     );
 
     always #(PERIOD / 2) clk = !clk;
@@ -234,7 +238,7 @@ module sar_logic_tb;
         if (ready)
             fail("ready without a wake wait after reset");
         expect_ready(WAKE_CYCLES);
-        column.checking = 1'b1;
+        protocol.checking = 1'b1;
 
         // Counts by weights
         write_all(16'h0000);
@@ -402,9 +406,9 @@ module sar_logic_tb;
         if (counts_seen != accepted)
             fail($sformatf("%0d conversions taken, %0d counts", accepted, counts_seen));
 
-        failures += column.errors;
+        failures += protocol.errors;
         $display("conversions %0d, counts %0d, column protocol errors %0d",
-                 accepted, counts_seen, column.errors);
+                 accepted, counts_seen, protocol.errors);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

@@ -29,6 +29,10 @@ module sar_reset_tb;
         .clk, .act, .wl, .wdata, .wen, .dac, .dac_half, .rst_cl, .comp_clk, .pd, .dout
     );
 
+    column_protocol protocol (
+        .clk, .act, .wl, .wdata, .wen, .dac, .dac_half, .rst_cl, .comp_clk, .pd
+    );
+
     always #(PERIOD / 2) clk = !clk;
 
     // Watchdog, so that a hung bench ends without its summary

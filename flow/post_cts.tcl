@@ -1,0 +1,6 @@
+# Budgets again, now against the built tree, then timing repair
+set ::clock_tree_built 1
+source $::env(SAR_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

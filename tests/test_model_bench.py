@@ -1,0 +1,105 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("model_run", ROOT / "benches" / "model" / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
+
+
+# Blocks of a column with 20 fF units at 1 V: CL = 16 x 21 + 320 + 4 + 20 = 680 fF
+def known_blocks(vddr=1.0, dv=0.05):
+    unit = 20e-15
+    return {
+        "cell_charge": {"plate_charge": unit * vddr, "line_charge": -21e-15 * dv},
+        "dac_charge": {
+            "bit3_charge": -8 * unit * vddr, "bit2_charge": -4 * unit * vddr,
+            "bit1_charge": -2 * unit * vddr, "bit0_charge": -unit * vddr,
+            "half_charge": -0.5 * unit * vddr, "line_charge": -320e-15 * dv,
+            "ref_line_charge": -656e-15 * dv, "ref_plate_charge": 310e-15 * dv,
+        },
+        "line_load": {"switch_cl_charge": -4e-15 * dv, "switch_ref_charge": -4e-15 * dv,
+                      "comp_cl_charge": -20e-15 * dv, "comp_ref_charge": -20e-15 * dv},
+        "comp_delay": {"rise_delay": 1.2e-9, "fall_delay": 1.5e-9},
+    }
+
+
+def test_parameters_known_answer():
+    parameters = run.model_parameters(known_blocks(), vddr=1.0)
+    assert parameters["UNIT_CAP"] == pytest.approx(20e-15)
+    assert parameters["DAC_BIT3_CAP"] == pytest.approx(160e-15)
+    assert parameters["DAC_HALF_CAP"] == pytest.approx(10e-15)
+    assert parameters["CL_CAP"] == pytest.approx(680e-15)
+    assert parameters["REF_CAP"] == pytest.approx(680e-15)
+    assert parameters["REF_PLATE_CAP"] == pytest.approx(310e-15)
+    assert parameters["DELAY"] == pytest.approx(1.5)
+    assert parameters["VMID"] == pytest.approx(0.5)
+
+
+def test_swapped_charge_sign_fails():
+    blocks = known_blocks()
+    blocks["cell_charge"]["plate_charge"] *= -1
+    with pytest.raises(run.BenchError):
+        run.model_parameters(blocks, vddr=1.0)
+
+
+def test_step_error_known_answer():
+    transistor = [-310 + 20 * k for k in range(17)]
+    model = [-320 + 21 * k for k in range(17)]
+    worst, mean, _, _ = run.step_errors(model, transistor)
+    assert worst == pytest.approx(5.0)
+    assert mean == pytest.approx(5.0)
+
+    # one step of twice the size is the worst, and the mean sees it sixteen times less
+    bent = transistor[:9] + [level + 20 for level in transistor[9:]]
+    worst, mean, _, _ = run.step_errors(transistor, bent)
+    assert worst == pytest.approx(50.0)
+    assert mean == pytest.approx(100 * 20 / (16 * 20 + 20))
+
+
+def test_falling_levels_fail():
+    with pytest.raises(run.BenchError):
+        run.step_errors([20 * k for k in range(17)], [-20 * k for k in range(17)])
+
+
+def test_missing_level_fails():
+    with pytest.raises(run.BenchError):
+        run.step_errors([20 * k for k in range(16)], [20 * k for k in range(17)])
+
+
+def test_read_measures_known_answer():
+    values = run.read_measures((CASES / "model_dac_charge.log").read_text(), run.DECKS["dac_charge"])
+    assert values["bit3_charge"] == pytest.approx(-1.6e-13)
+    assert values["ref_plate_charge"] == pytest.approx(1.55e-14)
+
+
+def test_failed_measure_fails():
+    text = (CASES / "model_dac_charge.log").read_text().replace("-4.00000e-14 from", "failed")
+    with pytest.raises(run.BenchError, match="bit1_charge"):
+        run.read_measures(text, run.DECKS["dac_charge"])
+
+
+def test_missing_measure_fails():
+    lines = (CASES / "model_dac_charge.log").read_text().splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("half_charge"))
+    with pytest.raises(run.BenchError, match="half_charge"):
+        run.read_measures(text, run.DECKS["dac_charge"])
+
+
+def test_model_levels_known_answer(tmp_path):
+    # 20 fF over 800 fF at 0.8 V is a 20 mV step, and the DAC's 15.5 units put count 0 at -310 mV
+    parameters = run.model_parameters(known_blocks(vddr=0.8), vddr=0.8)
+    parameters["CL_CAP"] = 800e-15
+    levels = run.run_model(tmp_path, parameters)
+    assert levels[0] == pytest.approx(-310.0, abs=1e-3)
+    assert levels[16] == pytest.approx(10.0, abs=1e-3)
+    assert run.steps(levels) == pytest.approx([20.0] * 16, abs=1e-3)
+
+
+def test_bench_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert run.main() != 0

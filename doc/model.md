@@ -1,0 +1,107 @@
+# Column model
+
+The column model (`model/column_model.sv`) is a real-valued SystemVerilog module with the column's ports as the SAR logic sees them. It runs in Icarus (`iverilog -g2012`) around the SAR logic in the logic testbenches, and against the transistors in the model bench.
+
+## Equations
+
+During reset both lines sit at VMID. Once `rst_cl` falls, each line is floating and keeps its charge, so it moves by the change of the charge that its plates couple onto it, over its own total capacitance:
+
+CL = VMID + (Q_CL − Q_CL,reset) / C_CL
+
+REF = VMID + (Q_REF − Q_REF,reset) / C_REF
+
+The plate charge on CL is the sum over the sixteen cells of C_cell,i · V_plate,i plus the sum over the DAC bits of C_bit,b · V_plate,b. A cell's plate is at VDDR when its weight and activation are both 1 and at VSS otherwise. A DAC plate sits at VDDR until its bit is 1, which pulls it to VSS. REF carries only the 15.5 units that stay at VDDR, so Q_REF = C_REF,plate · VDDR. With k active cells of Cu each and DAC code c with the half unit engaged, this gives the plan's equation:
+
+CL − REF = (k − c − ½) · Cu · VDDR / C_CL
+
+The step per count is Cu · VDDR / C_CL. In sleep the row clamps hold every plate at VSS, and the lines are in reset, so nothing moves.
+
+The comparator samples CL − REF on the rising edge of `comp_clk`, drives `dout` unknown while it resolves and, after DELAY, drives 1 when CL − REF is above OFFSET. Between decisions `dout` holds its value, as the output latch does, and `pd` forces it low. If an active row has an unknown weight, or a control input is unknown, the decision is unknown too, so a stray X shows up in the count.
+
+The stores power up unknown and take `wdata` while their word line and `wen` are high.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | SAR clock (unused by the charge model, kept for the port list) |
+| act[15:0], wl[15:0] | in | row activations and word lines |
+| wdata, wen | in | write data and enable |
+| dac[3:0], dac_half | in | DAC code and half unit, a 1 pulls that bit's plates to VSS |
+| rst_cl | in | line reset, both lines at VMID while high |
+| comp_clk | in | comparator clock |
+| pd | in | power-down, `dout` low and plates at VSS while high |
+| dout | out | 1 when CL − REF is above the offset |
+
+## Parameters
+
+| Parameter | Meaning | Source in the model bench (deck in `benches/model/`) |
+|---|---|---|
+| UNIT_CAP | charge of one cell plate onto CL, over VDDR | `cell_charge.sp`: one bitcell holding 1, row line stepped to VDDR with CL held at VMID |
+| DAC_BIT3_CAP to DAC_BIT0_CAP, DAC_HALF_CAP | charge of each DAC bit onto CL, over VDDR | `dac_charge.sp`: bits engaged one at a time, CL held |
+| CL_CAP | whole capacitance of CL | sixteen times the cell's share (`cell_charge.sp`, CL stepped by 50 mV), plus the DAC's share (`dac_charge.sp`), the open switch's and the comparator input's in reset (`line_load.sp`) |
+| REF_CAP | whole capacitance of REF | the DAC's share, the open switch's and the comparator's (`dac_charge.sp`, `line_load.sp`) |
+| REF_PLATE_CAP | REF's units held at VDDR | `dac_charge.sp`: VDDR stepped by 50 mV at full-scale code |
+| VDDR, VMID | read-out rail and reset level | 0.85 V and half of it |
+| OFFSET | comparator offset (V) | 0 in the model bench; drawn in the records |
+| DELAY | comparator delay (ns) | `comp_delay.sp`: one comparator at VDDR between 705 fF lines, 5 mV of either sign, the worse edge |
+
+Every capacitance is taken as a charge over a known swing, with the line held by an ideal source, so it includes the MIM caps, the wire estimates and whatever the devices add. The module's defaults are drawn values (20 fF units, 705 fF lines, 1.2 V, and the comparator's specified 1.5 ns), which is what the logic testbenches use. The per-instance capacitances and the offset are variables (`cell_cap`, `dac_cap`, `offset`, `vddr`) set from the parameters at time zero, so a testbench can draw mismatch into them before the first conversion.
+
+## Model bench
+
+`benches/model/run.py` is the sign-off's command bench `model`. At each corner it runs the four block decks above and `line_step.sp`, a transient of the whole column with every weight set by initial condition, the reset opened, the DAC at full scale and one row more switched on every 10 ns. It then writes the parameters into `model_params.svh` in the run folder, runs `benches/model/model_step_tb.sv` around the model in Icarus, and compares the two sets of levels.
+
+`step_error_pct` is the worst over the sixteen counts of |model step − transistor step| / transistor step. We take the worst count rather than the mean step, because each decision is read against one level, and a mean would hide a step that bends at one end of the line's swing. The mean-step error is printed beside it as `step_error_mean_pct`. The levels are read a whole row time after each edge, because VDDR recovers from the DAC's and each row's draw over tens of nanoseconds and REF follows it through its 15.5 units. With 6 ns per row the first step came out 0.8 % larger than the rest at ss_cold.
+
+The bench also prints every parameter it used (in fF, ns and V), the transistor steps and its own CPU time (`bench_cpu_s`). Every ngspice or Icarus run that fails, every measure that is missing or not a number, a charge of the wrong sign, a step that is not positive, or a model that reads count 16 below full scale makes the bench exit non-zero.
+
+`tests/test_model_bench.py` checks the parameter arithmetic and the step error on known answers, a swapped charge sign, falling levels, a failed or missing measure, and the model's levels in Icarus for 20 fF over 800 fF at 0.8 V (a 20 mV step and −310 mV at count 0).
+
+### Results
+
+Run with `signoff sim build/model/column.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 --out build/model/signoff` on 2026-12-25 at 23:13 UTC, on a copy of the sign-off configuration with the bench added. The column's netlist is the schematic, since the column has no layout of its own (see the note below).
+
+| Corner | step_error_pct | mean-step error (%) | model step (mV) | transistor step, min to max (mV) | UNIT_CAP (fF) | CL_CAP (fF) | DELAY (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.83 | 0.67 | 24.34 | 24.14 to 24.21 | 20.01 | 698.7 | 1.51 | 14.8 |
+| ss_cold | 0.71 | 0.58 | 24.57 | 24.39 to 24.45 | 21.95 | 759.5 | 1.84 | 17.7 |
+| ff_hot | 0.88 | 0.76 | 24.07 | 23.86 to 23.92 | 18.07 | 638.0 | 1.36 | 13.5 |
+| sf_cold | 0.76 | 0.60 | 24.34 | 24.16 to 24.23 | 20.00 | 698.4 | 1.56 | 14.0 |
+| fs_hot | 0.86 | 0.73 | 24.34 | 24.13 to 24.20 | 20.02 | 699.2 | 1.54 | 15.1 |
+
+The DAC bits came out at 8.00, 4.00, 2.00 and 1.00 units within 0.3 % at every corner, and the half unit at 0.51 of a unit. The model's step is 0.7 to 0.9 % above the transistors' at every corner. The likeliest part of it is the header's drop, which leaves VDDR a few millivolts under the 0.85 V that the block decks apply. The CPU time is that of the bench's own ngspice and Icarus runs, and the five corners took 76 CPU-s in all.
+
+The row `model_step` is planted with `tests/faults/row_clamp_gate.patch`, which gates each row driver's sleep clamp with the activation. The clamp then fights the shifter, and the plates of active rows stop well short of VDDR. On a patched copy of the project at tt, the transistor step fell to 2.8 to 20.6 mV against the model's 24.3 mV, and `step_error_pct` read 758 %. A DAC unit drawn at the wrong size is not a fault of this row, because the DAC deck reads it from the same netlist and the step per count does not depend on the DAC. Such a slip is caught by the count rows.
+
+## Count records
+
+`make model-records` runs the model around the SAR logic for many columns, each with its own mismatch, and counts the conversions that read wrong, count by count. It first runs the comparator's offset bench and the model bench at the same corner (`MODEL_CONFIG`, default the sign-off configuration, and `MODEL_CORNER`, default tt), and takes from them:
+
+| Input | Source |
+|---|---|
+| offset sigma, 0.9 V mode | `offset_mv` of 30 comp_offset samples, VDDR at 0.85 V |
+| offset sigma, 1.2 V mode | `offset_high_mv` of the same samples, VDDR on `vdd` |
+| unit cap mismatch | the kit's MIM area mismatch (1 % um over the root of the area) at the DAC's drawn unit (3.6 x 3.6 um), 0.278 %, and half unit (3.6 x 1.8 um), 0.393 % |
+| capacitances and delay | the model bench's figures at the corner |
+
+Each column draws an offset, a mismatch for each of the sixteen cell units, for each unit of every DAC bit and for the half unit, then writes random weights and converts random activations for every count from 0 to 16 (fixed seed, 200 columns and three conversions a count by default). The 0.9 V mode runs at VDDR 0.85 V with a 25 ns clock and the 1.2 V mode at the corner's `vdd` with a 5 ns clock. Both use the capacitances and the comparator delay measured at 0.85 V. The script is `benches/model/records.py`, tested by `tests/test_model_records.py`, and its run folder is `build/model/records`.
+
+### Results
+
+Run with `make model-records MODEL_CONFIG=build/model/column.toml` on 2026-12-25 from 23:17 to 23:19 UTC (121 s, 200 CPU-s, most of it in the 30 offset samples), at tt with the defaults.
+
+| Mode | VDDR (V) | offset sigma (mV) | model step (mV) | half step over sigma | count errors |
+|---|---|---|---|---|---|
+| 1.2 V | 1.2 | 1.89 | 34.36 | 9.1 | 0 in 10200 |
+| 0.9 V | 0.85 | 2.27 | 24.34 | 5.4 | 0 in 10200 |
+
+Every count from 0 to 16 read right in all 600 of its conversions in both modes. Note that the offset and the mismatch are drawn once a column, so the record holds 200 independent draws and not 10200. It shows that no column of 200 fails, which bounds the rate of failing columns at about 1.5 % (95 % confidence) and no lower. With a Gaussian offset and the smallest margin at half a step, the expected rate in the 0.9 V mode is about 1e-7, far below what the record can see.
+
+## Not modelled
+
+- VDDR is a constant. The header's drop, its droop under the DAC's and the rows' draw and its recovery are left out, although the model moves REF with `vddr` if a testbench changes it.
+- Capacitances are linear, taken around VMID with the comparator in reset. The comparator's input capacitance while it evaluates, its kickback and its hysteresis are not modelled.
+- The plates settle at once. The row drivers' and DAC drivers' delay is not modelled, and the comparator's delay does not depend on its input.
+- Charge injection of the line switches is left out, since it is alike on both lines.
+- Noise, leakage of the floating lines and the level shifters are not modelled.
