@@ -8,7 +8,7 @@
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_0v9.vvp"] delay=10p
 .include column_rig.inc
 
-.tran 100p {260*tclk} 0 10n uic
+.tran 100p {216*tclk} 0 10n uic
 .save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
 
 .control

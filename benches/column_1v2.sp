@@ -7,7 +7,7 @@
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_1v2.vvp"] delay=10p
 .include column_rig.inc
 
-.tran 100p 1.3u 0 2n uic
+.tran 100p 1.08u 0 2n uic
 .save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
 
 .control

@@ -7,7 +7,7 @@
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_cases.vvp"] delay=10p
 .include column_rig.inc
 
-.tran 100p 1.4u 0 1n uic
+.tran 100p 1.09u 0 1n uic
 .save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
 
 .control

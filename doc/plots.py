@@ -34,7 +34,7 @@ def step_plot(signoff_dir, out):
         plt.plot(range(17), [1000 * v for v in levels], marker="o", markersize=3, label=corner)
     plt.xlabel("count")
     plt.ylabel("CL - REF with the DAC at 15.5 units (mV)")
-    plt.title("Compute line against count, VDDR 0.85 V, extracted")
+    plt.title("Compute line against count, VDDR 0.85 V, comparator and switches extracted")
     plt.grid(True, alpha=0.3)
     plt.legend()
     plt.tight_layout()
@@ -53,7 +53,7 @@ def offset_plot(signoff_dir, out):
     plt.hist([low, high], bins=bins, label=["VDDR 0.85 V", "VDDR 1.2 V"])
     plt.xlabel("offset (mV)")
     plt.ylabel("samples")
-    plt.title("Comparator offset, 30 mismatch samples, tt, extracted")
+    plt.title("Comparator offset, 30 mismatch samples, tt, comparator extracted")
     plt.legend()
     plt.tight_layout()
     plt.savefig(out, dpi=100)
@@ -64,7 +64,9 @@ def delay_plot(work, out):
     sweep = ",".join(f"{v}m" for v in INPUTS_MV)
     command = ["signoff", "sim", "signoff/column.toml", "comp_delay", "--corner", "tt,ss_cold",
                "--at", f"vdiff={sweep}", "-j", "2", "--out", str(work)]
-    subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
+    # The rows miss at the smallest inputs, so signoff exits non-zero here by design; every
+    # run must still have printed its delays, which figures() checks.
+    subprocess.run(command, check=False, stdout=subprocess.DEVNULL)
     plt.figure(figsize=SIZE)
     for corner in ["tt", "ss_cold"]:
         for name, label in (("delay_high_ns", "VDDR = vdd"), ("delay_low_ns", "VDDR = vdd_low")):
@@ -75,7 +77,7 @@ def delay_plot(work, out):
             plt.semilogx(INPUTS_MV, delays, marker="o", markersize=3, label=f"{corner}, {label}")
     plt.xlabel("input difference (mV)")
     plt.ylabel("clk to dout (ns)")
-    plt.title("Comparator delay against input, extracted")
+    plt.title("Comparator delay against input, comparator extracted")
     plt.grid(True, which="both", alpha=0.3)
     plt.legend()
     plt.tight_layout()
