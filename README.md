@@ -19,32 +19,33 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-The figures come from the CI run `bash .ci/run` on a clean clone of commit 27ee42d on 2026-12-25 (31 minutes on 8 cores, at most four sign-off runs at once), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The line switches are drawn and every whole-column bench simulates them extracted. The comparator is drawn too, but its extracted delay misses its row, so the column still simulates the comparator's schematic, and every row that asks for the extracted comparator is met on its schematic only.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit c203bdb on 2026-12-26 (35 minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The comparator and the line switches are drawn, and every whole-column bench simulates them extracted, with every other block on its schematic. All three configurations end in SIGNOFF PASS.
 
-| Row | Limit | Result | Bench, corners | Status |
+| Row | Limit | Result | Bench, corners | Netlist |
 |---|---|---|---|---|
-| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 16.58 mV | column_1v2, tt | met |
-| counts_1v2 | 0 count errors, every corner, extracted comparator | 0 errors at all five corners, smallest margin 13.94 mV at ss_cold | column_1v2 | met with the comparator's schematic |
-| counts_0v9 | 0 count errors, every corner, extracted comparator | 0 errors at all five corners, smallest margin 12.02 mV at sf_cold | column_0v9 | met with the comparator's schematic |
-| cl_step_0v85 | at least 20 mV, extracted | 23.74 mV (ff_hot) to 24.36 mV | cl_step, five corners | met with the comparator's schematic |
-| comp_offset_sigma | at most 3 mV | 1.78 mV at tt (30 samples) | comp_offset, tt | met on the schematic |
-| comp_delay_1v08 | at most 1.5 ns, extracted | 1.19 ns on the schematic, 1.73 ns extracted | comp_delay, ss_cold | met on the schematic, missed extracted |
-| comp_delay_0v85 | at most 4 ns, extracted | 2.03 ns on the schematic, 3.04 ns extracted | comp_delay, ss_cold | met, extracted too |
-| energy_1v2 | at most 6 pJ | 2.53 pJ | column_energy, tt | met |
-| sleep_current | at most 150 nA | 29.4 nA once VDDR has settled (VDDC 18.4, VDDL 8.0, VMID 3.0 nA) | sleep, ff_hot | met |
-| wake_1v2 | at most 80 ns | 55 ns at all five corners, the worse of a collapsed rail and a short sleep | wake | met |
-| wake_first_count | 0 errors | 0 at all five corners | wake | met |
-| model_step | within 5 % | | model | open: model not built |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | sar_logic (Icarus) | met |
-| logic_setup_slack, logic_hold_slack, logic_route | no negative slack, no violation | | sar_flow | open: flow not built |
-| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 11.18 mV | column_0v9, tt, 0.8 V | met with the comparator's schematic |
-| sleep_current_50na (stretch) | at most 50 nA | 29.4 nA | sleep, ff_hot | met |
+| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 16.62 mV | column_1v2, tt | comparator and switches extracted |
+| counts_1v2 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 14.50 mV at ss_cold | column_1v2 | comparator and switches extracted |
+| counts_0v9 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 12.05 mV at sf_cold | column_0v9 | comparator and switches extracted |
+| cl_step_0v85 | at least 20 mV | 23.78 mV (ff_hot) to 24.49 mV | cl_step, five corners | comparator and switches extracted |
+| comp_offset_sigma | at most 3 mV | 2.27 mV at tt (30 samples) | comp_offset, tt | comparator extracted |
+| comp_delay_1v08 | at most 1.5 ns | 1.38 ns | comp_delay, ss_cold | comparator extracted |
+| comp_delay_0v85 | at most 4 ns | 2.54 ns | comp_delay, ss_cold | comparator extracted |
+| energy_1v2 | at most 6 pJ | 2.58 pJ | column_energy, tt | comparator and switches extracted |
+| sleep_current | at most 150 nA | 39.1 nA once VDDR has settled at 6.8 mV (VDDC 18.4, VDDL 17.4, VMID 3.3 nA) | sleep, ff_hot | comparator and switches extracted |
+| wake_1v2 | at most 80 ns | 55 ns at all five corners, the worse of a collapsed rail and a short sleep | wake | comparator and switches extracted |
+| wake_first_count | 0 errors | 0 at all five corners | wake | comparator and switches extracted |
+| model_step | within 5 % | 0.71 % (ss_cold) to 0.88 % (ff_hot) | model, five corners | model against the column's schematic |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | sar_logic (Icarus, around the model) | RTL |
+| logic_setup_slack, logic_hold_slack | no negative slack | 0.124 ns setup, 0.155 ns hold, slow and fast Liberty, 5 % derate | sar_flow | routed logic |
+| logic_route | no violation | 0 | sar_flow | routed logic |
+| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 11.17 mV | column_0v9, tt, 0.8 V | comparator and switches extracted |
+| sleep_current_50na (stretch) | at most 50 nA | 39.1 nA | sleep, ff_hot | comparator and switches extracted |
 
-The extracted comparator figures come from `signoff/comparator.toml` in the same CI run, which also holds its systematic offset without mismatch within ±0.12 mV at tt, ss_cold and ff_hot in both modes. `signoff/line_switches.toml` signs off the drawn switches (SIGNOFF PASS).
+The model bench names the whole column, which is not drawn, so signoff hands it the schematics of every block, the drawn ones included. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). `signoff/line_switches.toml` signs off the drawn switches.
 
-The project adds rows of its own, all met in the same run: the comparator's offset with 30 samples at every corner, 1.67 to 2.28 mV at VDDR 0.85 V and 1.68 to 2.22 mV with VDDR on `vdd`; the step with mismatch on five samples (23.96 mV at worst); the logic-side cases at tt (counts by weights, two all-ones conversions in a row, activations moving mid-conversion, a start refused during a write and during sleep); the reset residual after a wake (0.0039 mV at worst) and with VDDC 1.32 V against VDDL 1.08 V (0.47 mV); every weight write at every corner; the weights kept through a 150 us sleep; and the project's own LU.b and wide-metal spacing measurement on both layouts (no error).
+The project adds rows of its own, all met in the same run: the extracted comparator's offset with 30 samples at every corner, 2.06 to 2.69 mV at VDDR 0.85 V and 1.64 to 2.27 mV with VDDR on `vdd`; the step with mismatch on five samples (24.00 mV at worst); the logic-side cases at tt (counts by weights, two all-ones conversions in a row, activations moving mid-conversion, a start refused during a write and during sleep); the reset residual after a wake (0.0039 mV at worst) and with VDDC 1.32 V against VDDL 1.08 V (0.47 mV); every weight write at every corner; the weights kept through a 150 us sleep; and the project's own LU.b and wide-metal spacing measurement on both layouts (no error). Three planted faults are caught: a write-driver polarity slip, a row clamp gated by the activation (caught by the model bench) and swapped DAC candidates in the logic, and in `signoff/line_switches.toml` a missing via.
 
-The rows still open are listed, with their best figures and reasons, in [signoff/pending](signoff/pending), which CI prints. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies.
+Nothing is open in [signoff/pending](signoff/pending), which CI prints. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The datasheet is in the datasheet note.
 
 ## Using it
 
@@ -54,10 +55,11 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Icarus Verilog 13 | the SAR logic inside the SPICE benches, and its own testbench |
+| Icarus Verilog 13 | the SAR logic inside the SPICE benches, its own testbench around the real-number model, and the model bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models, standard cells and the KLayout PCells |
 | KLayout with its Python module | the layout scripts and the project's rule script |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
+| OpenROAD-flow-scripts with OpenROAD and Yosys | place and route of the SAR logic on sg13g2_stdcell (`make sar-flow`) |
 | Python 3 with numpy, scipy, pytest and matplotlib | measurement scripts and their tests (`requirements.txt`) |
 
 `make` builds the co-simulation programs and the two layouts into `build/`. One conversion run of the whole column in the 1.2 V mode at the typical corner (SAR logic in Icarus, every analog block as transistors):
@@ -72,16 +74,18 @@ The tests (pytest for the Python measurement code and the rule script, the Icaru
 make test
 ```
 
-CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/comparator.toml`, `signoff/line_switches.toml`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note) and `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note).
+CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/comparator.toml`, `signoff/line_switches.toml`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note), `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note) and `make model-records` (the real-number model over many random columns with mismatch, recorded in the model note). `make datasheet-plots` draws the datasheet's plots from a sign-off of the column.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and `column.spice`, which ties them together |
-| `benches/` | ngspice testbenches, named as the rows they feed, and the measurement script `margin.py` |
+| `benches/` | ngspice testbenches, named as the rows they feed, and the measurement script `margin.py`; `benches/model/` holds the model bench, its block decks and the count records |
 | `benches/cosim/` | the bench-side sequencer that plays each testbench's program around the SAR logic, and the SPICE harness of bridges and kit buffers |
 | `rtl/` | the SAR logic in SystemVerilog |
+| `model/` | the real-number model of the column in SystemVerilog |
+| `flow/` | the OpenROAD flow of the SAR logic: configuration, constraints and the script that runs it and reads its slack |
 | `layout/` | the klayout.db scripts of the comparator and the line switches with their shared PCell and tie drawing (`shapes.py`), the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the Icarus testbench and reset test of the logic |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |

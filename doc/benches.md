@@ -41,27 +41,29 @@ The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supp
 
 We also tried `set xtrtol=7`, which undoes ngspice's cut of `trtol` from 7 to 1 for circuits with XSPICE devices. It ran `column_1v2` at tt in 275 s instead of 405 s with the same decision margin within 0.03 mV, but other runs then stopped with d_cosim "time reversal" errors, so it is not used. A SAR clock made inside Icarus, which could stop without a second source, was tried only together with `xtrtol=7` and gave the same errors in `column_1v2` and `wake`.
 
-The table gives the time of every single-threaded run of the CI run `bash .ci/run` on a clean clone of commit 27ee42d (2026-12-25, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. The whole CI run took 1841 s, of which the sign-off of `signoff/column.toml` took 1778 s.
+The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit c203bdb (2026-12-26, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 2120 s, of which the sign-off of `signoff/column.toml` took about 2016 s for its rows and 64 s for its faults.
 
 | Bench | Runs | Time of each run (s) | Sum (s) |
 |---|---|---|---|
-| column_1v2 | five corners | 370.4 to 392.7 | 1911.3 |
-| column_0v9 | five corners and the 0.8 V stretch run at tt | 374.1 to 395.3 | 2299.5 |
-| column_cases | tt | 309.2 | 309.2 |
-| column_energy | tt | 167.4 | 167.4 |
-| sleep | ff_hot | 143.5 | 143.5 |
-| wake | five corners | 115.1 to 123.7 | 597.4 |
-| cl_step | five corners | 67.7 to 73.8 | 354.6 |
-| cl_step | five mismatch samples at tt | 64.0 to 82.8 | 382.6 |
-| comp_offset | 30 samples at each of five corners | 3.9 to 5.5 | 687.1 |
-| comp_delay | ss_cold | 4.6 | 4.6 |
-| write | five corners | 11.6 to 16.4 | 68.6 |
-| reset_settle | five corners and the crossing run | 0.2 to 0.3 | 1.5 |
-| the planted fault of `signoff/column.toml` | write at five corners | | 26 (check time) |
-| `signoff/comparator.toml` | comp_delay and comp_offset, extracted | 5.0 to 9.0 | 47.2 |
-| `signoff/line_switches.toml` | reset_settle, extracted | 0.3 to 0.8 | 1.5 |
+| column_1v2 | five corners | 412.5 to 452.6 | 2140.7 |
+| column_0v9 | five corners and the 0.8 V stretch run at tt | 417.1 to 449.1 | 2582.5 |
+| column_cases | tt | 311.2 | 311.2 |
+| column_energy | tt | 204.3 | 204.3 |
+| sleep | ff_hot | 174.3 | 174.3 |
+| wake | five corners | 119.0 to 128.0 | 616.8 |
+| cl_step | five corners | 69.2 to 77.7 | 364.4 |
+| cl_step | five mismatch samples at tt | 70.7 to 74.4 | 364.7 |
+| comp_offset | 30 samples at each of five corners | 4.6 to 10.2 | 872.4 |
+| comp_delay | ss_cold | 6.3 | 6.3 |
+| model | five corners | 12.9 to 15.6 | 70.9 |
+| sar_flow | once, two cores | 90.5 (wall) | about 180 (CPU) |
+| write | five corners | 12.4 to 14.2 | 67.3 |
+| reset_settle, layout_rules, sar_logic | | under 1 each | 2.2 |
+| the three planted faults of `signoff/column.toml` | write at five corners, model at five corners, the logic bench | | 64 (check time) |
+| `signoff/comparator.toml` | comp_delay, comp_offset and comp_noise, extracted | 2.3 to 10.0 | 59.1 |
+| `signoff/line_switches.toml` | reset_settle, extracted | 0.2 to 0.7 | 1.4 |
 
-The runs add up to about 7000 s, or 116.7 CPU-minutes, against the budget of 150, and the longest whole-column run takes 395.3 s against 480. A machine with two cores runs two at a time, so the sign-off takes about an hour there. This has not been run on such a machine. An earlier CI run on commit 657c6e2, with two other simulations sharing the machine, took 402.5 to 433.4 s a whole-column run and 125.5 CPU-minutes in all.
+The runs add up to about 8080 s with the flow's second core and the fault reruns, or 135 CPU-minutes, against the budget of 150, and the longest whole-column run takes 452.6 s against 480. The CI run of commit c3c1c31, with the extracted comparator and the delayed column lines but with about 50 idle cycles simulated at the end of each whole-column run, took 429 to 495 s a whole-column run, four of them over 480 s. Ending each run six cycles after its program brought them to 412 to 453 s. The CI run of commit 27ee42d, with the comparator on its schematic and no model or flow bench, took 116.7 CPU-minutes. A machine with two cores runs two at a time, so the sign-off takes about 70 minutes there. This has not been run on such a machine.
 
 ## Design failures
 

@@ -37,18 +37,20 @@ Every logic input that drives a node on VDDR goes through the shared `level_shif
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit 27ee42d (2026-12-25), with the line switches extracted and the comparator on its schematic. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, and VDDR is its lowest value at a decision.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit c203bdb (2026-12-26), with the comparator and the line switches extracted. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock, against the 1.65 ns that the logic's constraints allow in the 1.2 V mode.
 
-| Corner | 1.2 V mode, margin (mV) | VDDR (V) | 0.9 V mode, margin (mV) | VDDR (V) |
-|---|---|---|---|---|
-| tt | 16.58 | 1.184 | 12.74 | 0.900 |
-| ss_cold | 13.94 | 1.053 | 12.11 | 0.850 |
-| ff_hot | 18.22 | 1.312 | 12.89 | 0.950 |
-| sf_cold | 14.88 | 1.063 | 12.02 | 0.850 |
-| fs_hot | 18.20 | 1.302 | 13.24 | 0.950 |
+| Corner | 1.2 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) | 0.9 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) |
+|---|---|---|---|---|---|---|
+| tt | 16.62 | 1.183 | 0.85 | 12.74 | 0.900 | 1.45 |
+| ss_cold | 14.50 | 1.046 | 1.12 | 12.13 | 0.850 | 2.08 |
+| ff_hot | 18.34 | 1.311 | 0.78 | 12.86 | 0.950 | 1.20 |
+| sf_cold | 14.91 | 1.060 | 1.00 | 12.05 | 0.850 | 1.74 |
+| fs_hot | 18.33 | 1.302 | 0.82 | 13.24 | 0.950 | 1.34 |
 
-Every count was read right in both modes at every corner, and at 0.8 V and 2 MS/s at tt (margin 11.18 mV). Against these margins, the comparator's offset sigma is 1.67 to 2.28 mV at 0.85 V and 1.68 to 2.22 mV on `vdd` (comparator note), so the smallest margin is more than five sigma in both modes. The step per count at 0.85 V is 23.74 mV at worst (ff_hot), and 2.53 pJ are spent per all-ones conversion at tt.
+Every count was read right in both modes at every corner, and at 0.8 V and 2 MS/s at tt (margin 11.17 mV). Against these margins, the extracted comparator's offset sigma is 2.06 to 2.69 mV at 0.85 V and 1.64 to 2.27 mV on `vdd` (30 samples a corner in the same run), so the smallest margin is more than four sigma of the worst corner in both modes. The step per count at 0.85 V is 23.78 mV at worst (ff_hot), and 2.58 pJ are spent per all-ones conversion at tt. The margins of the previous CI run (commit 27ee42d, comparator on its schematic, column lines at the falling edge) were within 0.6 mV of these.
+
+Since commit c3c1c31 the benches deliver the DAC and row lines 0.7 ns after the falling edge, as the routed logic may (logic note, section Place and route), so the column settles in 1.8 ns of the 2.5 ns half cycle in the 1.2 V mode. At ss_cold this left the 1.2 V margin at 14.50 mV, against 14.27 mV with the lines at the edge in a run of `signoff sim` on 2026-12-25 at 23:02 UTC.
 
 ## Mismatch in the whole column
 
-`make column-mismatch` runs `column_1v2` at tt with two fixed-seed mismatch samples of every device (`sweeps/mismatch.toml`, outside CI), with the line switches extracted and the comparator on its schematic. In the run of 2026-12-25 on commit 375ee79 both samples read every count right. The smallest decision margin was 16.05 and 16.38 mV, and no decision settled after its capture edge. The margin is CL − REF at the comparator clock, so it shows the unit caps' mismatch and not the comparator's offset, which is judged by the count itself.
+`make column-mismatch` runs `column_1v2` at tt with two fixed-seed mismatch samples of every device (`sweeps/mismatch.toml`, outside CI), with the comparator and the line switches extracted. In the run of 2026-12-26 from about 01:12 to 01:24 UTC on commit c203bdb both samples read every count right. The smallest decision margin was 15.93 and 16.27 mV, and the latest `dout` came 1.09 ns after the comparator clock. The margin is CL − REF at the comparator clock, so it shows the unit caps' mismatch and not the comparator's offset, which is judged by the count itself. The first run, on commit 375ee79 with the comparator on its schematic, gave 16.05 and 16.38 mV.
