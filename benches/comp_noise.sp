@@ -2,7 +2,7 @@ comp_noise: input-referred noise of the comparator's input stage over its integr
 
 * ngspice has no periodic noise analysis, so the window comes from a transient of the whole
 * comparator, and the noise from .noise on its input pair and tail, biased as during the fall of
-* Vi. The pair and tail here must keep the sizes of cells/comparator.spice.
+* Vi. The pair and tail here must keep the sizes of cells/comparator.spice (tests/test_noise_deck.py).
 
 .param vdiff = 5m
 .param tedge = 0.1n

@@ -1,6 +1,6 @@
 # Testbenches
 
-Every row of the specification has a plain ngspice deck in `benches/`, named as the bench of the row. The whole-column decks share `benches/column_rig.inc`, which feeds VDDC and VDDL through 0.5 ohm and 100 pF of board decoupling, VMID (half of VDDC) through 1 kohm, the SAR clock through a kit buffer, and runs the SAR logic in Icarus through d_cosim with an sg13g2_buf_2 in front of every column input. A bench-side sequencer (`benches/cosim/column_seq.sv`) plays a fixed program around the logic and counts the errors. The other decks drive their block through kit buffers from pulse sources.
+Every row of the specification has a plain ngspice deck in `benches/`, named as the bench of the row. The whole-column decks share `benches/column_rig.inc`, which feeds VDDC and VDDL through 0.5 ohm and 100 pF of board decoupling, VMID (half of VDDC) through 1 kohm, the SAR clock through a kit buffer, and runs the SAR logic in Icarus through d_cosim with an sg13g2_buf_2 in front of every column input. The DAC, row, write and line-reset outputs of the logic reach the column 0.7 ns after the comparator clock's own edges would, as the logic's constraints allow (logic note, section Place and route). A bench-side sequencer (`benches/cosim/column_seq.sv`) plays a fixed program around the logic and counts the errors. The other decks drive their block through kit buffers from pulse sources.
 
 ## Benches and figures
 
@@ -77,4 +77,6 @@ The runs add up to about 8080 s with the flow's second core and the fault reruns
 | The same errors with `set xtrtol=7` | larger steps let ngspice reject a step after the logic had moved past it | not used; the SAR clock comes from a pulse source, as before |
 | A gated SAR clock saved no time in sleep, and a 20 us sleep ran for more than 17 CPU-minutes | the free-running source behind the gate kept its breakpoints, so steps stayed near 0.2 ns | the sleep bench stops the source itself (pulse count) and starts a second one in series |
 | The first settled-current reading failed at ff_hot | VDDR was still falling 32 mV/us after 20 us of sleep | the sleep lasts 150 us; VDDR settled at 6 mV after 45.5 us at ff_hot |
+| Every whole-column run stopped with d_cosim "time reversal" errors once the sequencer delayed the column lines by 0.7 ns with Verilog delays | Icarus had already passed a scheduled event when ngspice rejected a step and went back before it | the delay is an XSPICE `d_buffer` on each line in `benches/cosim/logic_io.inc`, which the event simulator can take back with the step |
+| Four whole-column runs of the CI run on commit c3c1c31 took 481 to 495 s against 480 | the extracted comparator and the delayed lines, and about 50 idle SAR cycles simulated after each program had ended | each run ends six cycles after its program: 412 to 453 s in the CI run on commit c203bdb |
 | Every count of the energy bench read 0, and the first count of the wake bench | the comparator powered up holding a 1, the input bridge held that level from time zero, and the sequencer saw no event, so the logic read 0 | the sequencer reads `dout` again at every clock event |

@@ -107,7 +107,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 | ss_cold | 1.47 ns | 0.115 mV | 0.68 ns | 0.122 mV |
 | ff_hot | 0.65 ns | 0.150 mV | 0.38 ns | 0.154 mV |
 
-These come from `signoff sim signoff/comparator.toml comp_noise --corner tt,ss_cold,ff_hot -j 3` at 23:05 UTC, extracted. The white part is about 5.5 nV/√Hz at tt and flicker noise reaches 53 nV/√Hz at 10 kHz. Against the smallest decision margin of the column (12 mV in the 0.9 V mode) the estimate is about 80 sigma, so noise does not bear on the counts. Rows `input_noise_estimate` and `input_noise_estimate_vdd` of `signoff/comparator.toml` hold it below 1 mV. The pair and tail in the deck must keep the sizes of `cells/comparator.spice`.
+These come from `signoff sim signoff/comparator.toml comp_noise --corner tt,ss_cold,ff_hot -j 3` at 23:05 UTC, extracted. The white part is about 5.5 nV/√Hz at tt and flicker noise reaches 53 nV/√Hz at 10 kHz. Against the smallest decision margin of the column (12 mV in the 0.9 V mode) the estimate is about 80 sigma, so noise does not bear on the counts. Rows `input_noise_estimate` and `input_noise_estimate_vdd` of `signoff/comparator.toml` hold it below 1 mV. The pair and tail in the deck must keep the sizes of `cells/comparator.spice`, which `tests/test_noise_deck.py` checks.
 
 ## Attempts on the offset
 
@@ -140,6 +140,8 @@ Attempt 6 changed only device sizes. The wider pair alone was faster (1.08 ns wi
 | Vi 0.1 to 0.2 V above VDDR at the clock edge | channel charge of S1, and the input pair's channel, which forms as the tail falls and draws charge from Vi (halving S1 did not change the rise) | S1 reduced to 0.4 / 0.13 um; with the 20 / 0.8 um pair and the weaker S0 of attempt 6 the rise fell to 3 mV, for reasons not separated. Attempt 7 took S1 back to 1.2 um for the precharge (row below), and Vi now rises 13 mV above VDDR at ss_cold, 1.08 V |
 | One sample of attempt 5 at ss_cold stopped with "timestep too small" on the bench's `vddlow` in the sign-off run | a 2 ohm supply into a few femtofarads of device capacitance; attempt 6 ran all 30 samples at ss_cold without it | open; it came back once on an intermediate sizing of attempt 7 and not on the final one. A trial with 2.4 pF MIM decoupling on the bench supplies read every value at ±0.12, ±0.37, ±1.87, ±3.87 or ±7.87 mV, which is the pattern that the hysteresis above gives a search that approaches from one side; the decoupling was not kept |
 | 2 to 4 mV of hysteresis at fs_hot, 0.85 V (attempts 5 and 6): a slow input ramp switched at -4.98 mV going up and -7.20 mV going down on one sample | S1 (0.4 um) left Vi about 0.1 V below VDDR at the next clock edge, and the residue differed by 20 to 40 mV between the two sides according to the last decision, through M13 discharging the winning Vaux | S1 at 1.2 / 0.13 um; the same sample's ramps now agree within the ramp's 0.13 mV step. An equaliser between Vi and Vi' alone left 1.5 mV |
+| Offset sigma 3.3 to 3.4 mV at fs_hot, 0.85 V, on the way to attempt 7 | M2 widened to 2 / 0.3 um for delay regenerated on its own mismatch before M12 had brought the Vi difference onto Vout (0.36 mV per mV of its threshold, 2.6 mV of the sigma) | M2 at 2 / 0.5 um and M12 at 1.5 / 0.4 um: 2.20 mV on the schematic |
+| Offset split by groups of devices gave figures that did not add up (under 0.9 mV a group, -11 mV in all, on one sample) | the kit's `mm_ok=0` changes the random draws of every device after the one it turns off | split by gate-shift sensitivity on a nominal run instead (section Offset) |
 | The offset search read ±32 mV for a sample beyond its reach | the sum of the steps bounded the result | the measure fails when the search never turned back |
 | Offset testbench at 19 CPU-s a run | an 80-decision ramp | successive-approximation search of 8 decisions |
 | `.meas ... at={tstop}` failed with "out of interval" | the measure point fell on the end of the transient | measured before the end |

@@ -71,7 +71,7 @@ The block is 150 by 150 um with a 110 by 110 um core. In the run below it held 9
 
 Every input but `dout` is driven by a sg13g2_buf_2 and every output loads one (2.5 fF), as in `benches/cosim/logic_io.inc`. `dout` has a 0.1 ns edge, about that of a sg13g2_nor2_1 into one gate at the slow corner, which is what the comparator's output NOR is. The exceptions are commented in the SDC: `rst_cl` is checked at the second comparator clock and not for hold, because it moves two cycles before the first comparator clock of a conversion and three and a half after the last. Recovery of `rst_n` at the falling-edge registers is checked at the next falling edge, and removal is not checked, because each of them has its reset value as its next state at the edge where reset is released.
 
-The whole-column benches use the same budget. The routed logic launches the column lines through a register and an output buffer, 0.4 to 0.5 ns at the slow corner, while the comparator clock passes only the gate and its buffer. So the bench-side sequencer (`benches/cosim/column_seq.sv`) delays `act`, `wl`, `wdata`, `wen`, `dac`, `dac_half` and `rst_cl` by 0.7 ns against `cclk`, which leaves the column the 1.8 ns of the SDC to settle. `pd` is not delayed in the benches, because it bears on no decision. On the input side the benches are the stricter of the two, because their bridge reads `dout` at 70 % of the rail where the timing reads 50 %, and `benches/margin.py` prints the latest `dout` edge after the comparator clock (`dout_delay_max_ns`), to be read against the 1.65 ns of the SDC.
+The whole-column benches use the same budget. The routed logic launches the column lines through a register and an output buffer, 0.4 to 0.5 ns at the slow corner, while the comparator clock passes only the gate and its buffer. So the harness of the benches (`benches/cosim/logic_io.inc`) passes `act`, `wl`, `wdata`, `wen`, `dac`, `dac_half` and `rst_cl` through XSPICE digital buffers of 0.7 ns on their way to the bridges, and `cclk` straight through, which leaves the column the 1.8 ns of the SDC to settle. `pd` is not delayed in the benches, because it bears on no decision. On the input side the benches are the stricter of the two, because their bridge reads `dout` at 70 % of the rail where the timing reads 50 %, and `benches/margin.py` prints the latest `dout` edge after the comparator clock (`dout_delay_max_ns`), to be read against the 1.65 ns of the SDC.
 
 ### Results
 
