@@ -106,7 +106,7 @@ The landed first cut was read again block by block with some of its benches reru
      - Each device of the input pair draws its own threshold, so the 8 um² pair gave 2.7 mV alone, and the first cut read 19 % more at ff_hot than at tt.
      - fatal
      - Input pair of 16 um² a device, 30 samples at every corner in an own row, the pair's gate capacitance checked on the step.
-     - Row ``comp_offset_0v85_every_corner``: 2.06 to 2.69 mV on the extracted comparator of attempt 7 in the CI run on commit c203bdb. ``cl_step`` at 0.85 V in the same run: 23.78 mV at worst (ff_hot).
+     - Row ``comp_offset_0v85_every_corner``: 2.06 to 2.69 mV on the extracted comparator of attempt 7 in the CI run on commit 8d93cbf. ``cl_step`` at 0.85 V in the same run: 23.78 mV at worst (ff_hot).
    * - 15
      - Growing the devices whose gates sit on Vi slows Vi and breaks the 1.5 ns delay at ss_cold.
      - fatal
@@ -126,7 +126,7 @@ The landed first cut was read again block by block with some of its benches reru
      - The offset was measured only with VDDR at 0.85 V, never in the 1.2 V mode.
      - serious
      - ``comp_offset`` runs a second comparator on ``vdd``, with an own row at every corner.
-     - Row ``comp_offset_1v2_every_corner``: 1.82 to 2.53 mV at the five corners on the schematic of attempt 7 and 1.64 to 2.27 mV extracted in the CI run on commit c203bdb, which also removed 2 to 4 mV of hysteresis that had lowered the readings of attempt 6 (comparator note). The model's count-error record (``make model-records``) runs its own 30-sample ``comp_offset`` at the same corner and takes the sigma at both supplies, and ``model_step`` carries no offset (model note).
+     - Row ``comp_offset_1v2_every_corner``: 1.82 to 2.53 mV at the five corners on the schematic of attempt 7 and 1.64 to 2.27 mV extracted in the CI run on commit 8d93cbf, which also removed 2 to 4 mV of hysteresis that had lowered the readings of attempt 6 (comparator note). The model's count-error record (``make model-records``) runs its own 30-sample ``comp_offset`` at the same corner and takes the sigma at both supplies, and ``model_step`` carries no offset (model note).
    * - 19
      - The PMOS halves of the line switches had p+ at VMID, CL and REF in a VDDR well, which forward-biases once VDDR collapses in sleep.
      - serious

@@ -19,7 +19,7 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-The figures come from the CI run `bash .ci/run` on a clean clone of commit c203bdb on 2026-12-26 (35 minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The comparator and the line switches are drawn, and every whole-column bench simulates them extracted, with every other block on its schematic. All three configurations end in SIGNOFF PASS.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit 8d93cbf on 2026-12-26 (32 minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The comparator and the line switches are drawn, and every whole-column bench simulates them extracted, with every other block on its schematic. All three configurations end in SIGNOFF PASS.
 
 | Row | Limit | Result | Bench, corners | Netlist |
 |---|---|---|---|---|

@@ -41,29 +41,31 @@ The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supp
 
 We also tried `set xtrtol=7`, which undoes ngspice's cut of `trtol` from 7 to 1 for circuits with XSPICE devices. It ran `column_1v2` at tt in 275 s instead of 405 s with the same decision margin within 0.03 mV, but other runs then stopped with d_cosim "time reversal" errors, so it is not used. A SAR clock made inside Icarus, which could stop without a second source, was tried only together with `xtrtol=7` and gave the same errors in `column_1v2` and `wake`.
 
-The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit c203bdb (2026-12-26, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 2120 s, of which the sign-off of `signoff/column.toml` took about 2016 s for its rows and 64 s for its faults.
+The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit 8d93cbf (2026-12-26, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 1913 s, of which the sign-off of `signoff/column.toml` took 1814 s for its rows and 66 s for its faults.
 
 | Bench | Runs | Time of each run (s) | Sum (s) |
 |---|---|---|---|
-| column_1v2 | five corners | 412.5 to 452.6 | 2140.7 |
-| column_0v9 | five corners and the 0.8 V stretch run at tt | 417.1 to 449.1 | 2582.5 |
-| column_cases | tt | 311.2 | 311.2 |
-| column_energy | tt | 204.3 | 204.3 |
-| sleep | ff_hot | 174.3 | 174.3 |
-| wake | five corners | 119.0 to 128.0 | 616.8 |
-| cl_step | five corners | 69.2 to 77.7 | 364.4 |
-| cl_step | five mismatch samples at tt | 70.7 to 74.4 | 364.7 |
-| comp_offset | 30 samples at each of five corners | 4.6 to 10.2 | 872.4 |
-| comp_delay | ss_cold | 6.3 | 6.3 |
-| model | five corners | 12.9 to 15.6 | 70.9 |
-| sar_flow | once, two cores | 90.5 (wall) | about 180 (CPU) |
-| write | five corners | 12.4 to 14.2 | 67.3 |
-| reset_settle, layout_rules, sar_logic | | under 1 each | 2.2 |
-| the three planted faults of `signoff/column.toml` | write at five corners, model at five corners, the logic bench | | 64 (check time) |
-| `signoff/comparator.toml` | comp_delay, comp_offset and comp_noise, extracted | 2.3 to 10.0 | 59.1 |
-| `signoff/line_switches.toml` | reset_settle, extracted | 0.2 to 0.7 | 1.4 |
+| column_1v2 | five corners | 354.3 to 394.4 | 1871.8 |
+| column_0v9 | five corners and the 0.8 V stretch run at tt | 365.1 to 406.6 | 2271.3 |
+| column_cases | tt | 320.0 | 320.0 |
+| column_energy | tt | 166.2 | 166.2 |
+| sleep | ff_hot | 142.3 | 142.3 |
+| wake | five corners | 102.0 to 118.1 | 554.9 |
+| cl_step | five corners | 62.8 to 70.1 | 339.1 |
+| cl_step | five mismatch samples at tt | 63.5 to 75.2 | 356.8 |
+| comp_offset | 30 samples at each of five corners | 4.3 to 6.4 | 815.8 |
+| comp_delay | ss_cold | 6.2 | 6.2 |
+| model | five corners | 12.7 to 14.8 | 67.5 |
+| sar_flow | once, two cores | 87.3 (wall) | about 175 (CPU) |
+| write | five corners | 12.0 to 14.6 | 66.2 |
+| reset_settle, layout_rules, sar_logic | | under 1 each | 2.0 |
+| the three planted faults of `signoff/column.toml` | write at five corners, model at five corners, the logic bench | | 66 (check time) |
+| `signoff/comparator.toml` | comp_delay, comp_offset and comp_noise, extracted | 2.3 to 8.1 | 47.7 |
+| `signoff/line_switches.toml` | reset_settle, extracted | 0.3 to 0.8 | 1.5 |
 
-The runs add up to about 8080 s with the flow's second core and the fault reruns, or 135 CPU-minutes, against the budget of 150, and the longest whole-column run takes 452.6 s against 480. The CI run of commit c3c1c31, with the extracted comparator and the delayed column lines but with about 50 idle cycles simulated at the end of each whole-column run, took 429 to 495 s a whole-column run, four of them over 480 s. Ending each run six cycles after its program brought them to 412 to 453 s. The CI run of commit 27ee42d, with the comparator on its schematic and no model or flow bench, took 116.7 CPU-minutes. A machine with two cores runs two at a time, so the sign-off takes about 70 minutes there. This has not been run on such a machine.
+The runs add up to about 7270 s with the flow's second core and the fault reruns, or 121 CPU-minutes, against the budget of 150, and the longest whole-column run takes 406.6 s against 480. A machine with two cores runs two at a time, so the sign-off takes about an hour there. This has not been run on such a machine.
+
+The CI run of commit c203bdb, with the same netlists and benches, gave the same margins, offsets, steps, delays, energy and sleep current, but took 412.5 to 452.6 s a whole-column run and 135 CPU-minutes in all. We ran no simulation beside it and have not traced the difference. The CI run of commit c3c1c31, with about 50 idle SAR cycles simulated after each whole-column program, took 429 to 495 s a whole-column run, four of them over 480 s. Ending each run six cycles after its program fixed that. The CI run of commit 27ee42d, with the comparator on its schematic and no model or flow bench, took 116.7 CPU-minutes.
 
 ## Design failures
 
@@ -78,5 +80,5 @@ The runs add up to about 8080 s with the flow's second core and the fault reruns
 | A gated SAR clock saved no time in sleep, and a 20 us sleep ran for more than 17 CPU-minutes | the free-running source behind the gate kept its breakpoints, so steps stayed near 0.2 ns | the sleep bench stops the source itself (pulse count) and starts a second one in series |
 | The first settled-current reading failed at ff_hot | VDDR was still falling 32 mV/us after 20 us of sleep | the sleep lasts 150 us; VDDR settled at 6 mV after 45.5 us at ff_hot |
 | Every whole-column run stopped with d_cosim "time reversal" errors once the sequencer delayed the column lines by 0.7 ns with Verilog delays | Icarus had already passed a scheduled event when ngspice rejected a step and went back before it | the delay is an XSPICE `d_buffer` on each line in `benches/cosim/logic_io.inc`, which the event simulator can take back with the step |
-| Four whole-column runs of the CI run on commit c3c1c31 took 481 to 495 s against 480 | the extracted comparator and the delayed lines, and about 50 idle SAR cycles simulated after each program had ended | each run ends six cycles after its program: 412 to 453 s in the CI run on commit c203bdb |
+| Four whole-column runs of the CI run on commit c3c1c31 took 481 to 495 s against 480 | the extracted comparator and the delayed lines, and about 50 idle SAR cycles simulated after each program had ended | each run ends six cycles after its program: 354 to 407 s in the CI run on commit 8d93cbf |
 | Every count of the energy bench read 0, and the first count of the wake bench | the comparator powered up holding a 1, the input bridge held that level from time zero, and the sequencer saw no event, so the logic read 0 | the sequencer reads `dout` again at every clock event |

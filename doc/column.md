@@ -37,7 +37,7 @@ Every logic input that drives a node on VDDR goes through the shared `level_shif
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit c203bdb (2026-12-26), with the comparator and the line switches extracted. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock, against the 1.65 ns that the logic's constraints allow in the 1.2 V mode.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit 8d93cbf (2026-12-26), with the comparator and the line switches extracted. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock, against the 1.65 ns that the logic's constraints allow in the 1.2 V mode.
 
 | Corner | 1.2 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) | 0.9 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) |
 |---|---|---|---|---|---|---|

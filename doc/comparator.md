@@ -70,7 +70,7 @@ Offsets come from `signoff sim signoff/column.toml comp_offset -j 6` on the sche
 | sf_cold | 1.70 | 1.82 |
 | fs_hot | 2.20 | 2.53 |
 
-Both modes meet the specification's 3 mV at every corner. The figures of attempt 6 were lower (1.67 to 2.28 mV), but they were read through the hysteresis described below and are not comparable. Each `comp_offset` sample takes about 5 CPU-s (two comparators a deck). In the sign-off the column simulates the extracted comparator, so its offset rows there hold the extracted figures. In the CI run on commit c203bdb they read 2.06 to 2.69 mV at 0.85 V (fs_hot the worst, 2.27 mV at tt) and 1.64 to 2.27 mV on `vdd`. The extracted netlist numbers its devices in another order, so each sample draws other mismatch than on the schematic, and the two sets are not sample-for-sample comparable.
+Both modes meet the specification's 3 mV at every corner. The figures of attempt 6 were lower (1.67 to 2.28 mV), but they were read through the hysteresis described below and are not comparable. Each `comp_offset` sample takes about 5 CPU-s (two comparators a deck). In the sign-off the column simulates the extracted comparator, so its offset rows there hold the extracted figures. In the CI run on commit 8d93cbf they read 2.06 to 2.69 mV at 0.85 V (fs_hot the worst, 2.27 mV at tt) and 1.64 to 2.27 mV on `vdd`. The extracted netlist numbers its devices in another order, so each sample draws other mismatch than on the schematic, and the two sets are not sample-for-sample comparable.
 
 The wider output latch, NOR and direct pull-down of attempt 7 sit on VDDL and leak in sleep. The settled sleep current at ff_hot rose from 29.4 nA to 39.1 nA (VDDL pin from 8.0 nA to 17.4 nA), still inside the 150 nA of the specification and the project's 50 nA stretch row.
 
