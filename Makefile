@@ -18,8 +18,9 @@ test: cosim
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory logic-test
 
-# one conversion run of the whole column, 1.2 V mode, typical corner
-convert: cosim
+# one conversion run of the whole column, 1.2 V mode, typical corner; the drawn blocks
+# are simulated extracted, so their layouts come first
+convert: cosim layout
 	$(SIGNOFF) sim signoff/column.toml column_1v2 --corner tt -j 1 --out build/signoff/convert
 
 signoff: all
@@ -28,7 +29,7 @@ signoff: all
 # plots of the datasheet from a sign-off of the column, plus a delay sweep of their own
 SIGNOFF_DIR ?= build/signoff/column
 
-datasheet-plots:
+datasheet-plots: layout
 	$(PYTHON) doc/plots.py $(SIGNOFF_DIR)
 
 clean:

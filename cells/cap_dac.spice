@@ -1,4 +1,5 @@
 * cap_dac: 8-4-2-1 + half unit DAC on CL, matched fixed load on REF
+* Junctions as drawn: each end of a device a contacted diffusion 0.34 um long (ad = W x 0.34 um, pd = 2 (W + 0.34 um))
 .subckt cap_dac dac3 dac2 dac1 dac0 dach cl ref vddr vss
 
 * bit shifters onto VDDR
@@ -10,16 +11,16 @@ xsh dach dh dhb vddr vss level_shifter
 
 * plate drivers, engaged bit pulls its plates to VSS
 * widths follow the load so every plate settles alike (about 0.15 ns)
-xn3 p3 d3 vss vss sg13_lv_nmos w=2.4u l=0.13u
-xp3 p3 d3 vddr vddr sg13_lv_pmos w=4.8u l=0.13u
-xn2 p2 d2 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xp2 p2 d2 vddr vddr sg13_lv_pmos w=2.4u l=0.13u
-xn1 p1 d1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp1 p1 d1 vddr vddr sg13_lv_pmos w=1.2u l=0.13u
-xn0 p0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xp0 p0 d0 vddr vddr sg13_lv_pmos w=0.6u l=0.13u
-xnh ph dh vss vss sg13_lv_nmos w=0.3u l=0.13u
-xph ph dh vddr vddr sg13_lv_pmos w=0.6u l=0.13u
+xn3 p3 d3 vss vss sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xp3 p3 d3 vddr vddr sg13_lv_pmos w=4.8u l=0.13u ad=1.632p as=1.632p pd=10.28u ps=10.28u
+xn2 p2 d2 vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xp2 p2 d2 vddr vddr sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xn1 p1 d1 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xp1 p1 d1 vddr vddr sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xn0 p0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xp0 p0 d0 vddr vddr sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xnh ph dh vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xph ph dh vddr vddr sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * CL units, repeated so each carries its own mismatch
 xc3a cl p3 cap_cmim w=3.6u l=3.6u
@@ -41,16 +42,16 @@ xc0a cl p0 cap_cmim w=3.6u l=3.6u
 xcha cl ph cap_cmim w=3.6u l=1.8u
 
 * REF side: copies of the drivers hold 15.5 units at VDDR, so a droop of VDDR moves both lines alike
-xrn3 r3 vss vss vss sg13_lv_nmos w=2.4u l=0.13u
-xrp3 r3 vss vddr vddr sg13_lv_pmos w=4.8u l=0.13u
-xrn2 r2 vss vss vss sg13_lv_nmos w=1.2u l=0.13u
-xrp2 r2 vss vddr vddr sg13_lv_pmos w=2.4u l=0.13u
-xrn1 r1 vss vss vss sg13_lv_nmos w=0.6u l=0.13u
-xrp1 r1 vss vddr vddr sg13_lv_pmos w=1.2u l=0.13u
-xrn0 r0 vss vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrp0 r0 vss vddr vddr sg13_lv_pmos w=0.6u l=0.13u
-xrnh rh vss vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrph rh vss vddr vddr sg13_lv_pmos w=0.6u l=0.13u
+xrn3 r3 vss vss vss sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xrp3 r3 vss vddr vddr sg13_lv_pmos w=4.8u l=0.13u ad=1.632p as=1.632p pd=10.28u ps=10.28u
+xrn2 r2 vss vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xrp2 r2 vss vddr vddr sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xrn1 r1 vss vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xrp1 r1 vss vddr vddr sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xrn0 r0 vss vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrp0 r0 vss vddr vddr sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xrnh rh vss vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrph rh vss vddr vddr sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xr3a ref r3 cap_cmim w=3.6u l=3.6u
 xr3b ref r3 cap_cmim w=3.6u l=3.6u
 xr3c ref r3 cap_cmim w=3.6u l=3.6u

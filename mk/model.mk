@@ -5,5 +5,5 @@ MODEL_CORNER ?= tt
 
 .PHONY: model-records
 
-model-records:
+model-records: layout
 	$(PYTHON) benches/model/records.py --config $(MODEL_CONFIG) --corner $(MODEL_CORNER) --out build/model/records

@@ -6,7 +6,7 @@ CROSSINGS_OUT ?= build/crossings
 .PHONY: crossings
 
 # The comparator runs last and on its own, so that its netlist can be noted at that moment.
-crossings:
+crossings: layout
 	$(SIGNOFF) sim sweeps/crossings.toml write reset_settle header_wake level_shift cl_step -j 2 --out $(CROSSINGS_OUT)/blocks
 	git diff --stat cells/comparator.spice
 	$(SIGNOFF) sim sweeps/crossings.toml comp_delay -j 2 --out $(CROSSINGS_OUT)/comparator
@@ -14,5 +14,15 @@ crossings:
 # Whole column with mismatch at tt, two samples (about 16 CPU-minutes)
 .PHONY: column-mismatch
 
-column-mismatch: cosim
+column-mismatch: cosim layout
 	$(SIGNOFF) sim sweeps/mismatch.toml column_1v2 --samples 2 -j 2 --out build/sweeps/mismatch
+
+# Comparator offset with 200 fixed-seed samples a corner, extracted, both modes (about 85 CPU-minutes)
+# The sign-off's 30 samples give a sigma within about 25 % of the true one.
+OFFSET_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
+OFFSET_SAMPLES ?= 200
+
+.PHONY: offset-samples
+
+offset-samples: layout
+	$(SIGNOFF) sim signoff/column.toml comp_offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j 4 --out build/sweeps/offset

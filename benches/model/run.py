@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 MODEL = ROOT / "model" / "column_model.sv"
 MODEL_BENCH = HERE / "model_step_tb.sv"
+COLUMN = ROOT / "cells" / "column.spice"
 
 # The step is judged at the 0.9 V mode's lowest supply, where it is smallest.
 VDDR = 0.85
@@ -132,10 +133,13 @@ def simulate(folder, name, header, netlist):
     title, *body = (HERE / f"{name}.sp").read_text().splitlines()
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     deck = folder / f"{name}.sp"
+    # The netlist holds the leaf blocks as signed off, drawn ones extracted; the
+    # column's own wiring of them comes from the project.
     deck.write_text("\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
+        f".include {COLUMN}",
         f".include {cells}",
         f".param vddr={VDDR}",
         *body,
