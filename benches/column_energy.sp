@@ -40,22 +40,9 @@ xrow14 act14 sleep a14 vddr_rows vss row_driver
 xrow15 act15 sleep a15 vddr_rows vss row_driver
 
 * cells
-xcell0 wl0 bl blb a0 cl vddc_cells vss bitcell
-xcell1 wl1 bl blb a1 cl vddc_cells vss bitcell
-xcell2 wl2 bl blb a2 cl vddc_cells vss bitcell
-xcell3 wl3 bl blb a3 cl vddc_cells vss bitcell
-xcell4 wl4 bl blb a4 cl vddc_cells vss bitcell
-xcell5 wl5 bl blb a5 cl vddc_cells vss bitcell
-xcell6 wl6 bl blb a6 cl vddc_cells vss bitcell
-xcell7 wl7 bl blb a7 cl vddc_cells vss bitcell
-xcell8 wl8 bl blb a8 cl vddc_cells vss bitcell
-xcell9 wl9 bl blb a9 cl vddc_cells vss bitcell
-xcell10 wl10 bl blb a10 cl vddc_cells vss bitcell
-xcell11 wl11 bl blb a11 cl vddc_cells vss bitcell
-xcell12 wl12 bl blb a12 cl vddc_cells vss bitcell
-xcell13 wl13 bl blb a13 cl vddc_cells vss bitcell
-xcell14 wl14 bl blb a14 cl vddc_cells vss bitcell
-xcell15 wl15 bl blb a15 cl vddc_cells vss bitcell
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15
++ bl blb cl ref vddc_cells vss array
 
 * bit lines
 xwrite wdata wen bl blb vddr_write vss write_driver

@@ -15,7 +15,7 @@ xbin in in_src vddl 0 sg13g2_buf_2
 * 1v2 copy: shifter onto vdd, driving the plate of a cell that holds 1
 xshift_high in out_high outb_high vddh 0 level_shifter
 cwire_high out_high 0 3f
-xcell_high 0 bl_high blb_high out_high cl_high vddh 0 bitcell
+xcell_high 0 bl_high blb_high out_high cl_high cl_high vddh 0 bitcell
 cbl_high bl_high 0 20f
 cblb_high blb_high 0 20f
 rcl_high mid_high cl_high 1k
@@ -24,7 +24,7 @@ ccl_high cl_high 0 700f
 * 0v9 copy: shifter onto vdd_low
 xshift_low in out_low outb_low vddlow 0 level_shifter
 cwire_low out_low 0 3f
-xcell_low 0 bl_low blb_low out_low cl_low vddlow 0 bitcell
+xcell_low 0 bl_low blb_low out_low cl_low cl_low vddlow 0 bitcell
 cbl_low bl_low 0 20f
 cblb_low blb_low 0 20f
 rcl_low mid_low cl_low 1k

@@ -31,28 +31,34 @@ xbword_1v2 wl_in_1v2 word_src_1v2 vddl 0 sg13g2_buf_2
 xhead_1v2 pd_1v2 sleep_1v2 vddc_1v2 vddr_1v2 0 power_header
 xrow_1v2 act_1v2 sleep_1v2 a_1v2 vddr_1v2 0 row_driver
 xwrite_1v2 wdata_1v2 wen_1v2 bl_1v2 blb_1v2 vddr_1v2 0 write_driver
-xcut_1v2 wl_in_1v2 bl_1v2 blb_1v2 a_1v2 cl_1v2 vddc_1v2 0 bitcell
+xcut_1v2 wl_in_1v2 bl_1v2 blb_1v2 a_1v2 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
 
 * compute line: reset switch and the rest of the line (DAC, REF side, comparator)
 rline_1v2 mid_1v2 cl_1v2 1k
 cline_1v2 cl_1v2 0 400f
+rref_1v2 mid_1v2 ref_1v2 1k
+cref_1v2 ref_1v2 0 400f
+
+* bit-line wiring of sixteen rows
+cbl_1v2 bl_1v2 0 20f
+cblb_1v2 blb_1v2 0 20f
 
 * other rows, word lines held low
-xcell1_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell2_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell3_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell4_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell5_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell6_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell7_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell8_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell9_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell10_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell11_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell12_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell13_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell14_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
-xcell15_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 vddc_1v2 0 bitcell
+xcell1_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell2_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell3_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell4_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell5_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell6_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell7_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell8_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell9_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell10_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell11_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell12_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell13_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell14_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xcell15_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
 
 * 0v9 copy stimulus
 vpd_0v9 pd_src_0v9 0 0
@@ -74,26 +80,32 @@ xbword_0v9 wl_in_0v9 word_src_0v9 vddl 0 sg13g2_buf_2
 xhead_0v9 pd_0v9 sleep_0v9 vddc_0v9 vddr_0v9 0 power_header
 xrow_0v9 act_0v9 sleep_0v9 a_0v9 vddr_0v9 0 row_driver
 xwrite_0v9 wdata_0v9 wen_0v9 bl_0v9 blb_0v9 vddr_0v9 0 write_driver
-xcut_0v9 wl_in_0v9 bl_0v9 blb_0v9 a_0v9 cl_0v9 vddc_0v9 0 bitcell
+xcut_0v9 wl_in_0v9 bl_0v9 blb_0v9 a_0v9 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
 
 rline_0v9 mid_0v9 cl_0v9 1k
 cline_0v9 cl_0v9 0 400f
+rref_0v9 mid_0v9 ref_0v9 1k
+cref_0v9 ref_0v9 0 400f
 
-xcell1_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell2_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell3_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell4_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell5_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell6_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell7_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell8_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell9_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell10_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell11_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell12_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell13_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell14_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
-xcell15_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 vddc_0v9 0 bitcell
+* bit-line wiring of sixteen rows
+cbl_0v9 bl_0v9 0 20f
+cblb_0v9 blb_0v9 0 20f
+
+xcell1_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell2_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell3_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell4_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell5_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell6_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell7_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell8_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell9_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell10_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell11_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell12_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell13_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell14_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xcell15_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
 
 * starting weights
 * The cell under test starts at 0, and the others alternate (odd rows hold 1) so that

@@ -1,7 +1,7 @@
 * bitcell: 9T1C charge cell, 6T store with the plate driven to a AND weight
 * Junctions as drawn: each end of a device a contacted diffusion 0.34 um long (ad = W x 0.34 um, pd = 2 (W + 0.34 um)),
 * except q, qb and the plate, where two devices in series share one contacted diffusion 0.38 um long, half to each
-.subckt bitcell wl bl blb a cl vddc vss
+.subckt bitcell wl bl blb a cl ref vddc vss
 
 * store
 * Long, narrow pull-ups so that the access device wins at sf, 0 C, 0.85 V. The store is
@@ -25,10 +25,8 @@ xmn2 plate qb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.057p as=0.102p pd=0.68u p
 * unit cap, plate on the bottom
 xcu cl plate cap_cmim w=3.6u l=3.6u
 
-* wire estimates
-* plate strap, and a sixteenth of the 20 fF bit-line and compute-line wires
-cwplate plate vss 1f
-cwbl bl vss 1.25f
-cwblb blb vss 1.25f
-cwcl cl vss 1.25f
+* REF's stand-in for this row, plate on VSS
+* REF runs beside CL through every cell, so both lines see the same length and crossings.
+xcref ref vss cap_cmim w=3.6u l=3.6u
+
 .ends bitcell

@@ -69,25 +69,21 @@ xr1b ref r1 cap_cmim w=3.6u l=3.6u
 xr0a ref r0 cap_cmim w=3.6u l=3.6u
 xrha ref rh cap_cmim w=3.6u l=1.8u
 
-* REF stand-ins for the sixteen cell units, plates on VSS
-xrc00 ref vss cap_cmim w=3.6u l=3.6u
-xrc01 ref vss cap_cmim w=3.6u l=3.6u
-xrc02 ref vss cap_cmim w=3.6u l=3.6u
-xrc03 ref vss cap_cmim w=3.6u l=3.6u
-xrc04 ref vss cap_cmim w=3.6u l=3.6u
-xrc05 ref vss cap_cmim w=3.6u l=3.6u
-xrc06 ref vss cap_cmim w=3.6u l=3.6u
-xrc07 ref vss cap_cmim w=3.6u l=3.6u
-xrc08 ref vss cap_cmim w=3.6u l=3.6u
-xrc09 ref vss cap_cmim w=3.6u l=3.6u
-xrc10 ref vss cap_cmim w=3.6u l=3.6u
-xrc11 ref vss cap_cmim w=3.6u l=3.6u
-xrc12 ref vss cap_cmim w=3.6u l=3.6u
-xrc13 ref vss cap_cmim w=3.6u l=3.6u
-xrc14 ref vss cap_cmim w=3.6u l=3.6u
-xrc15 ref vss cap_cmim w=3.6u l=3.6u
-
-* wire estimates: DAC share of CL, and REF matched to the whole CL run (cells add 16 x 1.25 fF to CL)
+* wire estimates: the DAC's share of CL and of REF (the cells carry the rest)
 ccl cl vss 5f
-cref ref vss 25f
+cref ref vss 5f
+
+* line over each unit's plate border, 0.334 fF a unit in the drawn array
+* Without it a cell's unit is 1.5 % larger than a DAC unit, which takes a quarter step off
+* the margin at count 15. A half unit has three quarters of a unit's border.
+cwc3 cl p3 2.672f
+cwc2 cl p2 1.336f
+cwc1 cl p1 0.668f
+cwc0 cl p0 0.334f
+cwch cl ph 0.25f
+cwr3 ref r3 2.672f
+cwr2 ref r2 1.336f
+cwr1 ref r1 0.668f
+cwr0 ref r0 0.334f
+cwrh ref rh 0.25f
 .ends cap_dac

@@ -112,12 +112,27 @@ def measure(path, top_name=None):
     return figures
 
 
+def measure_blocks(blocks):
+    """Figures of several blocks, each under its top cell's name, and the error counts summed."""
+    figures = {"lu_b_errors": 0, "wide_space_errors": 0}
+    for block in blocks:
+        path, _, top_name = block.rpartition(":")
+        if not path or not top_name:
+            raise RuleError(f"{block}: not GDS:TOP")
+        for name, value in measure(path, top_name).items():
+            figures[f"{top_name}_{name}"] = value
+            if name in ("lu_b_errors", "wide_space_errors"):
+                figures[name] += value
+    return figures
+
+
 def main(arguments):
-    if len(arguments) not in (1, 2):
-        print("usage: rules.py GDS [TOP]", file=sys.stderr)
+    blocks = arguments[0] == "--blocks" if arguments else False
+    if (blocks and len(arguments) < 2) or (not blocks and len(arguments) not in (1, 2)):
+        print("usage: rules.py GDS [TOP] | rules.py --blocks GDS:TOP ...", file=sys.stderr)
         return 2
     try:
-        figures = measure(*arguments)
+        figures = measure_blocks(arguments[1:]) if blocks else measure(*arguments)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1

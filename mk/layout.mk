@@ -2,7 +2,7 @@
 
 KLAYOUT ?= klayout
 LAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_BLOCKS := line_switches comparator
+LAYOUT_BLOCKS := line_switches comparator array
 
 .PHONY: layout layout-rules layout-plot
 

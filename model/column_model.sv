@@ -1,6 +1,7 @@
 // Real-number model of the column. Each cell and each DAC bit couples its plate onto the
 // compute line through its own capacitance, so CL moves by the change of plate charge over
-// the whole line capacitance, and REF moves only with VDDR through its 15.5 units. The
+// the whole line capacitance, and REF moves only with VDDR through its 15.5 units. The lines
+// couple to each other through LINE_COUPLING_CAP, which CL_CAP and REF_CAP each hold once. The
 // comparator samples CL - REF on the rising comparator clock and drives dout after its delay.
 // Capacitances are in farads, voltages in volts and the delay in nanoseconds.
 `timescale 1ns/1ps
@@ -14,6 +15,7 @@ module column_model #(
     parameter real DAC_HALF_CAP  = 0.507 * 20.0e-15,
     parameter real CL_CAP        = 705.0e-15,
     parameter real REF_CAP       = 705.0e-15,
+    parameter real LINE_COUPLING_CAP = 0.0,
     parameter real REF_PLATE_CAP = 15.5 * 20.0e-15,
     parameter real VDDR          = 1.2,
     parameter real VMID          = 0.6,
@@ -86,14 +88,21 @@ module column_model #(
         ref_drive = REF_PLATE_CAP * rail;
     end
 
-    // Lines held at VMID in reset; once open, each moves by its change of plate charge
+    // Lines held at VMID in reset; once open, both move by their change of plate charge
+    //   CL_CAP  * dv_cl  - LINE_COUPLING_CAP * dv_ref = dq_cl
+    //   REF_CAP * dv_ref - LINE_COUPLING_CAP * dv_cl  = dq_ref
+    localparam real DETERMINANT = CL_CAP * REF_CAP - LINE_COUPLING_CAP * LINE_COUPLING_CAP;
+
     always @* begin
+        real cl_charge, ref_charge;
         if (rst_cl !== 1'b0) begin
             cl_drive_reset  = cl_drive;
             ref_drive_reset = ref_drive;
         end
-        cl_voltage  = VMID + (cl_drive - cl_drive_reset) / CL_CAP;
-        ref_voltage = VMID + (ref_drive - ref_drive_reset) / REF_CAP;
+        cl_charge   = cl_drive - cl_drive_reset;
+        ref_charge  = ref_drive - ref_drive_reset;
+        cl_voltage  = VMID + (REF_CAP * cl_charge + LINE_COUPLING_CAP * ref_charge) / DETERMINANT;
+        ref_voltage = VMID + (LINE_COUPLING_CAP * cl_charge + CL_CAP * ref_charge) / DETERMINANT;
     end
 
     // Comparator: the output latch holds its last decision and is unknown while the next resolves

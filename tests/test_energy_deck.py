@@ -14,9 +14,9 @@ def column_body(text):
             inside = True
         elif line.startswith(".ends") and inside:
             return lines
-        elif inside and line.startswith("+"):
-            continue
-        elif inside and line and not line.startswith("*"):
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + " ".join(line[1:].split())
+        elif inside and line and not line.startswith("*") and not line.startswith("+"):
             lines.append(" ".join(line.split()))
     raise ValueError("no complete subcircuit column")
 
@@ -44,7 +44,7 @@ def test_the_copy_is_the_column():
 
 
 def test_a_changed_instance_is_seen():
-    deck = (ROOT / "benches/column_energy.sp").read_text().replace("xcell15 wl15 bl blb a15 cl", "xcell15 wl15 bl blb a14 cl")
+    deck = (ROOT / "benches/column_energy.sp").read_text().replace("\n+ bl blb cl ref vddc_cells vss array", "\n+ bl blb ref cl vddc_cells vss array")
     column, _ = unmetered(column_body((ROOT / "cells/column.spice").read_text()))
     copy, _ = unmetered(column_body(deck))
     assert copy != column

@@ -11,19 +11,22 @@ run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run)
 
 
-# Blocks of a column with 20 fF units at 1 V: CL = 16 x 21 + 320 + 4 + 20 = 680 fF
+# Blocks of a column with 20 fF units at 1 V: CL = 16 x 21 + 320 + 4 + 20 = 680 fF, REF alike,
+# and 0.5 fF of coupling a cell, 1 fF in the DAC: 9 fF in all
 def known_blocks(vddr=1.0, dv=0.05):
     unit = 20e-15
     return {
-        "cell_charge": {"plate_charge": unit * vddr, "line_charge": -21e-15 * dv},
+        "array_charge": {"plate_charge": 16 * unit * vddr, "line_charge": -16 * 21e-15 * dv,
+                         "coupling_charge": 16 * 0.5e-15 * dv, "ref_line_charge": -16 * 21e-15 * dv},
         "dac_charge": {
             "bit3_charge": -8 * unit * vddr, "bit2_charge": -4 * unit * vddr,
             "bit1_charge": -2 * unit * vddr, "bit0_charge": -unit * vddr,
-            "half_charge": -0.5 * unit * vddr, "line_charge": -320e-15 * dv,
-            "ref_line_charge": -656e-15 * dv, "ref_plate_charge": 310e-15 * dv,
+            "half_charge": -0.5 * unit * vddr, "line_charge": -320e-15 * dv, "coupling_charge": 1e-15 * dv,
+            "ref_line_charge": -320e-15 * dv, "ref_plate_charge": 310e-15 * dv,
         },
         "line_load": {"switch_cl_charge": -4e-15 * dv, "switch_ref_charge": -4e-15 * dv,
-                      "comp_cl_charge": -20e-15 * dv, "comp_ref_charge": -20e-15 * dv},
+                      "comp_cl_charge": -20e-15 * dv, "comp_ref_charge": -20e-15 * dv,
+                      "switch_coupling_charge": -1e-20 * dv, "comp_coupling_charge": 0.0},
         "comp_delay": {"rise_delay": 1.2e-9, "fall_delay": 1.5e-9},
     }
 
@@ -36,14 +39,22 @@ def test_parameters_known_answer():
     assert parameters["CL_CAP"] == pytest.approx(680e-15)
     assert parameters["REF_CAP"] == pytest.approx(680e-15)
     assert parameters["REF_PLATE_CAP"] == pytest.approx(310e-15)
+    assert parameters["LINE_COUPLING_CAP"] == pytest.approx(9e-15)
     assert parameters["DELAY"] == pytest.approx(1.5)
     assert parameters["VMID"] == pytest.approx(0.5)
 
 
 def test_swapped_charge_sign_fails():
     blocks = known_blocks()
-    blocks["cell_charge"]["plate_charge"] *= -1
+    blocks["array_charge"]["plate_charge"] *= -1
     with pytest.raises(run.BenchError):
+        run.model_parameters(blocks, vddr=1.0)
+
+
+def test_negative_coupling_fails():
+    blocks = known_blocks()
+    blocks["dac_charge"]["coupling_charge"] = -1e-15 * 0.05
+    with pytest.raises(run.BenchError, match="DAC"):
         run.model_parameters(blocks, vddr=1.0)
 
 
@@ -94,12 +105,31 @@ def test_model_levels_known_answer(tmp_path):
     # 20 fF over 800 fF at 0.8 V is a 20 mV step, and the DAC's 15.5 units put count 0 at -310 mV
     parameters = run.model_parameters(known_blocks(vddr=0.8), vddr=0.8)
     parameters["CL_CAP"] = 800e-15
+    parameters["LINE_COUPLING_CAP"] = 0.0
     levels = run.run_model(tmp_path, parameters)
     assert levels[0] == pytest.approx(-310.0, abs=1e-3)
     assert levels[16] == pytest.approx(10.0, abs=1e-3)
     assert run.steps(levels) == pytest.approx([20.0] * 16, abs=1e-3)
 
 
+def test_coupling_shrinks_the_step(tmp_path):
+    # Both lines at 800 fF, each holding the 8 fF between them once: a count moves the
+    # difference by 20 fF x 0.8 V / (800 + 8) fF, 19.8 mV
+    parameters = run.model_parameters(known_blocks(vddr=0.8), vddr=0.8)
+    parameters.update(CL_CAP=800e-15, REF_CAP=800e-15, LINE_COUPLING_CAP=8e-15)
+    levels = run.run_model(tmp_path, parameters)
+    step = 20e-15 * 0.8 / (800e-15 + 8e-15) * 1e3
+    assert run.steps(levels) == pytest.approx([step] * 16, abs=1e-3)
+
+
 def test_bench_without_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert run.main() != 0
+
+
+def test_store_names_follow_the_drawn_array():
+    deck = [".ic v(xcol.xarray.xcell3.q)={vddr} v(xcol.xarray.xcell3.qb)=0", "xcol a b column"]
+    extracted = ".subckt array wl0\nX1 vss xcell3_qb xcell3_q vss sg13_lv_nmos w=0.3u l=0.13u\n.ends\n"
+    schematic = ".subckt array wl0\nxcell3 wl3 bl blb a3 cl ref vddc vss bitcell\n.ends\n"
+    assert run.store_names(deck, extracted)[0] == ".ic v(xcol.xarray.xcell3_q)={vddr} v(xcol.xarray.xcell3_qb)=0"
+    assert run.store_names(deck, schematic) == deck

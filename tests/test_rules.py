@@ -136,3 +136,20 @@ def test_one_far_area_among_near_ones(tmp_path, far_first):
     code, figures = run(sketch.write(tmp_path / "mixed.gds"))
     assert figures["lu_b_nplus_areas"] == 2
     assert figures["lu_b_errors"] == 1
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_blocks_sum_their_errors(tmp_path, bad_first):
+    good = f"{layouts.good(tmp_path / 'good.gds')}:top"
+    bad = f"{layouts.far_nplus(tmp_path / 'far.gds', 25)}:top"
+    code, figures = run("--blocks", *((bad, good) if bad_first else (good, bad)))
+    assert code == 0
+    assert figures["lu_b_errors"] == 1
+    assert figures["wide_space_errors"] == 0
+
+
+def test_blocks_with_a_missing_one_fail(tmp_path):
+    good = f"{layouts.good(tmp_path / 'good.gds')}:top"
+    code, figures = run("--blocks", good, f"{tmp_path / 'missing.gds'}:top")
+    assert code != 0
+    assert figures == {}

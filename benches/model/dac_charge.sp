@@ -22,6 +22,7 @@ xdac d3 d2 d1 d0 dh cl ref vddr 0 cap_dac
 .meas tran bit0_charge integ i(vcl) from=13n to=17n
 .meas tran half_charge integ i(vcl) from=17n to=21n
 .meas tran line_charge integ i(vcl) from=21n to=25n
+.meas tran coupling_charge integ i(vref) from=21n to=25n
 .meas tran ref_line_charge integ i(vref) from=25n to=29n
 .meas tran ref_plate_charge integ i(vref) from=29n to=33n
 .end

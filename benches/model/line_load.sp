@@ -22,4 +22,6 @@ xcomp comp_cl comp_ref zero zero dout vddr vddl 0 comparator
 .meas tran switch_ref_charge integ i(vswitch_ref) from=5n to=9n
 .meas tran comp_cl_charge integ i(vcomp_cl) from=1n to=5n
 .meas tran comp_ref_charge integ i(vcomp_ref) from=5n to=9n
+.meas tran switch_coupling_charge integ i(vswitch_ref) from=1n to=5n
+.meas tran comp_coupling_charge integ i(vcomp_ref) from=1n to=5n
 .end

@@ -14,14 +14,23 @@ cmid vmid 0 2p
 vzero zero 0 0
 
 * every weight is 1, set by initial condition instead of sixteen writes
-.ic v(xcol.xcell0.q)={vddr} v(xcol.xcell1.q)={vddr} v(xcol.xcell2.q)={vddr} v(xcol.xcell3.q)={vddr}
-.ic v(xcol.xcell4.q)={vddr} v(xcol.xcell5.q)={vddr} v(xcol.xcell6.q)={vddr} v(xcol.xcell7.q)={vddr}
-.ic v(xcol.xcell8.q)={vddr} v(xcol.xcell9.q)={vddr} v(xcol.xcell10.q)={vddr} v(xcol.xcell11.q)={vddr}
-.ic v(xcol.xcell12.q)={vddr} v(xcol.xcell13.q)={vddr} v(xcol.xcell14.q)={vddr} v(xcol.xcell15.q)={vddr}
-.ic v(xcol.xcell0.qb)=0 v(xcol.xcell1.qb)=0 v(xcol.xcell2.qb)=0 v(xcol.xcell3.qb)=0
-.ic v(xcol.xcell4.qb)=0 v(xcol.xcell5.qb)=0 v(xcol.xcell6.qb)=0 v(xcol.xcell7.qb)=0
-.ic v(xcol.xcell8.qb)=0 v(xcol.xcell9.qb)=0 v(xcol.xcell10.qb)=0 v(xcol.xcell11.qb)=0
-.ic v(xcol.xcell12.qb)=0 v(xcol.xcell13.qb)=0 v(xcol.xcell14.qb)=0 v(xcol.xcell15.qb)=0
+* run.py renames the stores as the extracted array names them (xcellN_q) when it is drawn
+.ic v(xcol.xarray.xcell0.q)={vddr} v(xcol.xarray.xcell0.qb)=0
+.ic v(xcol.xarray.xcell1.q)={vddr} v(xcol.xarray.xcell1.qb)=0
+.ic v(xcol.xarray.xcell2.q)={vddr} v(xcol.xarray.xcell2.qb)=0
+.ic v(xcol.xarray.xcell3.q)={vddr} v(xcol.xarray.xcell3.qb)=0
+.ic v(xcol.xarray.xcell4.q)={vddr} v(xcol.xarray.xcell4.qb)=0
+.ic v(xcol.xarray.xcell5.q)={vddr} v(xcol.xarray.xcell5.qb)=0
+.ic v(xcol.xarray.xcell6.q)={vddr} v(xcol.xarray.xcell6.qb)=0
+.ic v(xcol.xarray.xcell7.q)={vddr} v(xcol.xarray.xcell7.qb)=0
+.ic v(xcol.xarray.xcell8.q)={vddr} v(xcol.xarray.xcell8.qb)=0
+.ic v(xcol.xarray.xcell9.q)={vddr} v(xcol.xarray.xcell9.qb)=0
+.ic v(xcol.xarray.xcell10.q)={vddr} v(xcol.xarray.xcell10.qb)=0
+.ic v(xcol.xarray.xcell11.q)={vddr} v(xcol.xarray.xcell11.qb)=0
+.ic v(xcol.xarray.xcell12.q)={vddr} v(xcol.xarray.xcell12.qb)=0
+.ic v(xcol.xarray.xcell13.q)={vddr} v(xcol.xarray.xcell13.qb)=0
+.ic v(xcol.xarray.xcell14.q)={vddr} v(xcol.xarray.xcell14.qb)=0
+.ic v(xcol.xarray.xcell15.q)={vddr} v(xcol.xarray.xcell15.qb)=0
 
 * reset opens at 5 ns, DAC to full scale at 8 ns, row k switches on at tfirst + k*trow
 * VDDR takes tens of nanoseconds to recover from the DAC's and each row's draw, and REF

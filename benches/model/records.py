@@ -88,7 +88,8 @@ def corner_supply(config, corner):
 def parameters(figures, vddr):
     names = {"UNIT_CAP": "unit_cap_ff", "DAC_BIT3_CAP": "dac_bit3_cap_ff", "DAC_BIT2_CAP": "dac_bit2_cap_ff",
              "DAC_BIT1_CAP": "dac_bit1_cap_ff", "DAC_BIT0_CAP": "dac_bit0_cap_ff", "DAC_HALF_CAP": "dac_half_cap_ff",
-             "CL_CAP": "cl_cap_ff", "REF_CAP": "ref_cap_ff", "REF_PLATE_CAP": "ref_plate_cap_ff"}
+             "CL_CAP": "cl_cap_ff", "REF_CAP": "ref_cap_ff", "LINE_COUPLING_CAP": "line_coupling_cap_ff",
+             "REF_PLATE_CAP": "ref_plate_cap_ff"}
     result = {}
     for parameter, figure in names.items():
         if figure not in figures:

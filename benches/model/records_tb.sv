@@ -27,7 +27,8 @@ module records_tb;
     column_model #(
         .UNIT_CAP(UNIT_CAP), .DAC_BIT3_CAP(DAC_BIT3_CAP), .DAC_BIT2_CAP(DAC_BIT2_CAP),
         .DAC_BIT1_CAP(DAC_BIT1_CAP), .DAC_BIT0_CAP(DAC_BIT0_CAP), .DAC_HALF_CAP(DAC_HALF_CAP),
-        .CL_CAP(CL_CAP), .REF_CAP(REF_CAP), .REF_PLATE_CAP(REF_PLATE_CAP),
+        .CL_CAP(CL_CAP), .REF_CAP(REF_CAP), .LINE_COUPLING_CAP(LINE_COUPLING_CAP),
+        .REF_PLATE_CAP(REF_PLATE_CAP),
         .VDDR(VDDR), .VMID(VMID), .OFFSET(0.0), .DELAY(DELAY)
     ) column (
         .clk, .act, .wl, .wdata, .wen, .dac, .dac_half, .rst_cl, .comp_clk, .pd, .dout

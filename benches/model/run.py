@@ -18,13 +18,15 @@ COLUMN = ROOT / "cells" / "column.spice"
 # The step is judged at the 0.9 V mode's lowest supply, where it is smallest.
 VDDR = 0.85
 STEP_DV = 0.05
+COUPLING_NOISE = 0.05e-15
 COUNTS = 16
 
 DECKS = {
-    "cell_charge": ["plate_charge", "line_charge"],
+    "array_charge": ["plate_charge", "line_charge", "coupling_charge", "ref_line_charge"],
     "dac_charge": ["bit3_charge", "bit2_charge", "bit1_charge", "bit0_charge", "half_charge",
-                   "line_charge", "ref_line_charge", "ref_plate_charge"],
-    "line_load": ["switch_cl_charge", "switch_ref_charge", "comp_cl_charge", "comp_ref_charge"],
+                   "line_charge", "coupling_charge", "ref_line_charge", "ref_plate_charge"],
+    "line_load": ["switch_cl_charge", "switch_ref_charge", "comp_cl_charge", "comp_ref_charge",
+                  "switch_coupling_charge", "comp_coupling_charge"],
     "comp_delay": ["rise_delay", "fall_delay"],
     "line_step": [f"level_{k}" for k in range(COUNTS + 1)],
 }
@@ -64,13 +66,23 @@ def charge_to_cap(charge, swing, sign, what):
     return abs(charge) / swing
 
 
+def coupling_to_cap(charge, swing, what):
+    # A held line takes up the charge that the stepped one couples over; a clearly negative
+    # share means a deck probed the wrong line, while a few attofarads either way are noise.
+    cap = charge / swing
+    if cap < -COUPLING_NOISE:
+        raise BenchError(f"{what}: coupling {cap:g} F is negative")
+    return max(cap, 0.0)
+
+
 def model_parameters(blocks, vddr=VDDR, dv=STEP_DV):
     """Model parameters in farads, volts and nanoseconds from the block measures."""
-    cell, dac, load, comp = blocks["cell_charge"], blocks["dac_charge"], blocks["line_load"], blocks["comp_delay"]
+    array, dac, load, comp = blocks["array_charge"], blocks["dac_charge"], blocks["line_load"], blocks["comp_delay"]
 
     # plates that rise push charge into the held line, a held line stepped up draws it
-    unit = charge_to_cap(cell["plate_charge"], vddr, +1, "cell plate")
-    cell_line = charge_to_cap(cell["line_charge"], dv, -1, "cell line")
+    unit = charge_to_cap(array["plate_charge"], vddr, +1, "cell plates") / COUNTS
+    array_line = charge_to_cap(array["line_charge"], dv, -1, "array on CL")
+    array_ref = charge_to_cap(array["ref_line_charge"], dv, -1, "array on REF")
     bits = {b: charge_to_cap(dac[f"bit{b}_charge"], vddr, -1, f"DAC bit {b}") for b in range(4)}
     half = charge_to_cap(dac["half_charge"], vddr, -1, "DAC half unit")
     dac_line = charge_to_cap(dac["line_charge"], dv, -1, "DAC on CL")
@@ -80,6 +92,13 @@ def model_parameters(blocks, vddr=VDDR, dv=STEP_DV):
     switch_ref = charge_to_cap(load["switch_ref_charge"], dv, -1, "switch on REF")
     comp_cl = charge_to_cap(load["comp_cl_charge"], dv, -1, "comparator on CL")
     comp_ref = charge_to_cap(load["comp_ref_charge"], dv, -1, "comparator on REF")
+
+    # Each line's capacitance is taken with the other line held, so it holds the coupling once;
+    # the model counts the coupling again as the lines move apart.
+    coupling = (coupling_to_cap(array["coupling_charge"], dv, "array")
+                + coupling_to_cap(dac["coupling_charge"], dv, "DAC")
+                + coupling_to_cap(load["switch_coupling_charge"], dv, "switches")
+                + coupling_to_cap(load["comp_coupling_charge"], dv, "comparator"))
 
     delay = max(comp["rise_delay"], comp["fall_delay"])
     if delay <= 0:
@@ -92,8 +111,9 @@ def model_parameters(blocks, vddr=VDDR, dv=STEP_DV):
         "DAC_BIT1_CAP": bits[1],
         "DAC_BIT0_CAP": bits[0],
         "DAC_HALF_CAP": half,
-        "CL_CAP": COUNTS * cell_line + dac_line + switch_cl + comp_cl,
-        "REF_CAP": dac_ref + switch_ref + comp_ref,
+        "CL_CAP": array_line + dac_line + switch_cl + comp_cl,
+        "REF_CAP": array_ref + dac_ref + switch_ref + comp_ref,
+        "LINE_COUPLING_CAP": coupling,
         "REF_PLATE_CAP": ref_plate,
         "VDDR": vddr,
         "VMID": vddr / 2,
@@ -129,10 +149,18 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def store_names(lines, netlist):
+    """Store nodes as the netlist names them: Magic's flat netlist of the drawn array has xcellN_q."""
+    if not re.search(r"\bxcell\d+_q\b", netlist):
+        return lines
+    return [re.sub(r"\.(xcell\d+)\.(qb?)\)", r".\1_\2)", line) for line in lines]
+
+
 def simulate(folder, name, header, netlist):
     title, *body = (HERE / f"{name}.sp").read_text().splitlines()
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     deck = folder / f"{name}.sp"
+    body = store_names(body, Path(netlist).read_text())
     # The netlist holds the leaf blocks as signed off, drawn ones extracted; the
     # column's own wiring of them comes from the project.
     deck.write_text("\n".join([
@@ -217,6 +245,8 @@ def main():
         "dac_half_cap_ff": parameters["DAC_HALF_CAP"] * 1e15,
         "cl_cap_ff": parameters["CL_CAP"] * 1e15,
         "ref_cap_ff": parameters["REF_CAP"] * 1e15,
+        "line_coupling_cap_ff": parameters["LINE_COUPLING_CAP"] * 1e15,
+        "line_cap_mismatch_pct": 100 * (parameters["CL_CAP"] - parameters["REF_CAP"]) / parameters["REF_CAP"],
         "ref_plate_cap_ff": parameters["REF_PLATE_CAP"] * 1e15,
         "comp_delay_ns": parameters["DELAY"],
         "vddr_v": parameters["VDDR"],

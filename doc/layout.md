@@ -162,13 +162,46 @@ The third cut missed 1.5 ns by 0.23 ns. We looked for where the delay went on an
 
 On a deck of 19:57 UTC (1.80 ns) the delay was 1.04 ns with all wiring capacitors removed, and unchanged with the drain and source areas (ad, as, pd, ps) removed. So the whole gap was wiring, against stages sized for device loads only. The clock was the largest single part, as it was driven by the shared shifter's 0.6 / 1.2 um output inverter. Its 17 fF come from two Metal3 tracks of about 27 and 15 um, the Metal4 riser between them and the gate risers of S0, S1, S2 and S3, which the lanes do not shorten. Layout changes alone did not close the gap. A separate Metal4 riser for the clock on each side gave 1.76 ns against 1.75 ns, lanes for `vddr` and an empty track between `voutp` and `voutn` gave under 0.01 ns, and S1 and S2 next to the axis in row B took the clock to 17.5 fF but Vout to 14.6 fF, with 1.77 ns. Closer or wider tracks did not help either (1.85 ns with a pitch of 0.5 um or 0.7 um in the second cut, against 1.84 ns). On the third cut's extracted netlist, a clock driver three times as wide gave 1.59 ns, and with the wider decision inverters, output latch and main latch 1.36 ns. The fourth cut draws those sizes, with the offset fixes of attempt 7, and the layout script needed only its device table and rows changed.
 
+## Array
+
+The sixteen cells are drawn as one block, `array`, by `layout/array.py`. The script draws one `bitcell` and stacks sixteen copies on a pitch of 5.04 um, and `make layout` writes `build/gds/array.gds`. The pitch is one unit: the 3.6 um MIM, 0.6 um of Metal5 around it on each side (MIM.c) and the 0.24 um that a wide plate needs beside another over a run above 1 um. The column is 80.64 um tall.
+
+![One cell of the array](array_cell.png)
+
+![Array](array_layout.png)
+
+The pictures are written by `layout/plot.py`, with Metal4, Metal5, the MIM and TopMetal1 shown as well. The second picture shows the whole column of sixteen cells.
+
+### Arrangement
+
+Each cell holds its unit on CL and REF's stand-in side by side, CL's on the right of the column's axis and REF's mirrored on the left. The nine devices sit under the two units. The NMOS row (access devices, pull-downs, the gate's NMOS and N2) hangs up from the word line, and the three PMOS hang down from the `vddc` track in one N-well, with one substrate tie and one well tie in every cell, so every cell meets LU.b on its own. Between the two rows run Metal3 tracks for `vss`, the plate, `a`, `q`, `qb` and `vddc`. The word line and the row line `a` are Metal3 and enter from the left edge. The bit lines, `vddc` and two `vss` spines run the whole column on Metal4.
+
+The kit's cap_cmim PCell draws each unit with its own TopMetal1 and Vmim. CL and REF run vertically on TopMetal1 over their column of units, 2.52 um wide, and the PCell's Vmim joins each unit's top plate to them. The bottom plate of CL's unit reaches the plate track through a stack of Via4 and Metal4, and that of REF's stand-in reaches `vss` the same way. The Metal5 plates lie between the lines and every lower wire, so `a`, `wl` and the bit lines see the plates and not the lines. A `vss` shield of 1.64 um on TopMetal1 runs along each long edge, one TopMetal1 space (1.64 um) outside the lines, and drops to the `vss` spines through TopVia1 in every cell. It keeps a neighbouring column's CL or REF off this column's lines when the macro tiles it.
+
+| Port | Layer | Where |
+|---|---|---|
+| wl0 to wl15, a0 to a15 | Metal3 | left edge, one pair a row |
+| bl, blb, vddc, vss | Metal4 | bottom edge, whole height |
+| cl, ref | TopMetal1 | bottom edge, right and left of the axis |
+
+The column is 9.84 um wide from plate edge to plate edge and 14.12 um with the shields, so the shields cost 4.28 um of width, 43 % of the bare column. The area is 1138.6 um² (LVS figure `array.area_um2`).
+
+### Results
+
+`signoff run signoff/array.toml -j 2` on the first cut ended in SIGNOFF PASS: no error in the kit's DRC deck, LVS matches uniquely, and `layout/rules.py` finds no LU.b or wide-metal error. The extracted wiring gives CL 17.98 fF and REF 18.05 fF, of which 4.57 fF lie between the two lines. CL has 7.94 fF to `vss` and 0.334 fF to each of its sixteen plates, which is TopMetal1 over the Metal5 border around each unit. REF has 12.58 fF to `vss`, because the border of each stand-in is on `vss`. The row lines `a` couple 0.024 fF to REF in all and nothing to CL.
+
+The plate's own wiring is about 6.7 fF, mostly to `vss`, `q`, `a` and the next cell's plate. When row 0 rises, row 1's plate moves 5.9 mV at ss_cold in the 1.2 V mode.
+
+The 0.334 fF from CL to each plate belongs to the unit, since it moves with the plate, so a cell's unit is 1.5 % larger than a MIM alone. The DAC is not drawn yet, and its units would be short by the same amount, which takes about a quarter of a step off the margin near count 15. `cells/cap_dac.spice` therefore carries the same 0.334 fF from each unit's line to its plate, on CL and on REF, as a wire estimate until the DAC is drawn the same way.
+
 ## Rule script
 
 The kit's DRC deck as signoff runs it leaves out LU.b and the wide-metal spacing rules, so `layout/rules.py` measures both on a GDS:
 
     python3 layout/rules.py build/gds/line_switches.gds [TOP]
+    python3 layout/rules.py --blocks build/gds/array.gds:array build/gds/comparator.gds:comparator ...
 
-It prints its figures as `name = number` and exits non-zero when the file is missing or unreadable, or when the top cell is absent or not unique. `make layout-rules` runs it on every drawn block and fails on any non-zero error count.
+It prints its figures as `name = number` and exits non-zero when a file is missing or unreadable, or when a top cell is absent or not unique. With `--blocks` it prints every block's figures under its top cell's name and the sums `lu_b_errors` and `wide_space_errors`. `make layout-rules` runs it on every drawn block and fails on any non-zero error count.
 
 | Figure | Meaning |
 |---|---|
@@ -183,11 +216,13 @@ The tie reach is the Minkowski sum of the ties with a 64-sided polygon inscribed
 
 The tests in `tests/test_rules.py` build their layouts in code (`tests/cases/rule_layouts.py`). They cover a clean layout, N+ at 15, 19.9, 20.2 and 25 um from the tie, an uncontacted tie, N+ inside a well, a 0.5 um Metal1 line at 0.20, 0.21, 0.22 and 0.25 um beside another over 2 um with the wide line on either side, narrow lines and short runs that keep the plain space, the Metal2, 10 um and TopMetal2 rules at both sides of their limits, and a missing, garbled, empty or ambiguous file.
 
-The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, whose command bench `layout_rules` runs the script on the drawn blocks with no corners. In `signoff/line_switches.toml` signoff refused it, because a command bench of an analog configuration must name a cell and read `$SIGNOFF_NETLIST`, which a geometric check has no use for.
+The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, whose command bench `layout_rules` runs the script with `--blocks` on the array, the line switches and the comparator, with no corners. In `signoff/line_switches.toml` signoff refused it, because a command bench of an analog configuration must name a cell and read `$SIGNOFF_NETLIST`, which a geometric check has no use for.
 
-## Planted fault
+## Planted faults
 
 `tests/faults/riser_via.patch` leaves out the lower Via2 of every riser between the shifter's two wiring channels, the slip of a designer who draws a via at one end of a jumper only. `signoff/line_switches.toml` lists it, and LVS must fail on the copy that it builds.
+
+`tests/faults/array_plate_gap.patch` sets the space between the array's Metal5 plates to the plain 0.21 um minimum instead of 0.24 um. The kit's deck as signoff runs it does not see this, but the plates are wider than 0.39 um over a run of several microns. `signoff/column.toml` lists it against the row `wide_metal_space`. On a patched copy the script found 46 places on Metal5.
 
 ## Problems met
 
