@@ -101,7 +101,9 @@ xcol act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 a
 * next stage of dout: one logic input
 xload dout_b dout vbuf 0 sg13g2_buf_2
 
-.tran 20p 800n 0 500p
+* A 500 ps step limit stopped at ff_hot with "timestep too small" at the first write once
+* the undrawn blocks carried their shared junctions; 200 ps runs through.
+.tran 20p 800n 0 200p
 .save v(xcol.cl) v(xcol.ref) v(xcol.vddr)
 
 .control

@@ -26,6 +26,12 @@ The cell is a 6T store (q, qb) plus a plate driver of three devices and one unit
 
 The store is never read through its bit lines, so it needs no read margin and the usual pull-down to access ratio does not apply. Wire estimates per cell are 1 fF on the plate and a sixteenth of the 20 fF bit-line and CL wires (1.25 fF each).
 
+### Junctions of the undrawn blocks
+
+Every device of the undrawn blocks (bitcell, row and write drivers, level shifter, DAC drivers, header) carries its drain and source areas and perimeters as a drawn device would have them. Each end of a device is a contacted diffusion 0.34 um long, which gives ad = W x 0.34 um and pd = 2 (W + 0.34 um). Where two devices in series share a diffusion, each takes half of it: 0.38 um with a contact between the access device and the pull-down at q and qb and between the gate's NMOS and N2 at the plate, and 0.18 um (Gat.b) with no contact inside the write driver's stacks. The header is taken as one 30 um finger.
+
+The kit's MOS subcircuits already compute the single-device areas when ad and as are left at zero (0.34 um ends, their parameter z1), so the change moved only the shared nodes. A one-device check at tt gave the same 0.34 fF drain junction with the areas left out and with ad = W x 0.34 um written in. In the whole column this left the figures where they were: 2.78 pJ per all-ones conversion at tt against 2.78 pJ in the review's run with the same blocks extracted, and a smallest margin of 14.21 mV at ss_cold in the 1.2 V mode against 14.18 mV (`signoff sim` runs of `column_energy` at tt and `column_1v2` at ss_cold on the tree of commit e7e564e, 2026-12-26 at about 04:10 UTC).
+
 A scratch deck (power_header, row_driver and one bitcell holding 1, CL at VMID through 1 kohm with 700 fF) pulsed `act` and timed the plate from `a` crossing mid-supply to within 1 % of its final level. At ss_cold this took 1.3 ns rising and 0.9 ns falling on `vdd`, and 2.5 ns and 2.1 ns on `vdd_low` (0.85 V), against SAR cycles of 5 ns and 20 ns.
 
 ### row_driver
