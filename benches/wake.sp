@@ -11,14 +11,15 @@
 * The supplies start at their value and every store holds 1, as after a long sleep,
 * while VDDR, CL, REF and the DAC plates start at 0 V. pd and the header's shifter
 * start in the sleep state so the header stays off until the release.
-.ic v(xcol.xarray.xcell0.q)={vcol} v(xcol.xarray.xcell0.qb)=0 v(xcol.xarray.xcell1.q)={vcol} v(xcol.xarray.xcell1.qb)=0
-.ic v(xcol.xarray.xcell2.q)={vcol} v(xcol.xarray.xcell2.qb)=0 v(xcol.xarray.xcell3.q)={vcol} v(xcol.xarray.xcell3.qb)=0
-.ic v(xcol.xarray.xcell4.q)={vcol} v(xcol.xarray.xcell4.qb)=0 v(xcol.xarray.xcell5.q)={vcol} v(xcol.xarray.xcell5.qb)=0
-.ic v(xcol.xarray.xcell6.q)={vcol} v(xcol.xarray.xcell6.qb)=0 v(xcol.xarray.xcell7.q)={vcol} v(xcol.xarray.xcell7.qb)=0
-.ic v(xcol.xarray.xcell8.q)={vcol} v(xcol.xarray.xcell8.qb)=0 v(xcol.xarray.xcell9.q)={vcol} v(xcol.xarray.xcell9.qb)=0
-.ic v(xcol.xarray.xcell10.q)={vcol} v(xcol.xarray.xcell10.qb)=0 v(xcol.xarray.xcell11.q)={vcol} v(xcol.xarray.xcell11.qb)=0
-.ic v(xcol.xarray.xcell12.q)={vcol} v(xcol.xarray.xcell12.qb)=0 v(xcol.xarray.xcell13.q)={vcol} v(xcol.xarray.xcell13.qb)=0
-.ic v(xcol.xarray.xcell14.q)={vcol} v(xcol.xarray.xcell14.qb)=0 v(xcol.xarray.xcell15.q)={vcol} v(xcol.xarray.xcell15.qb)=0
+* stores by the extracted array's net names (xcellN_q)
+.ic v(xcol.xarray.xcell0_q)={vcol} v(xcol.xarray.xcell0_qb)=0 v(xcol.xarray.xcell1_q)={vcol} v(xcol.xarray.xcell1_qb)=0
+.ic v(xcol.xarray.xcell2_q)={vcol} v(xcol.xarray.xcell2_qb)=0 v(xcol.xarray.xcell3_q)={vcol} v(xcol.xarray.xcell3_qb)=0
+.ic v(xcol.xarray.xcell4_q)={vcol} v(xcol.xarray.xcell4_qb)=0 v(xcol.xarray.xcell5_q)={vcol} v(xcol.xarray.xcell5_qb)=0
+.ic v(xcol.xarray.xcell6_q)={vcol} v(xcol.xarray.xcell6_qb)=0 v(xcol.xarray.xcell7_q)={vcol} v(xcol.xarray.xcell7_qb)=0
+.ic v(xcol.xarray.xcell8_q)={vcol} v(xcol.xarray.xcell8_qb)=0 v(xcol.xarray.xcell9_q)={vcol} v(xcol.xarray.xcell9_qb)=0
+.ic v(xcol.xarray.xcell10_q)={vcol} v(xcol.xarray.xcell10_qb)=0 v(xcol.xarray.xcell11_q)={vcol} v(xcol.xarray.xcell11_qb)=0
+.ic v(xcol.xarray.xcell12_q)={vcol} v(xcol.xarray.xcell12_qb)=0 v(xcol.xarray.xcell13_q)={vcol} v(xcol.xarray.xcell13_qb)=0
+.ic v(xcol.xarray.xcell14_q)={vcol} v(xcol.xarray.xcell14_qb)=0 v(xcol.xarray.xcell15_q)={vcol} v(xcol.xarray.xcell15_qb)=0
 .ic v(pd)={vdd_logic} v(xlogic_pd.net1)=0
 .ic v(xcol.sleep)={vcol} v(xcol.xheader.sleepb)=0
 .ic v(xcol.xheader.xshift.inb)=0 v(xcol.xheader.xshift.n1)=0 v(xcol.xheader.xshift.n2)={vcol}

@@ -1,6 +1,6 @@
 # Array side of the column
 
-The array holds the sixteen weights and drives their plates. Each row has one `bitcell` and one `row_driver`. The sixteen cells share one pair of bit lines, driven by the `write_driver`, and one compute line (CL). The stores sit on VDDC, which stays on in sleep. Everything that drives a line (row drivers, write driver) sits on VDDR, which the `power_header` switches off in sleep. All four blocks are first-cut schematics with estimated wire loads and no layout.
+The array holds the sixteen weights and drives their plates. Each row has one `bitcell` and one `row_driver`. The sixteen cells form one block, `array` (`cells/array.spice`), and share one pair of bit lines, driven by the `write_driver`, and the compute line (CL) with REF beside it. The stores sit on VDDC, which stays on in sleep. Everything that drives a line (row drivers, write driver) sits on VDDR, which the `power_header` switches off in sleep. The array is drawn and every whole-column bench simulates it extracted (layout note, section Array). The row drivers, the write driver and the header are first-cut schematics with estimated wire loads and no layout.
 
 ## Blocks
 
@@ -12,9 +12,10 @@ The array holds the sixteen weights and drives their plates. Each row has one `b
 | bl, blb | bit lines, driven only by the write driver |
 | a | row line, the activation of the row at VDDR level |
 | cl | compute line, top plate of the unit cap |
+| ref | REF, top plate of its stand-in |
 | vddc, vss | store supply and ground |
 
-The cell is a 6T store (q, qb) plus a plate driver of three devices and one unit cap. A transmission gate (NMOS gate on q, PMOS gate on qb) passes `a` to the plate while the weight is 1, and N2 (gate on qb) holds the plate at vss while the weight is 0. The plate is therefore always driven and equals `a` AND weight. The unit cap is one cap_cmim of 3.6 x 3.6 um (about 20 fF) with the plate on MINUS and CL on PLUS.
+The cell is a 6T store (q, qb) plus a plate driver of three devices and one unit cap. A transmission gate (NMOS gate on q, PMOS gate on qb) passes `a` to the plate while the weight is 1, and N2 (gate on qb) holds the plate at vss while the weight is 0. The plate is therefore always driven and equals `a` AND weight. The unit cap is one cap_cmim of 3.6 x 3.6 um (about 20 fF) with the plate on MINUS and CL on PLUS. Beside it sits one of REF's sixteen stand-ins, the same cap_cmim with its plate on vss.
 
 | Device | W / L (um) | Why |
 |---|---|---|
@@ -24,7 +25,7 @@ The cell is a 6T store (q, qb) plus a plate driver of three devices and one unit
 | gate NMOS, N2 | 0.3 / 0.13 | plate settles well inside one SAR cycle (see below) |
 | gate PMOS | 0.5 / 0.13 | body on vddc because `a` swings to VDDR at most |
 
-The store is never read through its bit lines, so it needs no read margin and the usual pull-down to access ratio does not apply. Wire estimates per cell are 1 fF on the plate and a sixteenth of the 20 fF bit-line and CL wires (1.25 fF each).
+The store is never read through its bit lines, so it needs no read margin and the usual pull-down to access ratio does not apply. The cell has no wire estimates, since the drawn array carries its wiring. Benches that use the bitcell on its own (write, level_shift) give the bit lines their 20 fF of wiring themselves.
 
 ### Junctions of the undrawn blocks
 

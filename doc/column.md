@@ -1,6 +1,6 @@
 # Column
 
-The column (`cells/column.spice`) ties together sixteen rows, the write driver, the DAC, the line switches, the comparator and the power header. The array side is described in the array note and the comparator in its own note. This note covers the compute line and how a count is read.
+The column (`cells/column.spice`) ties together sixteen row drivers, the array of sixteen cells, the write driver, the DAC, the line switches, the comparator and the power header. The array side is described in the array note and the comparator in its own note. This note covers the compute line and how a count is read.
 
 ## Ports
 
@@ -23,9 +23,9 @@ During reset both lines sit at VMID with every cell plate at VSS and every DAC p
 
 CL − REF = (k − c − ½) · Cu · VDDR / C_CL
 
-where Cu is the unit of about 20 fF and C_CL is the whole capacitance of CL. REF carries the same total capacitance. Its 15.5 units stay at VDDR through copies of the DAC drivers and its sixteen stand-ins for the cell units stay at VSS, so a droop of VDDR moves both lines by the same amount. The first decision tests c = 15 and reads a count of 16 directly. The next four are a binary search with c equal to the trial count minus one.
+where Cu is the unit of about 20 fF and C_CL is the whole capacitance of CL. REF carries the same total capacitance. Its 15.5 units in the DAC stay at VDDR through copies of the DAC drivers, and its sixteen stand-ins for the cell units stay at VSS, so a droop of VDDR moves both lines by the same amount. Each stand-in sits in its bitcell beside the cell's own unit, so REF runs beside CL through the whole array with the same length, neighbours and crossings. The two lines couple to each other by about 5 fF in the drawn array, which the difference sees twice, so the step is C_CL / (C_CL + C_m) of the formula above, about 0.7 % smaller. The first decision tests c = 15 and reads a count of 16 directly. The next four are a binary search with c equal to the trial count minus one.
 
-The DAC units are repeated cap_cmim instances (3.6 x 3.6 um, the half unit 3.6 x 1.8 um) so each carries its own mismatch. Plate drivers are sized with their load, so every plate settles in about 0.15 ns. Wire estimates are 25 fF on REF, matched to the CL run (1.25 fF per cell and 5 fF in the DAC).
+The DAC units are repeated cap_cmim instances (3.6 x 3.6 um, the half unit 3.6 x 1.8 um) so each carries its own mismatch. Plate drivers are sized with their load, so every DAC plate settles in about 0.15 ns. The array is drawn and simulated extracted (layout note, section Array), so its wiring on CL and REF comes from extraction. The DAC is not drawn yet and carries 5 fF of wire estimate on each line, and 0.334 fF from each unit's line to its plate, the value that the drawn array shows for a cell's unit.
 
 ## Line switches
 

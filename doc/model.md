@@ -4,17 +4,17 @@ The column model (`model/column_model.sv`) is a real-valued SystemVerilog module
 
 ## Equations
 
-During reset both lines sit at VMID. Once `rst_cl` falls, each line is floating and keeps its charge, so it moves by the change of the charge that its plates couple onto it, over its own total capacitance:
+During reset both lines sit at VMID. Once `rst_cl` falls, each line is floating and keeps its charge, so it moves by the change of the charge that its plates couple onto it. The lines run side by side and couple to each other through C_m. C_CL and C_REF are each line's whole capacitance with the other line held, so each holds C_m once, and the two line voltages follow from
 
-CL = VMID + (Q_CL − Q_CL,reset) / C_CL
+C_CL · ΔCL − C_m · ΔREF = Q_CL − Q_CL,reset
 
-REF = VMID + (Q_REF − Q_REF,reset) / C_REF
+C_REF · ΔREF − C_m · ΔCL = Q_REF − Q_REF,reset
 
 The plate charge on CL is the sum over the sixteen cells of C_cell,i · V_plate,i plus the sum over the DAC bits of C_bit,b · V_plate,b. A cell's plate is at VDDR when its weight and activation are both 1 and at VSS otherwise. A DAC plate sits at VDDR until its bit is 1, which pulls it to VSS. REF carries only the 15.5 units that stay at VDDR, so Q_REF = C_REF,plate · VDDR. With k active cells of Cu each and DAC code c with the half unit engaged, this gives the plan's equation:
 
 CL − REF = (k − c − ½) · Cu · VDDR / C_CL
 
-The step per count is Cu · VDDR / C_CL. In sleep the row clamps hold every plate at VSS, and the lines are in reset, so nothing moves.
+with C_m = 0. With equal lines the coupling makes the step Cu · VDDR / (C_CL + C_m). In sleep the row clamps hold every plate at VSS, and the lines are in reset, so nothing moves.
 
 The comparator samples CL − REF on the rising edge of `comp_clk`, drives `dout` unknown while it resolves and, after DELAY, drives 1 when CL − REF is above OFFSET. Between decisions `dout` holds its value, as the output latch does, and `pd` forces it low. If an active row has an unknown weight, or a control input is unknown, the decision is unknown too, so a stray X shows up in the count.
 
@@ -37,26 +37,27 @@ The stores power up unknown and take `wdata` while their word line and `wen` are
 
 | Parameter | Meaning | Source in the model bench (deck in `benches/model/`) |
 |---|---|---|
-| UNIT_CAP | charge of one cell plate onto CL, over VDDR | `cell_charge.sp`: one bitcell holding 1, row line stepped to VDDR with CL held at VMID |
+| UNIT_CAP | charge of one cell plate onto CL, over VDDR | `array_charge.sp`: the array with every weight written 1, its sixteen row lines stepped to VDDR together with CL held at VMID, over sixteen |
 | DAC_BIT3_CAP to DAC_BIT0_CAP, DAC_HALF_CAP | charge of each DAC bit onto CL, over VDDR | `dac_charge.sp`: bits engaged one at a time, CL held |
-| CL_CAP | whole capacitance of CL | sixteen times the cell's share (`cell_charge.sp`, CL stepped by 50 mV), plus the DAC's share (`dac_charge.sp`), the open switch's and the comparator input's in reset (`line_load.sp`) |
-| REF_CAP | whole capacitance of REF | the DAC's share, the open switch's and the comparator's (`dac_charge.sp`, `line_load.sp`) |
+| CL_CAP | whole capacitance of CL, REF held | the array's share (`array_charge.sp`, CL stepped by 50 mV), plus the DAC's share (`dac_charge.sp`), the open switch's and the comparator input's in reset (`line_load.sp`) |
+| REF_CAP | whole capacitance of REF, CL held | the array's share with the sixteen stand-ins (`array_charge.sp`, REF stepped by 50 mV), the DAC's share, the open switch's and the comparator's (`dac_charge.sp`, `line_load.sp`) |
+| LINE_COUPLING_CAP | coupling between CL and REF | the charge that the held REF takes while CL is stepped, in each of the three decks |
 | REF_PLATE_CAP | REF's units held at VDDR | `dac_charge.sp`: VDDR stepped by 50 mV at full-scale code |
 | VDDR, VMID | read-out rail and reset level | 0.85 V and half of it |
 | OFFSET | comparator offset (V) | 0 in the model bench; drawn in the records |
 | DELAY | comparator delay (ns) | `comp_delay.sp`: one comparator at VDDR between 705 fF lines, 5 mV of either sign, the worse edge |
 
-Every capacitance is taken as a charge over a known swing, with the line held by an ideal source, so it includes the MIM caps, the wire estimates and whatever the devices add. The module's defaults are drawn values (20 fF units, 705 fF lines, 1.2 V, and the comparator's specified 1.5 ns), which is what the logic testbenches use. The per-instance capacitances and the offset are variables (`cell_cap`, `dac_cap`, `offset`, `vddr`) set from the parameters at time zero, so a testbench can draw mismatch into them before the first conversion.
+Every capacitance is taken as a charge over a known swing, with the line held by an ideal source, so it includes the MIM caps, the extracted wiring of the drawn blocks, the wire estimates of the others and whatever the devices add. The blocks come from the sign-off's netlist, so the array, the line switches and the comparator are extracted there. The module's defaults are drawn values (20 fF units, 705 fF lines, 1.2 V, and the comparator's specified 1.5 ns), which is what the logic testbenches use. The per-instance capacitances and the offset are variables (`cell_cap`, `dac_cap`, `offset`, `vddr`) set from the parameters at time zero, so a testbench can draw mismatch into them before the first conversion.
 
 ## Model bench
 
-`benches/model/run.py` is the sign-off's command bench `model`. At each corner it runs the four block decks above and `line_step.sp`, a transient of the whole column with every weight set by initial condition, the reset opened, the DAC at full scale and one row more switched on every 10 ns. It then writes the parameters into `model_params.svh` in the run folder, runs `benches/model/model_step_tb.sv` around the model in Icarus, and compares the two sets of levels.
+`benches/model/run.py` is the sign-off's command bench `model`. It lists the column's leaf blocks as its cells, so the sign-off's netlist holds the drawn blocks extracted, and it adds the column's own wiring of them from `cells/column.spice`. A listed `column` would hide the layouts under it. At each corner it runs the four block decks above and `line_step.sp`, a transient of the whole column with every weight set by initial condition, the reset opened, the DAC at full scale and one row more switched on every 10 ns. The extracted array names its stores `xcellN_q` where the schematic has `xcellN.q`, and `run.py` renames the initial conditions to match. It then writes the parameters into `model_params.svh` in the run folder, runs `benches/model/model_step_tb.sv` around the model in Icarus, and compares the two sets of levels.
 
 `step_error_pct` is the worst over the sixteen counts of |model step − transistor step| / transistor step. We take the worst count rather than the mean step, because each decision is read against one level, and a mean would hide a step that bends at one end of the line's swing. The mean-step error is printed beside it as `step_error_mean_pct`. The levels are read a whole row time after each edge, because VDDR recovers from the DAC's and each row's draw over tens of nanoseconds and REF follows it through its 15.5 units. With 6 ns per row the first step came out 0.8 % larger than the rest at ss_cold.
 
-The bench also prints every parameter it used (in fF, ns and V), the transistor steps and its own CPU time (`bench_cpu_s`). Every ngspice or Icarus run that fails, every measure that is missing or not a number, a charge of the wrong sign, a step that is not positive, or a model that reads count 16 below full scale makes the bench exit non-zero.
+The bench also prints every parameter it used (in fF, ns and V), the difference between the lines' capacitances in percent of REF's (`line_cap_mismatch_pct`), the transistor steps and its own CPU time (`bench_cpu_s`). A coupling that comes out below −0.05 fF means a deck probed the wrong line and fails the bench, and a smaller negative one is taken as zero. Every ngspice or Icarus run that fails, every measure that is missing or not a number, a charge of the wrong sign, a step that is not positive, or a model that reads count 16 below full scale makes the bench exit non-zero.
 
-`tests/test_model_bench.py` checks the parameter arithmetic and the step error on known answers, a swapped charge sign, falling levels, a failed or missing measure, and the model's levels in Icarus for 20 fF over 800 fF at 0.8 V (a 20 mV step and −310 mV at count 0).
+`tests/test_model_bench.py` checks the parameter arithmetic and the step error on known answers, a swapped charge sign, a negative coupling, falling levels, a failed or missing measure, the store names for the drawn and the schematic array, and the model's levels in Icarus for 20 fF over 800 fF at 0.8 V (a 20 mV step and −310 mV at count 0) and with 8 fF between two such lines (19.80 mV).
 
 ### Results
 
