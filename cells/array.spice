@@ -1,4 +1,4 @@
-* array: sixteen bitcells on one compute line, REF beside it
+* array: sixteen bitcells on one compute line, REF beside it (typed out by cells/array.py)
 .subckt array wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15
 + bl blb cl ref vddc vss
