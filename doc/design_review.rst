@@ -137,3 +137,43 @@ The landed first cut was read again block by block with some of its benches reru
      - serious
      - Set and reset devices of 6 and 4 um against pull-ups of 1 and 2 um.
      - ``comp_delay`` at sf_cold with vdd_low 0.85 V and vdd_logic 1.32 V: 0.94 ns at ``vdd`` and 1.56 ns at 0.85 V on the schematic of attempt 7, so no row was needed.
+   * - 21
+     - The model bench listed the whole column as a cell, which hid the layouts under it, so every deck that includes the column simulated the comparator and the line switches on their schematics while the documents called those figures extracted.
+     - serious
+     - The model bench lists the column's leaf blocks and adds the column's own netlist itself. ``tests/test_signoff_cells.py`` fails where a listed cell without a layout contains a drawn one, with the configuration of commit f768ff2 as its known-bad case. Own row ``dout_at_logic_1v2`` on the latest ``dout`` in the 1.2 V mode at every corner. Every target that simulates the column builds the layouts first.
+     - CI run on commit TBD_COMMIT: the notes of every whole-column bench name only the undrawn blocks as simulated from the SPICE netlist. ``dout_at_logic_1v2``: TBD_DOUT. The configuration test and its known-bad case pass.
+   * - 22
+     - No device of an undrawn block had junction areas, so they would switch and leak without junctions while the extracted blocks carry theirs.
+     - serious
+     - Every device of an undrawn block has ad, as, pd and ps from its width and a 0.34 um contacted end, shared where two devices in series share a diffusion (0.38 um with a contact, 0.18 um without). The kit's MOS subcircuits already fill in the unshared areas when they are left at zero, so only the shared nodes moved (array note).
+     - ``column_energy`` at tt (2.78 pJ before and after) and ``column_1v2`` at ss_cold (14.18 against 14.21 mV) on the tree of commit e7e564e. ``cl_step`` at ff_hot stopped on a time step after the change and runs with a 200 ps step limit (testbench note).
+   * - 23
+     - The offset rows rest on 30 samples, whose sigma lies within about ±25 % of the true one.
+     - minor
+     - ``make offset-samples`` runs the extracted comparator with 200 fixed-seed samples at every corner, outside CI.
+     - Run of 2026-12-26 from about 04:07 to 04:42 UTC: 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV at fs_hot on ``vdd``, the worst corners, against 2.69 and TBD mV from the 30 samples of the CI run on commit 8d93cbf. One sample of 1000 stopped at ss_cold (comparator note).
+   * - 24
+     - Nothing said where the energy per conversion goes.
+     - minor
+     - ``column_energy`` meters each block's supply in its own copy of the column, which ``tests/test_energy_deck.py`` keeps equal to ``cells/column.spice``.
+     - CI run on commit TBD_COMMIT: TBD_ENERGY (datasheet, section Energy).
+   * - 25
+     - The error budget of the drawn line let each error take its whole share and left the CL–REF coupling out, which leaves under 10 mV of margin at sf_cold in the 0.9 V mode.
+     - serious
+     - Own rows on the smallest margin at every corner, at least 10 mV in the 0.9 V mode and 11 mV in the 1.2 V mode, and a feedthrough bench held to 0.5 mV. The drawn array showed a cell's unit 1.5 % above the DAC's, from TopMetal1 over each unit's plate border, which took the 0.9 V margin to 6.78 mV. The undrawn DAC carries the same 0.334 fF a unit until it is drawn.
+     - CI run on commit TBD_COMMIT: TBD_MARGINS; ``feedthrough_0v85`` TBD_FT.
+   * - 26
+     - In a tiled macro REF of one column runs beside CL of the next, which moves this column's REF by 3.7 to 5.2 mV at count 0.
+     - serious (for the macro)
+     - A ``vss`` shield of 1.64 um on TopMetal1 along each long edge of the array, one TopMetal1 space outside the lines.
+     - Layout note, section Array: 14.12 um with the shields against 9.84 um without. A two-column extraction belongs to the macro and was not run.
+   * - 27
+     - With REF's stand-ins in the cells, the model bench would have missed half of REF and counted the CL–REF coupling once.
+     - serious
+     - The model bench measures the array's share of both lines, the coupling in each block deck, solves the two coupled lines and prints ``line_cap_mismatch_pct``.
+     - Row ``model_step`` in the CI run on commit TBD_COMMIT: TBD_MODEL.
+   * - 28
+     - The rule script measured only the first two drawn blocks; a plate gap at the 0.21 um minimum passes the kit's deck but breaks the wide-metal space.
+     - serious
+     - ``layout/rules.py --blocks`` measures the array, the comparator and the line switches in the sign-off, every cell of the array carries its own ties, and the pitch is 5.04 um. The planted fault ``array_plate_gap`` sets the gap to 0.21 um.
+     - The kit's DRC passed the patched array (``signoff run signoff/array.toml --only drc`` on a patched copy) and the script found 46 places on Metal5. CI run on commit TBD_COMMIT: TBD_RULES.

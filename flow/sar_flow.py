@@ -27,7 +27,7 @@ class FlowError(Exception):
     pass
 
 
-def read_figures(text, names):
+def read_figures(text, names, source="the timing report"):
     """Each of names exactly once as 'name = number', finite and within 1 ms."""
     found = {}
     for line in text.splitlines():
@@ -46,7 +46,7 @@ def read_figures(text, names):
         found[name] = number
     missing = [name for name in names if name not in found]
     if missing:
-        raise FlowError("missing from the timing report: " + ", ".join(missing))
+        raise FlowError(f"missing from {source}: " + ", ".join(missing))
     return found
 
 
@@ -107,10 +107,21 @@ def main():
         raise FlowError(f"no routing metrics in {metrics_file.relative_to(ROOT)}")
     violations = route_violations(json.loads(metrics_file.read_text()))
 
+    # The logic bench and reset test on the routed netlist with the kit's cell models. The
+    # make target exits non-zero on a failure, which the figures then show, so only a run that
+    # leaves no figures is an error here.
+    log = RUN / "gls.log"
+    with open(log, "w") as out:
+        subprocess.run(["make", "-s", "--no-print-directory", "sar-flow-gls"], cwd=ROOT, env=env,
+                       stdout=out, stderr=subprocess.STDOUT)
+    routed = read_figures(log.read_text(), ("failures", "unknown_outputs"), "the routed logic's benches")
+
     worst = worst_over_corners(slacks)
     print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {worst['hold_slack_ns']:.4f}")
     print(f"route_violations = {violations}")
+    print(f"routed_failures = {routed['failures']:.0f}")
+    print(f"routed_unknown_outputs = {routed['unknown_outputs']:.0f}")
 
 
 if __name__ == "__main__":

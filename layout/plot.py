@@ -3,23 +3,40 @@ import os
 
 import pya
 
-# picture: (block, cell shown, width, height) in pixels
+# picture: (blocks, cell shown, width, height) in pixels; blocks after the first are stacked above it
 PICTURES = {
-    "doc/line_switches.png": ("line_switches", None, 900, 820),
-    "doc/comparator_layout.png": ("comparator", None, 1000, 640),
-    "doc/array_cell.png": ("array", "bitcell", 900, 420),
-    "doc/array_layout.png": ("array", None, 260, 1200),
+    "doc/line_switches.png": (["line_switches"], None, 900, 820),
+    "doc/comparator_layout.png": (["comparator"], None, 1000, 640),
+    "doc/array_cell.png": (["array"], "bitcell", 900, 420),
+    "doc/array_layout.png": (["array"], None, 200, 900),
 }
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (14, 0), (6, 0), (19, 0), (29, 0), (49, 0), (50, 0),
          (66, 0), (67, 0), (36, 0), (126, 0)}
 
-for picture, (block, shown, width, height) in PICTURES.items():
+
+def load(blocks):
+    """The blocks' layouts in one, each stacked on the one before, under a cell named line."""
+    layout = pya.Layout()
+    options = pya.LoadLayoutOptions()
+    options.cell_conflict_resolution = pya.LoadLayoutOptions.CellConflictResolution.RenameCell
+    for block in blocks:
+        layout.read(f"build/gds/{block}.gds", options)
+    if len(blocks) > 1:
+        line = layout.create_cell("line")
+        y = 0
+        for block in blocks:
+            cell = layout.cell(block)
+            line.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, y - cell.bbox().bottom)))
+            y += cell.bbox().height()
+    return layout
+
+
+for picture, (blocks, shown, width, height) in PICTURES.items():
+    layout = load(blocks)
     view = pya.LayoutView()
-    view.load_layout(f"build/gds/{block}.gds", True)
+    view.show_layout(layout, False)
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    if shown:
-        layout = view.cellview(0).layout()
-        view.cellview(0).cell = layout.cell(shown)
+    view.cellview(0).cell = layout.cell(shown or blocks[0])
     view.max_hier()
 
     layers = view.begin_layers()

@@ -26,3 +26,11 @@ OFFSET_SAMPLES ?= 200
 
 offset-samples: layout
 	$(SIGNOFF) sim signoff/column.toml comp_offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j 4 --out build/sweeps/offset
+
+# The 0.8 V mode at 2 MS/s at every corner (five whole-column runs, about 35 CPU-minutes)
+SWEEP_JOBS ?= 5
+
+.PHONY: column-0v8
+
+column-0v8: cosim layout
+	$(SIGNOFF) sim sweeps/column_0v8.toml column_0v9 -j $(SWEEP_JOBS) --out build/sweeps/column_0v8

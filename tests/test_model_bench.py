@@ -133,3 +133,10 @@ def test_store_names_follow_the_drawn_array():
     schematic = ".subckt array wl0\nxcell3 wl3 bl blb a3 cl ref vddc vss bitcell\n.ends\n"
     assert run.store_names(deck, extracted)[0] == ".ic v(xcol.xarray.xcell3_q)={vddr} v(xcol.xarray.xcell3_qb)=0"
     assert run.store_names(deck, schematic) == deck
+
+
+@pytest.mark.parametrize("cell, dac", [(20.3e-15, 20.0e-15), (20.0e-15, 20.3e-15)])
+def test_unit_ratio_error_known_answer(cell, dac):
+    parameters = {"UNIT_CAP": cell, "DAC_BIT3_CAP": 8 * dac, "DAC_BIT2_CAP": 4 * dac,
+                  "DAC_BIT1_CAP": 2 * dac, "DAC_BIT0_CAP": dac}
+    assert run.unit_ratio_error(parameters) == pytest.approx(100 * abs(cell / dac - 1))

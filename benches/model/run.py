@@ -121,6 +121,12 @@ def model_parameters(blocks, vddr=VDDR, dv=STEP_DV):
     }
 
 
+def unit_ratio_error(parameters):
+    """|cell unit / DAC unit - 1| in percent, the DAC unit being the mean of its fifteen whole units."""
+    dac_unit = sum(parameters[f"DAC_BIT{b}_CAP"] for b in range(4)) / 15
+    return 100 * abs(parameters["UNIT_CAP"] / dac_unit - 1)
+
+
 def steps(levels):
     """Step per count from the levels of counts 0 to 16; each must be positive."""
     if len(levels) != COUNTS + 1:
@@ -246,7 +252,9 @@ def main():
         "cl_cap_ff": parameters["CL_CAP"] * 1e15,
         "ref_cap_ff": parameters["REF_CAP"] * 1e15,
         "line_coupling_cap_ff": parameters["LINE_COUPLING_CAP"] * 1e15,
-        "line_cap_mismatch_pct": 100 * (parameters["CL_CAP"] - parameters["REF_CAP"]) / parameters["REF_CAP"],
+        "line_cap_difference_ff": (parameters["CL_CAP"] - parameters["REF_CAP"]) * 1e15,
+        "line_cap_mismatch_pct": 100 * abs(parameters["CL_CAP"] - parameters["REF_CAP"]) / parameters["REF_CAP"],
+        "unit_ratio_error_pct": unit_ratio_error(parameters),
         "ref_plate_cap_ff": parameters["REF_PLATE_CAP"] * 1e15,
         "comp_delay_ns": parameters["DELAY"],
         "vddr_v": parameters["VDDR"],

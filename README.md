@@ -6,12 +6,12 @@ A binary compute-in-memory column for IHP SG13G2. Sixteen 9T1C cells store binar
  act[15:0] from the SAR logic                   VDDC ──┬──────────── 16 stores (always on)
         │                                             └─ power_header ── VDDR (read-out rail)
  ┌──────▼────────┐    a     ┌──────────────┐
- │ row_driver x16├─────────►│ bitcell x16  ├── plate ─┤├─ CL ──┬─────────► comparator inp
- └───────────────┘ wl[15:0]►└──────▲───────┘                   │
- wdata, wen ─► write_driver ─► bl, blb                 cap_dac ┤ 8, 4, 2, 1, ½ Cu
- dac[3:0], dac_half ──────────────────────────────────────────►│
+ │ row_driver x16├─────────►│ array:       ├── plate ─┤├─ CL ───┬──────────► comparator inp
+ └───────────────┘ wl[15:0]►│ bitcell x16  ├── VSS ───┤├─ REF ──│──┬───────► comparator inn
+                            └──────▲───────┘                    │  │
+ wdata, wen ─► write_driver ─► bl, blb                  cap_dac ┤  ├ 8, 4, 2, 1, ½ Cu on CL,
+ dac[3:0], dac_half ───────────────────────────────────────────►│  │ 15.5 Cu on REF at VDDR
  rst ─► line_switches: CL and REF to VMID ◄── VMID (VDDC/2 from outside, 1 kΩ)
-                 REF ── 15.5 Cu held at VDDR, 16 Cu at VSS ──────────► comparator inn
  comp_clk ─► comparator ─► dout (VDDL) ─► SAR logic ─► count[4:0]
 ```
 
@@ -62,7 +62,7 @@ The project needs these tools on the machine:
 | OpenROAD-flow-scripts with OpenROAD and Yosys | place and route of the SAR logic on sg13g2_stdcell (`make sar-flow`) |
 | Python 3 with numpy, scipy, pytest and matplotlib | measurement scripts and their tests (`requirements.txt`) |
 
-`make` builds the co-simulation programs and the two layouts into `build/`. One conversion run of the whole column in the 1.2 V mode at the typical corner (SAR logic in Icarus, every analog block as transistors):
+`make` builds the co-simulation programs and the three layouts into `build/`. One conversion run of the whole column in the 1.2 V mode at the typical corner (SAR logic in Icarus, every analog block as transistors):
 
 ```
 make convert
@@ -74,19 +74,19 @@ The tests (pytest for the Python measurement code and the rule script, the Icaru
 make test
 ```
 
-CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/comparator.toml`, `signoff/line_switches.toml`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note), `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note) and `make model-records` (the real-number model over many random columns with mismatch, recorded in the model note). `make datasheet-plots` draws the datasheet's plots from a sign-off of the column.
+CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/array.toml`, `signoff/comparator.toml`, `signoff/line_switches.toml`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note), `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note) `make model-records` (the real-number model over many random columns with mismatch, recorded in the model note) and `make offset-samples` (the extracted comparator's offset with 200 samples a corner, recorded in the comparator note). Every target that simulates the column builds the layouts first. `make datasheet-plots` draws the datasheet's plots from a sign-off of the column.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit per block, and `column.spice`, which ties them together |
+| `cells/` | one hand-written SPICE subcircuit per block, `array.spice` (sixteen bitcells, typed out by `cells/array.py`), and `column.spice`, which ties them together |
 | `benches/` | ngspice testbenches, named as the rows they feed, and the measurement script `margin.py`; `benches/model/` holds the model bench, its block decks and the count records |
 | `benches/cosim/` | the bench-side sequencer that plays each testbench's program around the SAR logic, and the SPICE harness of bridges and kit buffers |
 | `rtl/` | the SAR logic in SystemVerilog |
 | `model/` | the real-number model of the column in SystemVerilog |
 | `flow/` | the OpenROAD flow of the SAR logic: configuration, constraints and the script that runs it and reads its slack |
-| `layout/` | the klayout.db scripts of the comparator and the line switches with their shared PCell and tie drawing (`shapes.py`), the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
+| `layout/` | the klayout.db scripts of the array, the comparator and the line switches with their shared PCell and tie drawing (`shapes.py`), the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the Icarus testbench and reset test of the logic |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `sweeps/` | configurations of the sweeps that CI does not run |

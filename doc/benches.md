@@ -13,15 +13,17 @@ Every row of the specification has a plain ngspice deck in `benches/`, named as 
 | comp_offset | two comparators between 705 fF lines fed through 1 kohm, one on `vdd_low` and one on `vdd`, each searched for its switching point | offset_mv and offset_high_mv (signed, one a sample each) |
 | comp_delay | the comparator at 5 mV input of either sign, on `vdd` and `vdd_low` | delay_high_ns, delay_low_ns, and each edge on its own |
 | comp_noise | the comparator's integration window from a transient, then `.noise` on a copy of its input pair and tail biased as during the fall of Vi (in `signoff/comparator.toml`) | window_low_ns, window_high_ns, noise_low_mv and noise_high_mv, an estimate |
-| column_energy | ten all-ones conversions at 25 MS/s | energy_pj (VDDC, VDDL and VMID pins, logic excluded), energy_vddc_pj |
+| column_energy | ten all-ones conversions at 25 MS/s, on a copy of the column with a meter in each block's supply | energy_pj (VDDC, VDDL and VMID pins, logic excluded), the energy of each pin, and of the row drivers, DAC, comparator, line switches, write driver and stores, each as its charge times VDDC |
+| feedthrough | the column with every weight written 0 at `vdd_low`, the reset opened and the sixteen activations switched up together and back down 25 ns later, from kit buffers with no logic | feedthrough_mv, the larger change of CL − REF over a rising or a falling edge of the row lines |
+| array_plate | the array alone (in `signoff/array.toml`), row 0 holding 1, its row line lifted from a kit buffer with CL and REF held | plate_settle_ns in the 1.2 V mode and plate_settle_low_ns at 0.85 V, from the row line's midpoint to the plate within 1 % |
 | sleep | a pattern of weights, 150 us of sleep with the SAR clock stopped, then one conversion after wake | sleep_na once VDDR has settled (sum of the magnitudes per pin), the current of each pin, VDDR settled, the time it took, sleep_count_errors |
 | wake | a start from a collapsed read-out rail, then a count of 0 and a 300 ns sleep, each released with a start held, the first count after each checked | wake_ns (the worse of the two), first_count_errors |
 | write | two copies of the write path (1.2 V mode and 0.9 V mode), a cell written 1, 0, 1 among fifteen that must keep their weights | write_errors, write_margin_v |
 | reset_settle | the line switches pulling CL and REF back to VMID from 0.5 V apart | reset_residual_mv after 25 ns |
-| layout_rules | `layout/rules.py` on the drawn blocks | lu_b_errors, wide_space_errors |
+| layout_rules | `layout/rules.py --blocks` on the array, the line switches and the comparator | lu_b_errors, wide_space_errors, summed over the blocks, and each block's own |
 | sar_logic | `make logic-test`: the Icarus testbench and reset test of the logic | failures, unknown_outputs |
 
-The whole-column benches capture `dout` and the comparator clock, and `benches/margin.py` reads them back. It reports CL − REF at each rising comparator clock edge, which is the analog quantity behind every count, and it counts decisions whose `dout` settled after the falling edge that captures them. A count that reads right with a late decision would only be luck of the previous state.
+The whole-column benches capture `dout` and the comparator clock, and `benches/margin.py` reads them back. It reports CL − REF at each rising comparator clock edge, which is the analog quantity behind every count, and it counts decisions whose `dout` settled after the falling edge that captures them. A count that reads right with a late decision would only be luck of the previous state. It also reports the latest `dout` edge after the comparator clock's rise at the column pin (`dout_delay_max_ns`). The logic's constraints give `dout` 1.65 ns from their `comp_clk` port, of which the port's kit buffer takes 0.15 ns, so the row `dout_at_logic_1v2` holds it to 1.5 ns at every corner in the 1.2 V mode.
 
 The corner program of `column_1v2` and `column_0v9` reaches every count once or more, and every count up to 12 with four rows whose weight is 0 and activation is 1, so every count is also a masking case. The cases that exercise the logic rather than the analog path (refusals, the mid-conversion change, counts built up by weights) run at tt alone in `column_cases`. The first cut ran all of them at every corner, at 22 to 31 CPU-minutes a run.
 
@@ -82,3 +84,5 @@ The CI run of commit c203bdb, with the same netlists and benches, gave the same 
 | Every whole-column run stopped with d_cosim "time reversal" errors once the sequencer delayed the column lines by 0.7 ns with Verilog delays | Icarus had already passed a scheduled event when ngspice rejected a step and went back before it | the delay is an XSPICE `d_buffer` on each line in `benches/cosim/logic_io.inc`, which the event simulator can take back with the step |
 | Four whole-column runs of the CI run on commit c3c1c31 took 481 to 495 s against 480 | the extracted comparator and the delayed lines, and about 50 idle SAR cycles simulated after each program had ended | each run ends six cycles after its program: 354 to 407 s in the CI run on commit 8d93cbf |
 | Every count of the energy bench read 0, and the first count of the wake bench | the comparator powered up holding a 1, the input bridge held that level from time zero, and the sequencer saw no event, so the logic read 0 | the sequencer reads `dout` again at every clock event |
+| `cl_step` at ff_hot stopped with "timestep too small" on `vmid` at 6.1 ns, the first write, in the CI run on commit e7e564e | not traced; it came with the shared junctions of the undrawn blocks, and either half of that change alone ran through | the deck's step limit from 500 ps to 200 ps |
+| Two planted faults of that CI run failed to apply | their patches still carried the device lines from before the junction areas were added | both patches made again on the present lines, with the same slips |

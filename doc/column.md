@@ -53,4 +53,4 @@ Since commit c3c1c31 the benches deliver the DAC and row lines 0.7 ns after the 
 
 ## Mismatch in the whole column
 
-`make column-mismatch` runs `column_1v2` at tt with two fixed-seed mismatch samples of every device (`sweeps/mismatch.toml`, outside CI), with the comparator and the line switches extracted. In the run of 2026-12-26 from about 01:12 to 01:24 UTC on commit c203bdb both samples read every count right. The smallest decision margin was 15.93 and 16.27 mV, and the latest `dout` came 1.09 ns after the comparator clock. The margin is CL − REF at the comparator clock, so it shows the unit caps' mismatch and not the comparator's offset, which is judged by the count itself. The first run, on commit 375ee79 with the comparator on its schematic, gave 16.05 and 16.38 mV.
+`make column-mismatch` runs `column_1v2` at tt with two fixed-seed mismatch samples of every device (`sweeps/mismatch.toml`, outside CI), with the comparator and the line switches extracted. In the run of 2026-12-26 from about 01:12 to 01:24 UTC on commit c203bdb both samples read every count right. The smallest decision margin was 15.93 and 16.27 mV, and the latest `dout` came 1.09 ns after the comparator clock. The margin is CL − REF at the comparator clock, so it shows the unit caps' mismatch and not the comparator's offset, which is judged by the count itself. The first run, on commit 375ee79 with the comparator on its schematic, gave 16.05 and 16.38 mV. The sweep has not been run since the array was drawn.

@@ -83,22 +83,27 @@ The step and offset plots come from the cl_step and comp_offset runs of that CI 
 
 ## Area
 
-Area is reported, not specified. Only the comparator and the line switches are drawn, and their areas are measured. The rest is an estimate from the schematics.
+Area is reported, not specified. The array, the comparator and the line switches are drawn, and their areas are measured. The rest is an estimate from the schematics.
 
 | Part | Area (um²) | How |
 |---|---|---|
-| comparator, 48 devices | 1981.1 | drawn, LVS figure `comparator.area_um2` of that CI run |
-| line switches and their shifter, 14 devices | 412.6 | drawn, LVS figure `line_switches.area_um2` of that CI run |
-| the other 427 devices (stores, row and write drivers, DAC drivers, header) | about 12,400, estimated | at the density of the drawn line switches, 29 um² a device with its wiring |
-| 68 MIM units on CL, REF and the DAC | 2,112.5 of plate area, estimated | the cap_cmim sizes of the schematics; the MIM lies between the top metals and can sit over the devices |
-| column | about 14,800, estimated | the sum of the rows above without the MIM |
+| array, 16 cells of 9 devices and 2 MIM units, with its edge shields | TBD_AREA_ARRAY | drawn, LVS figure `array.area_um2` of that CI run |
+| comparator, 48 devices | TBD_AREA_COMP | drawn, LVS figure `comparator.area_um2` of that CI run |
+| line switches and their shifter, 14 devices | TBD_AREA_SW | drawn, LVS figure `line_switches.area_um2` of that CI run |
+| the other 283 devices (row and write drivers, DAC drivers and shifters, header) | about 8,200, estimated | at the density of the drawn line switches, 29 um² a device with its wiring |
+| 32 MIM units of the DAC on CL and REF (30 whole, 2 half) | 402 of plate area, estimated | the cap_cmim sizes of the schematic; the MIM lies between the top metals and can sit over the devices |
+| column | about 11,700, estimated | the sum of the rows above without the DAC's MIM |
 
-The device counts come from the schematics. The estimate for the undrawn blocks is rough, because the stores and drivers are regular rows that draw denser than a block of mixed switches.
+The device counts come from the schematics. The estimate for the undrawn blocks is rough, because the drivers are regular rows that draw denser than a block of mixed switches.
 
 ## Layout
+
+![Array](array_layout.png)
+
+![One cell of the array](array_cell.png)
 
 ![Comparator](comparator_layout.png)
 
 ![Line switches](line_switches.png)
 
-The comparator (56.9 x 34.8 um) and the line switches are drawn by short klayout.db scripts (layout note). The other blocks are not drawn.
+The array (14.12 x 80.64 um with its shields), the comparator (56.9 x 34.8 um) and the line switches are drawn by short klayout.db scripts (layout note). The DAC, the drivers and the header are not drawn.

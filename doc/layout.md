@@ -242,3 +242,6 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 | Offset -16.1 mV at ss_cold, VDDR 0.85 V, in the compact cut | a -16 mV input is decided the wrong way. It was 0.11 mV without the wiring of either the clock nets or the pair nets, and unchanged without the couplings that differ between p and n | a race made visible by the wiring delay. It is -0.11 mV in the third cut, with less wiring |
 | LVS found `tail` and `clkrb` open in the third cut | the lanes took every pin of a net in one row for a whole-row lane with no stub, counting only the pins in C2, while the tail also reaches C1 and `clkrb` a track of the outer groups | a net goes without a track only when all its pins anywhere lie in the row |
 | LVS found the gates of S1 open while lanes were tried for the clock near row B | the lane lay further from the row than the track the kept stub ends on | the kept pin also runs on Metal2 down to its lane |
+| Smallest margin 6.78 mV at sf_cold in the 0.9 V mode with the array extracted, against the own row's 10 mV | TopMetal1 over each unit's Metal5 border adds 0.334 fF from CL to the cell's own plate, so a cell's unit was 1.5 % larger than the DAC's undrawn one, and count 15 sat a quarter step nearer its threshold | the DAC carries the same 0.334 fF a unit as a wire estimate until it is drawn: 11.17 mV (`signoff sim ... column_0v9 --corner sf_cold`, finished 2026-12-26 at about 05:10 UTC) |
+| The wake bench stopped with an `.ic` syntax error on the extracted array | signoff renames a drawn block's inner nets (`xcell0.q` to `xcell0_q`) one level deep only, and ngspice refuses an `.ic` on a node that does not exist below `xcol.xarray` | the wake bench names the stores as the extracted array does, and the model bench renames them itself when the netlist holds the drawn array |
+| A first cut of the DAC drawn on the array's pitch, with its units, drivers and shifters in one column that abutted the array, gave 3 to 4 count errors at ss_cold in the 1.2 V mode once extracted into the column (smallest margin 0.64 mV), though it passed DRC and LVS on its own and its bit weights were within 0.02 % | each bit's release, which is the level shifter's slow edge, took 1.9 to 2.1 ns to settle within 0.2 % with the drawn wiring, against 1.0 to 1.1 ns on the schematic, past the 1.8 ns that the 1.2 V mode leaves between the DAC's lines and the comparator clock. Twice the VDDR decoupling still left 3 errors | not kept: the DAC stays on its schematic with wire estimates, and its shifters must be sized for their drawn wiring before it is drawn again |

@@ -87,7 +87,7 @@ At the slow corner the worst setup path is the decision itself: 0.575 ns from `c
 
 The flow's own final report (`6_finish.rpt`) reads a setup slack of -0.18 ns on the `dac` outputs. It times both corners in one session, where the comparator clock's latency is taken from the fast corner against data from the slow one. The per-corner sessions are the figures. This also misled repair after the tree, which reports setup violations it could not repair.
 
-`make sar-flow-gls` runs both logic benches on the routed netlist (`6_final.v`) with the kit's cell models, without delays. After the run above it reported failures = 0 and unknown_outputs = 0.
+After the flow, `flow/sar_flow.py` runs both logic benches on the routed netlist (`6_final.v`) with the kit's cell models in Icarus, without delays, through `make sar-flow-gls`, and prints their summed failures and unknown outputs as `routed_failures` and `routed_unknown_outputs`. The rows `logic_routed_bench` and `logic_routed_reset` hold both at 0, so the two forms of the RTL under `ifdef SYNTHESIS` (kit muxes and the clock gate for synthesis, plain expressions for simulation) are checked against each other on every landing. A run of the script on 2026-12-26 at about 06:08 UTC gave 0 and 0, with the slacks above unchanged, in 1 min 28 s of wall time.
 
 ### What the flow does not check
 

@@ -55,7 +55,7 @@ Every capacitance is taken as a charge over a known swing, with the line held by
 
 `step_error_pct` is the worst over the sixteen counts of |model step − transistor step| / transistor step. We take the worst count rather than the mean step, because each decision is read against one level, and a mean would hide a step that bends at one end of the line's swing. The mean-step error is printed beside it as `step_error_mean_pct`. The levels are read a whole row time after each edge, because VDDR recovers from the DAC's and each row's draw over tens of nanoseconds and REF follows it through its 15.5 units. With 6 ns per row the first step came out 0.8 % larger than the rest at ss_cold.
 
-The bench also prints every parameter it used (in fF, ns and V), the difference between the lines' capacitances in percent of REF's (`line_cap_mismatch_pct`), the transistor steps and its own CPU time (`bench_cpu_s`). A coupling that comes out below −0.05 fF means a deck probed the wrong line and fails the bench, and a smaller negative one is taken as zero. Every ngspice or Icarus run that fails, every measure that is missing or not a number, a charge of the wrong sign, a step that is not positive, or a model that reads count 16 below full scale makes the bench exit non-zero.
+The bench also prints every parameter it used (in fF, ns and V), the difference between the lines' capacitances in percent of REF's (`line_cap_mismatch_pct`), the transistor steps and its own CPU time (`bench_cpu_s`). A coupling that comes out below −0.05 fF means a deck probed the wrong line and fails the bench, and a smaller negative one is taken as zero. It prints as well `unit_ratio_error_pct`, |cell unit / mean DAC unit − 1| with the DAC unit the mean of its fifteen whole units, and `line_cap_difference_ff`, C_CL − C_REF with its sign. Every ngspice or Icarus run that fails, every measure that is missing or not a number, a charge of the wrong sign, a step that is not positive, or a model that reads count 16 below full scale makes the bench exit non-zero.
 
 `tests/test_model_bench.py` checks the parameter arithmetic and the step error on known answers, a swapped charge sign, a negative coupling, falling levels, a failed or missing measure, the store names for the drawn and the schematic array, and the model's levels in Icarus for 20 fF over 800 fF at 0.8 V (a 20 mV step and −310 mV at count 0) and with 8 fF between two such lines (19.80 mV).
 
