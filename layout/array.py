@@ -6,17 +6,11 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import shapes
-from shapes import GATPOLY, CONT, METAL1, METAL2, METAL3, METAL3_PIN, METAL4, NWELL, PAD, VIA, VIA1, VIA2, VIA3
+from shapes import (GATPOLY, CONT, METAL1, METAL2, METAL3, METAL3_PIN, METAL4, METAL4_PIN, METAL5, NWELL, PAD,
+                    TOPMETAL1, TOPMETAL1_PIN, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4)
 
 OUTPUT = "build/gds/array.gds"
 ROWS = 16
-
-METAL4_PIN = (50, 2)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-TOPMETAL1_PIN = (126, 2)
 
 # Lengths in nm
 # One unit pitch: the 3.6 um unit, 0.6 um of Metal5 around it (MIM.c) and the 0.24 um wide-metal space

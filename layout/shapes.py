@@ -14,6 +14,12 @@ METAL3_PIN = (30, 2)
 NWELL = (31, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
 
 # Lengths in nm. Pads are 290 nm square around a 190 nm via, so every via has 50 nm of metal on all sides.
 PAD = 145

@@ -19,33 +19,49 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-The figures come from the CI run `bash .ci/run` on a clean clone of commit 8d93cbf on 2026-12-26 (32 minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The comparator and the line switches are drawn, and every whole-column bench simulates them extracted, with every other block on its schematic. All three configurations end in SIGNOFF PASS.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit 018f032 on 2026-12-26 (TBD_MIN minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The array of sixteen cells, the comparator and the line switches are drawn, and every whole-column bench and the model bench simulate them extracted. The run's notes name only the undrawn blocks (row drivers, write driver, DAC, header and shifters) and the kit's buffers as simulated from the SPICE netlist. All four configurations end in SIGNOFF PASS.
 
-| Row | Limit | Result | Bench, corners | Netlist |
-|---|---|---|---|---|
-| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 16.62 mV | column_1v2, tt | comparator and switches extracted |
-| counts_1v2 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 14.50 mV at ss_cold | column_1v2 | comparator and switches extracted |
-| counts_0v9 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 12.05 mV at sf_cold | column_0v9 | comparator and switches extracted |
-| cl_step_0v85 | at least 20 mV | 23.78 mV (ff_hot) to 24.49 mV | cl_step, five corners | comparator and switches extracted |
-| comp_offset_sigma | at most 3 mV | 2.27 mV at tt (30 samples) | comp_offset, tt | comparator extracted |
-| comp_delay_1v08 | at most 1.5 ns | 1.38 ns | comp_delay, ss_cold | comparator extracted |
-| comp_delay_0v85 | at most 4 ns | 2.54 ns | comp_delay, ss_cold | comparator extracted |
-| energy_1v2 | at most 6 pJ | 2.58 pJ | column_energy, tt | comparator and switches extracted |
-| sleep_current | at most 150 nA | 39.1 nA once VDDR has settled at 6.8 mV (VDDC 18.4, VDDL 17.4, VMID 3.3 nA) | sleep, ff_hot | comparator and switches extracted |
-| wake_1v2 | at most 80 ns | 55 ns at all five corners, the worse of a collapsed rail and a short sleep | wake | comparator and switches extracted |
-| wake_first_count | 0 errors | 0 at all five corners | wake | comparator and switches extracted |
-| model_step | within 5 % | 0.71 % (ss_cold) to 0.88 % (ff_hot) | model, five corners | model against the column's schematic |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | sar_logic (Icarus, around the model) | RTL |
-| logic_setup_slack, logic_hold_slack | no negative slack | 0.124 ns setup, 0.155 ns hold, slow and fast Liberty, 5 % derate | sar_flow | routed logic |
-| logic_route | no violation | 0 | sar_flow | routed logic |
-| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 11.17 mV | column_0v9, tt, 0.8 V | comparator and switches extracted |
-| sleep_current_50na (stretch) | at most 50 nA | 39.1 nA | sleep, ff_hot | comparator and switches extracted |
+| Row | Limit | Result | Bench, corners |
+|---|---|---|---|
+| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 15.12 mV | column_1v2, tt |
+| counts_1v2 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 12.02 mV at ss_cold | column_1v2 |
+| counts_0v9 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 11.17 mV at sf_cold | column_0v9 |
+| cl_step_0v85 | at least 20 mV | 23.68 mV (ff_hot) to 24.30 mV | cl_step, five corners |
+| comp_offset_sigma | at most 3 mV | 2.27 mV at tt (30 samples) | comp_offset, tt |
+| comp_delay_1v08 | at most 1.5 ns | 1.38 ns | comp_delay, ss_cold |
+| comp_delay_0v85 | at most 4 ns | 2.54 ns | comp_delay, ss_cold |
+| energy_1v2 | at most 6 pJ | 2.92 pJ | column_energy, tt |
+| sleep_current | at most 150 nA | 36.1 nA once VDDR has settled at 6.7 mV (VDDC 18.3, VDDL 14.7, VMID 3.2 nA) | sleep, ff_hot |
+| wake_1v2 | at most 80 ns | 55 ns at all five corners, the worse of a collapsed rail and a short sleep | wake |
+| wake_first_count | 0 errors | 0 at all five corners | wake |
+| model_step | within 5 % | 0.47 % (ss_cold) to 0.56 % (tt) | model, five corners |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | sar_logic (Icarus, around the model) |
+| logic_setup_slack, logic_hold_slack | no negative slack | 0.124 ns setup, 0.155 ns hold, slow and fast Liberty, 5 % derate | sar_flow |
+| logic_route | no violation | 0 | sar_flow |
+| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 10.64 mV | column_0v9, tt, 0.8 V |
+| sleep_current_50na (stretch) | at most 50 nA | 36.1 nA | sleep, ff_hot |
 
-The model bench names the whole column, which is not drawn, so signoff hands it the schematics of every block, the drawn ones included. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). `signoff/line_switches.toml` signs off the drawn switches.
+The comparator's rows come from its extracted netlist, and every other row from the whole column with the array, the comparator and the switches extracted. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). `signoff/line_switches.toml` signs off the drawn switches, and `signoff/array.toml` the drawn array, whose plate settles in 1.10 ns at ss_cold.
 
-The project adds rows of its own, all met in the same run: the extracted comparator's offset with 30 samples at every corner, 2.06 to 2.69 mV at VDDR 0.85 V and 1.64 to 2.27 mV with VDDR on `vdd`; the step with mismatch on five samples (24.00 mV at worst); the logic-side cases at tt (counts by weights, two all-ones conversions in a row, activations moving mid-conversion, a start refused during a write and during sleep); the reset residual after a wake (0.0039 mV at worst) and with VDDC 1.32 V against VDDL 1.08 V (0.47 mV); every weight write at every corner; the weights kept through a 150 us sleep; and the project's own LU.b and wide-metal spacing measurement on both layouts (no error). Three planted faults are caught: a write-driver polarity slip, a row clamp gated by the activation (caught by the model bench) and swapped DAC candidates in the logic, and in `signoff/line_switches.toml` a missing via.
+The project adds rows of its own, all met in the same run:
 
-Nothing is open in [signoff/pending](signoff/pending), which CI prints. The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The datasheet is in the datasheet note.
+| Row | Limit | Result |
+|---|---|---|
+| margin_1v2_every_corner, margin_0v9_every_corner | at least 11 and 10 mV | 12.02 mV (ss_cold) and 11.17 mV (sf_cold) at worst |
+| dout_at_logic_1v2 | at most 1.5 ns after the comparator clock at the column | 1.48 ns at ss_cold |
+| feedthrough_0v85 | at most 0.5 mV | 0.024 mV at worst |
+| comp_offset_0v85_every_corner, comp_offset_1v2_every_corner | at most 3 mV, 30 samples | 2.06 to 2.69 mV and 1.64 to 2.27 mV |
+| cl_step_mismatch | at least 20 mV, five samples | 23.96 mV at worst |
+| cases_typical, refusals_typical | 0 errors | 0, 0 |
+| reset_after_wake, reset_high_vddc_low_vddl | at most 2 mV | 0.0039 and 0.47 mV |
+| write_every_corner | 0 errors | 0 |
+| sleep_weights_kept | 0 errors after 150 us of sleep | 0 |
+| latchup_ties, wide_metal_space | 0 | 0 on the array, the comparator and the switches |
+| logic_routed_bench, logic_routed_reset | 0 failures, 0 unknown outputs | 0, 0 on the routed netlist |
+
+Five planted faults are caught: a write-driver polarity slip, a row clamp gated by the activation (caught by the model bench), swapped DAC candidates in the logic, a plate gap at the plain Metal5 minimum in the array (caught by the wide-metal rule), and in `signoff/line_switches.toml` a missing via. The extracted comparator's offset with 200 samples a corner, outside CI, is 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV on `vdd` at worst (comparator note).
+
+Nothing is open in [signoff/pending](signoff/pending), which CI prints. The DAC is not drawn yet: a first cut, extracted into the column, missed counts at ss_cold in the 1.2 V mode, and the column simulates the DAC's schematic with wire estimates (layout note, section Problems met). The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The datasheet is in the datasheet note.
 
 ## Using it
 
@@ -74,7 +90,7 @@ The tests (pytest for the Python measurement code and the rule script, the Icaru
 make test
 ```
 
-CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/array.toml`, `signoff/comparator.toml`, `signoff/line_switches.toml`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note), `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note) `make model-records` (the real-number model over many random columns with mismatch, recorded in the model note) and `make offset-samples` (the extracted comparator's offset with 200 samples a corner, recorded in the comparator note). Every target that simulates the column builds the layouts first. `make datasheet-plots` draws the datasheet's plots from a sign-off of the column.
+CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/array.toml`, `signoff/comparator.toml`, `signoff/line_switches.toml`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note), `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note), `make column-0v8` (the 0.8 V mode at 2 MS/s at every corner, recorded in the column note), `make model-records` (the real-number model over many random columns with mismatch, recorded in the model note) and `make offset-samples` (the extracted comparator's offset with 200 samples a corner, recorded in the comparator note). Every target that simulates the column builds the layouts first. `make datasheet-plots` draws the datasheet's plots from a sign-off of the column.
 
 ## Layout of the repository
 

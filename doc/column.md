@@ -37,20 +37,36 @@ Every logic input that drives a node on VDDR goes through the shared `level_shif
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit 8d93cbf (2026-12-26), with the comparator and the line switches extracted. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock, against the 1.65 ns that the logic's constraints allow in the 1.2 V mode.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit 018f032 (2026-12-26), with the array, the comparator and the line switches extracted. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
 
 | Corner | 1.2 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) | 0.9 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) |
 |---|---|---|---|---|---|---|
-| tt | 16.62 | 1.183 | 0.85 | 12.74 | 0.900 | 1.45 |
-| ss_cold | 14.50 | 1.046 | 1.12 | 12.13 | 0.850 | 2.08 |
-| ff_hot | 18.34 | 1.311 | 0.78 | 12.86 | 0.950 | 1.20 |
-| sf_cold | 14.91 | 1.060 | 1.00 | 12.05 | 0.850 | 1.74 |
-| fs_hot | 18.33 | 1.302 | 0.82 | 13.24 | 0.950 | 1.34 |
+| tt | 15.12 | 1.175 | 1.08 | 11.89 | 0.900 | 1.90 |
+| ss_cold | 12.02 | 1.034 | 1.48 | 11.35 | 0.850 | 2.91 |
+| ff_hot | 16.89 | 1.307 | 0.95 | 12.43 | 0.950 | 1.51 |
+| sf_cold | 13.44 | 1.052 | 1.29 | 11.17 | 0.850 | 2.36 |
+| fs_hot | 16.70 | 1.295 | 1.02 | 12.61 | 0.950 | 1.71 |
 
-Every count was read right in both modes at every corner, and at 0.8 V and 2 MS/s at tt (margin 11.17 mV). Against these margins, the extracted comparator's offset sigma is 2.06 to 2.69 mV at 0.85 V and 1.64 to 2.27 mV on `vdd` (30 samples a corner in the same run), so the smallest margin is more than four sigma of the worst corner in both modes. The step per count at 0.85 V is 23.78 mV at worst (ff_hot), and 2.58 pJ are spent per all-ones conversion at tt. The margins of the previous CI run (commit 27ee42d, comparator on its schematic, column lines at the falling edge) were within 0.6 mV of these.
+Every count was read right in both modes at every corner, and at 0.8 V and 2 MS/s at tt (margin 10.64 mV). Against these margins, the extracted comparator's offset sigma is 2.06 to 2.69 mV at 0.85 V and 1.64 to 2.27 mV on `vdd` (30 samples a corner in the same run), so the smallest margin is about four sigma of the worst corner in both modes. The step per count at 0.85 V is 23.68 mV at worst (ff_hot), and 2.92 pJ are spent per all-ones conversion at tt.
 
-Since commit c3c1c31 the benches deliver the DAC and row lines 0.7 ns after the falling edge, as the routed logic may (logic note, section Place and route), so the column settles in 1.8 ns of the 2.5 ns half cycle in the 1.2 V mode. At ss_cold this left the 1.2 V margin at 14.50 mV, against 14.27 mV with the lines at the edge in a run of `signoff sim` on 2026-12-25 at 23:02 UTC.
+Against the CI run on commit 8d93cbf, whose whole-column benches ran every block on its schematic, the margins fell by 1.4 to 2.5 mV in the 1.2 V mode and by 0.4 to 0.9 mV in the 0.9 V mode. Three changes sit between them. The drawn comparator and switches cost 0.3 mV at ss_cold in the 1.2 V mode (14.18 mV in the review's run with them extracted, against 14.50 mV). The shared junctions of the undrawn blocks moved nothing (14.21 mV, array note). The drawn array took the rest, through its wiring on the plates and the lines and the coupling between CL and REF, which the difference sees twice (4.6 fF in the array, 7.4 fF on the whole line at tt by the model bench).
+
+Since commit c3c1c31 the benches deliver the DAC and row lines 0.7 ns after the falling edge, as the routed logic may (logic note, section Place and route), so the column settles in 1.8 ns of the 2.5 ns half cycle in the 1.2 V mode.
 
 ## Mismatch in the whole column
 
 `make column-mismatch` runs `column_1v2` at tt with two fixed-seed mismatch samples of every device (`sweeps/mismatch.toml`, outside CI), with the comparator and the line switches extracted. In the run of 2026-12-26 from about 01:12 to 01:24 UTC on commit c203bdb both samples read every count right. The smallest decision margin was 15.93 and 16.27 mV, and the latest `dout` came 1.09 ns after the comparator clock. The margin is CL − REF at the comparator clock, so it shows the unit caps' mismatch and not the comparator's offset, which is judged by the count itself. The first run, on commit 375ee79 with the comparator on its schematic, gave 16.05 and 16.38 mV. The sweep has not been run since the array was drawn.
+
+## The 0.8 V mode at every corner
+
+The specification asks for exact counts at 0.8 V and 2 MS/s at the typical corner, which the stretch row `counts_0v8` holds in CI. `make column-0v8` runs the same program at every corner (`sweeps/column_0v8.toml`, five whole-column runs, outside CI, with the array, the comparator and the line switches extracted). The run of 2026-12-26 from 06:20 to 06:28 UTC on the tree of commit 018f032 read every count right at every corner.
+
+| Corner | count errors | margin (mV) | latest `dout` (ns) |
+|---|---|---|---|
+| tt | 0 | 10.64 | 2.70 |
+| ss_cold | 0 | 10.68 | 3.77 |
+| ff_hot | 0 | 10.26 | 2.18 |
+| sf_cold | 0 | 10.53 | 2.95 |
+| fs_hot | 0 | 10.76 | 2.58 |
+
+Half a step at 0.8 V is about 11.4 mV, so the margins sit within 1.2 mV of it. The SAR clock of the 0.9 V mode runs at 40 MHz, so the comparator has a high half of 12.5 ns, and the 3.77 ns at ss_cold leaves ample room.

@@ -2,7 +2,7 @@
 
 siamaccolumn is a binary compute-in-memory column for IHP SG13G2. It stores sixteen binary weights and returns how many rows have both weight and activation at 1, as a count from 0 to 16, every count exact. Each of the sixteen 9T1C cells drives the bottom plate of a 20 fF MIM unit on the compute line (CL). A 4-bit binary-weighted DAC with a half unit on the same line and a dynamic comparator against a replica line (REF) resolve the 17 levels in five decisions, under the SAR logic. The column converts at 25 MS/s from a 1.2 V column supply and at 5 MS/s from 0.9 V, while the logic stays on a 1.2 V rail. Between inferences the read-out rail is switched off and the weights are kept.
 
-Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit 8d93cbf (2026-12-26), in which `signoff run signoff/column.toml` simulated the drawn comparator and line switches extracted and every other block on its schematic (transistors, with the PDK's ngspice models).
+Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit 018f032 (2026-12-26), in which `signoff run signoff/column.toml` simulated the drawn array, comparator and line switches extracted and the row drivers, write driver, DAC and header on their schematics (transistors, with the PDK's ngspice models). "Drawn blocks extracted" below means exactly that.
 
 ## Pins
 
@@ -52,24 +52,47 @@ With k active products and DAC code c, CL − REF = (k − c − ½)·Cu·VDDR/C
 |---|---|---|---|
 | Conversion rate | 1.2 V mode, SAR clock 200 MHz | 25 MS/s | design |
 | Conversion rate | 0.9 V mode, SAR clock 40 MHz | 5 MS/s | design |
-| Count errors, 1.2 V mode | counts 0 to 16, five corners | 0 | column_1v2, extracted blocks |
-| Count errors, 0.9 V mode | counts 0 to 16, five corners | 0 | column_0v9, extracted blocks |
-| Count errors, 0.8 V and 2 MS/s | tt | 0 | column_0v9, extracted blocks |
-| Smallest decision margin, 1.2 V mode | five corners | 14.50 mV (ss_cold) | column_1v2, extracted blocks |
-| Smallest decision margin, 0.9 V mode | five corners | 12.05 mV (sf_cold) | column_0v9, extracted blocks |
-| Step per count | VDDR 0.85 V, five corners | 23.78 to 24.49 mV | cl_step, extracted blocks |
-| Step per count, model | VDDR 0.85 V, five corners | within 0.71 to 0.88 % of the transistors | model bench, model against schematics |
-| Energy per conversion | 1.2 V, tt, 25 C, all ones, logic excluded | 2.58 pJ | column_energy, extracted blocks |
-| Wake-up, power-down release to the first correct count | 1.2 V mode, five corners, from a short sleep and from a collapsed read-out rail | 55 ns | wake, extracted blocks |
-| Sleep current, settled | ff, 1.32 V, 70 C, weights kept, VDDR settled at 6.8 mV | 39.1 nA (VDDC 18.4, VDDL 17.4, VMID 3.3 nA) | sleep, extracted blocks |
+| Count errors, 1.2 V mode | counts 0 to 16, five corners | 0 | column_1v2, drawn blocks extracted |
+| Count errors, 0.9 V mode | counts 0 to 16, five corners | 0 | column_0v9, drawn blocks extracted |
+| Count errors, 0.8 V and 2 MS/s | tt in CI, and every corner in `make column-0v8` | 0 | column_0v9, drawn blocks extracted |
+| Smallest decision margin, 1.2 V mode | five corners | 12.02 mV (ss_cold) | column_1v2, drawn blocks extracted |
+| Smallest decision margin, 0.9 V mode | five corners | 11.17 mV (sf_cold) | column_0v9, drawn blocks extracted |
+| Smallest decision margin, 0.8 V | five corners | 10.26 mV (ff_hot) | `make column-0v8` on 2026-12-26 (column note), drawn blocks extracted |
+| Step per count | VDDR 0.85 V, five corners | 23.68 to 24.30 mV | cl_step, drawn blocks extracted |
+| Step per count, model | VDDR 0.85 V, five corners | within 0.47 to 0.56 % of the transistors | model bench, drawn blocks extracted |
+| Row-line feedthrough onto CL − REF | all weights 0, VDDR 0.85 V, five corners | 0.024 mV at worst | feedthrough, drawn blocks extracted |
+| Energy per conversion | 1.2 V, tt, 25 C, all ones, logic excluded | 2.92 pJ | column_energy, drawn blocks extracted |
+| Wake-up, power-down release to the first correct count | 1.2 V mode, five corners, from a short sleep and from a collapsed read-out rail | 55 ns | wake, drawn blocks extracted |
+| Sleep current, settled | ff, 1.32 V, 70 C, weights kept, VDDR settled at 6.7 mV | 36.1 nA (VDDC 18.3, VDDL 14.7, VMID 3.2 nA) | sleep, drawn blocks extracted |
 | Comparator offset sigma | VDDR 0.85 V, 30 samples, untrimmed, tt | 2.27 mV | comp_offset, comparator extracted |
-| Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd | 2.06 to 2.69 mV and 1.64 to 2.27 mV | comp_offset, comparator extracted |
+| Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd, 30 samples | 2.06 to 2.69 mV and 1.64 to 2.27 mV | comp_offset, comparator extracted |
+| Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd, 200 samples | 1.66 to 2.18 mV and 1.72 to 2.23 mV (fs_hot the worst in both) | `make offset-samples` on 2026-12-26 (comparator note), comparator extracted |
 | Comparator systematic offset | no mismatch, tt, ss_cold, ff_hot, both supplies | -0.10 to -0.12 mV | comp_offset in `signoff/comparator.toml`, extracted |
 | Comparator delay, 5 mV input | ss, 0 C, 1.08 V and 0.85 V | 1.38 ns and 2.54 ns | comp_delay, extracted |
+| Latest `dout` after the comparator clock in the column | 1.2 V mode, five corners | 1.48 ns (ss_cold) | column_1v2, drawn blocks extracted |
 | Comparator input noise, estimate | integration window, VDDR 0.85 V and vdd, tt, ss_cold, ff_hot | 0.12 to 0.15 mV rms | comp_noise in `signoff/comparator.toml`, extracted window, estimate from .noise |
 | SAR logic timing | slow and fast Liberty, 5 % derate, routed | 0.124 ns setup and 0.155 ns hold slack, 0 routing violations | sar_flow, routed logic |
+| SAR logic, routed netlist | logic bench and reset test with the kit's cell models | 0 failures, 0 unknown outputs | sar_flow, routed logic |
 
-Every figure is met against the specification. The noise estimate comes from `.noise` on the input pair over the integration window, because ngspice has no periodic noise analysis (comparator note, section Noise). Against the smallest decision margin it is about 80 sigma, and the offset's worst corner about 4.5 sigma. Offsets are untrimmed.
+Every figure is met against the specification. The noise estimate comes from `.noise` on the input pair over the integration window, because ngspice has no periodic noise analysis (comparator note, section Noise). Against the smallest decision margin it is about 70 sigma, and the offset's worst corner about 4 sigma in the 0.9 V mode. Offsets are untrimmed.
+
+## Energy
+
+The energy bench meters each block's supply in its own copy of the column, so the 2.92 pJ of an all-ones conversion at tt can be split. Each block's share is its charge times VDDC, because the header passes it from VDDC. The row drivers' share holds the sixteen plates with their drawn wiring, the row lines and the row shifters, and the DAC's holds its plates and bit shifters.
+
+| Pin or block | Energy per conversion (pJ) |
+|---|---|
+| VDDC pin | 2.918 |
+| VDDL pin | below 0.001 |
+| VMID pin | below 0.001 |
+| row drivers, plates and row lines | 1.329 |
+| comparator with its clock shifter, on VDDR | 0.983 |
+| DAC, plates and bit shifters | 0.495 |
+| line switches' shifter | 0.104 |
+| header and its shifter, by difference | 0.008 |
+| write driver and stores | below 0.001 |
+
+With the array on its schematic the same bench read 2.78 pJ (`signoff sim` at tt on the tree of commit e7e564e). The drawn array adds about 6.7 fF of wiring to each plate, and the row drivers' share rose from 1.198 to 1.329 pJ.
 
 ## Plots
 
@@ -87,9 +110,9 @@ Area is reported, not specified. The array, the comparator and the line switches
 
 | Part | Area (um²) | How |
 |---|---|---|
-| array, 16 cells of 9 devices and 2 MIM units, with its edge shields | TBD_AREA_ARRAY | drawn, LVS figure `array.area_um2` of that CI run |
-| comparator, 48 devices | TBD_AREA_COMP | drawn, LVS figure `comparator.area_um2` of that CI run |
-| line switches and their shifter, 14 devices | TBD_AREA_SW | drawn, LVS figure `line_switches.area_um2` of that CI run |
+| array, 16 cells of 9 devices and 2 MIM units, with its edge shields | 1138.6 | drawn, LVS figure `array.area_um2` of that CI run |
+| comparator, 48 devices | 1981.1 | drawn, LVS figure `comparator.area_um2` of that CI run |
+| line switches and their shifter, 14 devices | 412.6 | drawn, LVS figure `line_switches.area_um2` of that CI run |
 | the other 283 devices (row and write drivers, DAC drivers and shifters, header) | about 8,200, estimated | at the density of the drawn line switches, 29 um² a device with its wiring |
 | 32 MIM units of the DAC on CL and REF (30 whole, 2 half) | 402 of plate area, estimated | the cap_cmim sizes of the schematic; the MIM lies between the top metals and can sit over the devices |
 | column | about 11,700, estimated | the sum of the rows above without the DAC's MIM |

@@ -61,17 +61,17 @@ The bench also prints every parameter it used (in fF, ns and V), the difference 
 
 ### Results
 
-Run with `signoff sim build/model/column.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2 --out build/model/signoff` on 2026-12-25 at 23:13 UTC, on a copy of the sign-off configuration with the bench added. The column's netlist is the schematic, since the column has no layout of its own (see the note below).
+From the CI run on commit 018f032 (2026-12-26), with the array, the comparator and the line switches extracted in every block deck and in the whole column.
 
-| Corner | step_error_pct | mean-step error (%) | model step (mV) | transistor step, min to max (mV) | UNIT_CAP (fF) | CL_CAP (fF) | DELAY (ns) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.83 | 0.67 | 24.34 | 24.14 to 24.21 | 20.01 | 698.7 | 1.51 | 14.8 |
-| ss_cold | 0.71 | 0.58 | 24.57 | 24.39 to 24.45 | 21.95 | 759.5 | 1.84 | 17.7 |
-| ff_hot | 0.88 | 0.76 | 24.07 | 23.86 to 23.92 | 18.07 | 638.0 | 1.36 | 13.5 |
-| sf_cold | 0.76 | 0.60 | 24.34 | 24.16 to 24.23 | 20.00 | 698.4 | 1.56 | 14.0 |
-| fs_hot | 0.86 | 0.73 | 24.34 | 24.13 to 24.20 | 20.02 | 699.2 | 1.54 | 15.1 |
+| Corner | step_error_pct | mean-step error (%) | model step (mV) | transistor step, min to max (mV) | UNIT_CAP (fF) | DAC unit (fF) | CL_CAP (fF) | C_CL − C_REF (%) | coupling (fF) | DELAY (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.56 | 0.36 | 24.18 | 24.04 to 24.13 | 20.34 | 20.38 | 707.7 | −0.015 | 7.43 | 2.01 | 23.9 |
+| ss_cold | 0.47 | 0.33 | 24.42 | 24.30 to 24.37 | 22.29 | 22.31 | 768.6 | 0.004 | 7.27 | 2.54 | 21.1 |
+| ff_hot | 0.52 | 0.39 | 23.90 | 23.77 to 23.84 | 18.40 | 18.49 | 647.1 | 0.004 | 7.37 | 1.74 | 17.2 |
+| sf_cold | 0.52 | 0.32 | 24.18 | 24.06 to 24.14 | 20.33 | 20.41 | 707.4 | −0.011 | 7.37 | 2.09 | 21.1 |
+| fs_hot | 0.54 | 0.40 | 24.17 | 24.04 to 24.11 | 20.35 | 20.40 | 708.2 | −0.020 | 7.47 | 2.02 | 16.7 |
 
-The DAC bits came out at 8.00, 4.00, 2.00 and 1.00 units within 0.3 % at every corner, and the half unit at 0.51 of a unit. The model's step is 0.7 to 0.9 % above the transistors' at every corner. The likeliest part of it is the header's drop, which leaves VDDR a few millivolts under the 0.85 V that the block decks apply. The CPU time is that of the bench's own ngspice and Icarus runs, and the five corners took 76 CPU-s in all.
+The DAC unit is bit 0's charge, from the DAC's schematic with its wire estimate of 0.334 fF a unit, and the cell's unit is the extracted array's, so the two agree within 0.2 % at tt and within 0.5 % at ff_hot, where the extracted border is smaller than the fixed estimate. The lines' capacitances agree within 0.02 %, and they couple by 7.3 to 7.5 fF, of which 4.6 fF lie in the array. The model's step is 0.5 % above the transistors' at every corner, against 0.7 to 0.9 % before the coupling was counted. The CPU time is that of the bench's own ngspice and Icarus runs.
 
 The row `model_step` is planted with `tests/faults/row_clamp_gate.patch`, which gates each row driver's sleep clamp with the activation. The clamp then fights the shifter, and the plates of active rows stop well short of VDDR. On a patched copy of the project at tt, the transistor step fell to 2.8 to 20.6 mV against the model's 24.3 mV, and `step_error_pct` read 758 %. A DAC unit drawn at the wrong size is not a fault of this row, because the DAC deck reads it from the same netlist and the step per count does not depend on the DAC. Such a slip is caught by the count rows.
 
