@@ -51,6 +51,10 @@ xwrite wdata wen bl blb vddr_write vss write_driver
 xdac dac3 dac2 dac1 dac0 dach cl ref vddr_dac vss cap_dac
 xswitch rst cl ref vmid vddr_switch vddc vss line_switches
 xcomp cl ref cclk pd dout vddr_comp vddl vss comparator
+
+* undrawn links from the DAC to the line switches and the comparator, about 20 um of TopMetal1 each
+clink_cl cl vss 2f
+clink_ref ref vss 2f
 .ends column
 
 .tran 100p 900n 0 1n uic

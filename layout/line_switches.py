@@ -54,15 +54,15 @@ def switch_half(sign):
     def placed(x0):
         return db.Trans(db.Trans.M90, -x0, 0) if sign < 0 else db.Trans(x0, 0)
 
-    n_switch = device("nmos", 4000, 500, placed(-2170))
-    p_switch = device("pmos", 4000, 130, placed(-4480))
+    n_switch = device("nmos", 8000, 500, placed(-2170))
+    p_switch = device("pmos", 8000, 130, placed(-4480))
     line = "cl" if sign > 0 else "ref"
     pins.setdefault(line, []).extend([n_switch["d"], p_switch["d"]])
     pins.setdefault("vmid", []).extend([n_switch["s"], p_switch["s"]])
     pins.setdefault("rst", []).append(n_switch["g"])
     pins.setdefault("rst_rb", []).append(p_switch["g"])
     pins.setdefault("vddc", []).append(tap("n", -5580, 2000, 1000, 780, mirror))
-    box(NWELL, -6400, -310, -3360, 4310, mirror)
+    box(NWELL, -6400, -310, -3360, 8310, mirror)
 
 
 switch_half(+1)
@@ -136,10 +136,10 @@ for net, track_y in gate_tracks.items():
 
 # Line channel above the switches
 # CL and REF share the first track, split at the axis, so the two lines run mirrored.
-track(4600, pins["cl"], label="cl")
-track(4600, pins["ref"], label="ref")
-track(5200, pins["vmid"], label="vmid")
-track(5800, pins["vddc"], label="vddc")
+track(8600, pins["cl"], label="cl")
+track(8600, pins["ref"], label="ref")
+track(9200, pins["vmid"], label="vmid")
+track(9800, pins["vddc"], label="vddc")
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

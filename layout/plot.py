@@ -9,6 +9,8 @@ PICTURES = {
     "doc/comparator_layout.png": (["comparator"], None, 1000, 640),
     "doc/array_cell.png": (["array"], "bitcell", 900, 420),
     "doc/array_layout.png": (["array"], None, 200, 900),
+    "doc/cap_dac_layout.png": (["cap_dac"], None, 200, 900),
+    "doc/compute_line.png": (["array", "cap_dac"], None, 200, 1400),
 }
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (14, 0), (6, 0), (19, 0), (29, 0), (49, 0), (50, 0),
          (66, 0), (67, 0), (36, 0), (126, 0)}
@@ -36,7 +38,7 @@ for picture, (blocks, shown, width, height) in PICTURES.items():
     view = pya.LayoutView()
     view.show_layout(layout, False)
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.cellview(0).cell = layout.cell(shown or blocks[0])
+    view.cellview(0).cell = layout.cell(shown or ("line" if len(blocks) > 1 else blocks[0]))
     view.max_hier()
 
     layers = view.begin_layers()

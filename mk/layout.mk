@@ -2,7 +2,7 @@
 
 KLAYOUT ?= klayout
 LAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_BLOCKS := line_switches comparator array
+LAYOUT_BLOCKS := line_switches comparator array cap_dac
 
 .PHONY: layout layout-rules layout-plot
 

@@ -41,10 +41,10 @@ def test_model_figures_known_answer():
 
 
 def test_unit_sigmas_known_answer():
-    # the kit's 1 % um over the root of the area: 3.6 x 3.6 um and 3.6 x 1.8 um
+    # the kit's 1 % um over the root of the area: 3.6 x 3.6 um and 3.6 x 1.765 um
     unit, half = records.unit_sigmas()
     assert unit == pytest.approx(0.01 / 3.6)
-    assert half == pytest.approx(0.01 / (3.6 * 1.8) ** 0.5)
+    assert half == pytest.approx(0.01 / (3.6 * 1.765) ** 0.5)
 
 
 def test_read_counts():

@@ -29,7 +29,7 @@ The store is never read through its bit lines, so it needs no read margin and th
 
 ### Junctions of the undrawn blocks
 
-Every device of the undrawn blocks (row and write drivers, level shifter, DAC drivers, header) carries its drain and source areas and perimeters as a drawn device would have them, and so does the bitcell's schematic, which the write and level-shift benches use on its own. In the column the drawn array's extracted areas take their place. Each end of a device is a contacted diffusion 0.34 um long, which gives ad = W x 0.34 um and pd = 2 (W + 0.34 um). Where two devices in series share a diffusion, each takes half of it: 0.38 um with a contact between the access device and the pull-down at q and qb and between the gate's NMOS and N2 at the plate, and 0.18 um (Gat.b) with no contact inside the write driver's stacks. The header is taken as one 30 um finger.
+Every device of the undrawn blocks (row and write drivers, level shifter, header, and the DAC until it was drawn) carries its drain and source areas and perimeters as a drawn device would have them, and so does the bitcell's schematic, which the write and level-shift benches use on its own. In the column the drawn array's extracted areas take their place. Each end of a device is a contacted diffusion 0.34 um long, which gives ad = W x 0.34 um and pd = 2 (W + 0.34 um). Where two devices in series share a diffusion, each takes half of it: 0.38 um with a contact between the access device and the pull-down at q and qb and between the gate's NMOS and N2 at the plate, and 0.18 um (Gat.b) with no contact inside the write driver's stacks. The header is taken as one 30 um finger.
 
 The kit's MOS subcircuits already compute the single-device areas when ad and as are left at zero (0.34 um ends, their parameter z1), so the change moved only the shared nodes. A one-device check at tt gave the same 0.34 fF drain junction with the areas left out and with ad = W x 0.34 um written in. In the whole column this left the figures where they were: 2.78 pJ per all-ones conversion at tt against 2.78 pJ in the review's run with the same blocks extracted, and a smallest margin of 14.21 mV at ss_cold in the 1.2 V mode against 14.18 mV (`signoff sim` runs of `column_energy` at tt and `column_1v2` at ss_cold on the tree of commit e7e564e, 2026-12-26 at about 04:10 UTC).
 

@@ -25,15 +25,17 @@ CL − REF = (k − c − ½) · Cu · VDDR / C_CL
 
 where Cu is the unit of about 20 fF and C_CL is the whole capacitance of CL. REF carries the same total capacitance. Its 15.5 units in the DAC stay at VDDR through copies of the DAC drivers, and its sixteen stand-ins for the cell units stay at VSS, so a droop of VDDR moves both lines by the same amount. Each stand-in sits in its bitcell beside the cell's own unit, so REF runs beside CL through the whole array with the same length, neighbours and crossings. The two lines couple to each other by about 5 fF in the drawn array, which the difference sees twice, so the step is C_CL / (C_CL + C_m) of the formula above, about 0.7 % smaller. The first decision tests c = 15 and reads a count of 16 directly. The next four are a binary search with c equal to the trial count minus one.
 
-The DAC units are repeated cap_cmim instances (3.6 x 3.6 um, the half unit 3.6 x 1.8 um) so each carries its own mismatch. Plate drivers are sized with their load, so every DAC plate settles in about 0.15 ns. The array is drawn and simulated extracted (layout note, section Array), so its wiring on CL and REF comes from extraction. The DAC is not drawn yet and carries 5 fF of wire estimate on each line, and 0.334 fF from each unit's line to its plate, the value that the drawn array shows for a cell's unit.
+The DAC units are repeated cap_cmim instances (3.6 x 3.6 um, the half unit 3.6 x 1.765 um, since the kit's perimeter term does not halve) so each carries its own mismatch. Each bit reaches VDDR through its own `dac_shifter` (section Level shifter), and the plate drivers are sized for their drawn load, units, Metal4 line and neighbouring plates, so that each plate settles within 0.2 % about 1 ns after its bit at ss_cold. The array and the DAC are drawn and simulated extracted (layout note, sections Array and DAC), so the wiring of CL and REF comes from extraction, except the links from the DAC to the line switches and the comparator, 2 fF on each line in `cells/column.spice`, since the column's assembly is not drawn.
 
 ## Line switches
 
-An NMOS switch of 4 / 0.5 um on each line is gated by `rst` from VDDL, which gives 0.65 V of gate drive at a 0.85 V column supply. A PMOS of 4 / 0.13 um in parallel is gated by `rst` shifted onto VDDR. It carries the reset when VDDC is high and VDDL low, where the NMOS has only 0.42 V of drive (design review case R2). Both lines see identical switches, so their charge injection cancels to first order. The PMOS bodies sit on VDDC rather than VDDR, because in sleep VDDR collapses below VMID and their p+ at VMID, CL and REF would forward-bias into a VDDR well. The switches are drawn mirrored about the CL/REF pair (layout note) and every whole-column bench simulates their extracted netlist.
+An NMOS switch of 8 / 0.5 um on each line is gated by `rst` from VDDL, which gives 0.65 V of gate drive at a 0.85 V column supply. A PMOS of 8 / 0.13 um in parallel is gated by `rst` shifted onto VDDR. It carries the reset when VDDC is high and VDDL low, where the NMOS has only 0.42 V of drive (design review case R2). Both lines see identical switches, so their charge injection cancels to first order. The PMOS bodies sit on VDDC rather than VDDR, because in sleep VDDR collapses below VMID and their p+ at VMID, CL and REF would forward-bias into a VDDR well. The switches are drawn mirrored about the CL/REF pair (layout note) and every whole-column bench simulates their extracted netlist. They were 4 um wide until the DAC was drawn. The reset lasts 7.5 ns, and at ss_cold that was four time constants of the 4 um switches on the 776 fF line, so the lines were still 1.7 to 3.6 mV apart when it opened, which came straight off the positive margins. With 8 um they are 0.31 mV apart on the reset bench (layout note, section Problems met).
 
 ## Level shifter
 
 Every logic input that drives a node on VDDR goes through the shared `level_shifter`: an input inverter on the output rail, a cross-coupled pair with 1.2 um pull-downs against weak 0.3 / 0.25 um loads, and buffered true and complement outputs. The input inverter sits on the output rail, so nothing on VDDL stays powered in sleep.
+
+The DAC has its own `dac_shifter`. The shared cell leaves its slow edge to the weak load, and in the drawn DAC that edge, a bit's release, came too late for the 1.8 ns that a search step leaves. In `dac_shifter` each cross-coupled load sits under a series PMOS gated by the input or its complement, so the load that must lose is cut off and no pull-down has to beat it. The loads are then as wide as the pull-downs (2 / 0.13 um), both edges are driven, and a 2.4 um output stage drives the plate driver's gate. When VDDL is 1.08 V under a 1.32 V VDDR the series PMOS keeps at most 0.24 V of drive, below its threshold.
 
 ## Results
 

@@ -10,7 +10,7 @@ The picture is written by `layout/plot.py` (`make layout-plot`). The long horizo
 
 ### Arrangement
 
-The switch row sits on top. The CL half is drawn left of the block's axis and mirrored to the right for REF, so both lines see the same devices, the same wiring and the same neighbours. The two NMOS switches (4 / 0.5 um) sit next to the axis around one shared substrate tie. The PMOS halves (4 / 0.13 um) sit outside them, each in its own N-well with a well tie at the outer edge, and both wells are strapped to `vddc`. These wells stay apart from the shifter's `vddr` well, so in sleep no p+ at VMID, CL or REF sits in a well that follows a collapsing VDDR.
+The switch row sits on top. The CL half is drawn left of the block's axis and mirrored to the right for REF, so both lines see the same devices, the same wiring and the same neighbours. The two NMOS switches (8 / 0.5 um) sit next to the axis around one shared substrate tie. The PMOS halves (8 / 0.13 um) sit outside them, each in its own N-well with a well tie at the outer edge, and both wells are strapped to `vddc`. These wells stay apart from the shifter's `vddr` well, so in sleep no p+ at VMID, CL or REF sits in a well that follows a collapsing VDDR.
 
 Every device has its gate pad at one end and its source and drain pins at the other. Channel nets therefore leave on one side and gate nets on the other, and each pin reaches its Metal3 track through a single Metal2 stub. Above the switch row run three tracks: CL and REF share the first one, split at the axis, then `vmid` and `vddc`. Below it runs the gate channel with `rst_rb`, `rst`, `vss` and the shifter's internal gate nets.
 
@@ -27,29 +27,27 @@ The level shifter hangs below the gate channel as one row, with gate pads up and
 
 ### Results
 
-All figures come from one run of `signoff run signoff/line_switches.toml -j 2` on the layout that `make layout` writes now.
+All figures come from one run of `signoff run signoff/line_switches.toml` on 2026-12-26 at about 07:45 UTC, on the layout with 8 um switches that `make layout` writes now (section Problems met, last row, for why they doubled).
 
 | Check | Result |
 |---|---|
-| Size | 412.59 um² (LVS figure `line_switches.area_um2`) |
+| Size | 512.07 um² (LVS figure `line_switches.area_um2`) |
 | KLayout DRC, kit deck | no violation (density and antenna rules not run by signoff) |
 | Magic and netgen LVS | 14 devices and 7 ports match |
-| Extracted wiring capacitance | 39.88 fF in all (`line_switches.wiring_fF`) |
+| Extracted wiring capacitance | 43.52 fF in all (`line_switches.wiring_fF`) |
 | Own rules, `layout/rules.py` | 0 LU.b errors over 7 N+ areas and 2 ties, 0 wide-metal spacing errors |
 
-Of the wiring capacitance, CL and REF carry 2.092 fF and 2.095 fF, and each couples 1.493 fF to VMID. The difference comes from the shifter, whose PMOS side lies right of the axis. REF sees 1.8 aF to `vddr` and 1.9 aF to the shifter's `n1` that CL does not, and the two lines differ by 1.1 aF to `rst` and 2.2 aF to `vss`. Against the 705 fF on each line this is far below anything the comparator can resolve.
+Of the wiring capacitance, CL and REF carry 3.131 fF and 3.134 fF, and each couples 2.17 fF to VMID.
 
-The reset bench on the extracted block, in the same run, stays far inside its 2 mV limit.
+The reset bench on the extracted block, in the same run:
 
-| Corner | CL - REF 25 ns into reset, extracted | The same, schematic |
+| Corner | CL - REF 25 ns into reset | 7.5 ns into reset (`reset_residual_short_mv`) |
 |---|---|---|
-| tt | 1.7e-8 mV | 6.4e-13 mV |
-| ss_cold | 0.0039 mV | 0.0033 mV |
-| ff_hot | 4.5e-9 mV | 2.1e-13 mV |
+| tt | 6.6e-9 mV | 3.8e-6 mV |
+| ss_cold | 5.3e-8 mV | 0.31 mV |
+| ff_hot | 3.0e-9 mV | 4.3e-7 mV |
 
-The schematic column comes from `signoff sim signoff/line_switches.toml reset_settle --corner CORNER --schematic -j 2`, with the schematic's wire estimate already removed. At ss_cold the lines are still 18.7 mV apart 7.5 ns after the reset pulse starts (`reset_residual_short_mv`, extracted, against 16.5 mV on the schematic).
-
-The run of `signoff run signoff/line_switches.toml -j 2` at 18:35 UTC, after the rule bench had moved to the column's configuration and the planted layout fault had been added, ended in SIGNOFF PASS, with the fault caught by LVS.
+With the 4 um switches of the earlier cut the lines were still 18.7 mV apart 7.5 ns into reset at ss_cold on this bench.
 
 ## Comparator
 
@@ -192,14 +190,49 @@ The column is 9.84 um wide from plate edge to plate edge and 14.12 um with the s
 
 The plate's own wiring is about 6.7 fF, mostly to `vss`, `q`, `a` and the next cell's plate. When row 0 rises, row 1's plate moves 5.9 mV at ss_cold in the 1.2 V mode.
 
-The 0.334 fF from CL to each plate belongs to the unit, since it moves with the plate, so a cell's unit is 1.5 % larger than a MIM alone. The DAC is not drawn yet, and its units would be short by the same amount, which takes about a quarter of a step off the margin near count 15. `cells/cap_dac.spice` therefore carries the same 0.334 fF from each unit's line to its plate, on CL and on REF, as a wire estimate until the DAC is drawn the same way.
+The 0.334 fF from CL to each plate belongs to the unit, since it moves with the plate, so a cell's unit is 1.5 % larger than a MIM alone. Before the DAC was drawn its units were short by that amount, which took about a quarter of a step off the margin near count 15, so it carried the same 0.334 fF a unit as a wire estimate. The drawn DAC's units have the same border under the line (section DAC).
+
+## DAC
+
+The DAC is drawn by `layout/cap_dac.py` as a column that continues the array, on the same 5.04 um pitch and 14.12 um width, and its bottom edge abuts the array's top edge. CL, REF, the shields and the `vss` spines run on at the same x, so a DAC unit sees the same plate and top-plate wiring as a cell's unit. `make layout` writes `build/gds/cap_dac.gds`.
+
+![DAC](cap_dac_layout.png)
+
+![The drawn compute line, array below and DAC above](compute_line.png)
+
+### Arrangement
+
+Each unit row holds a CL unit right of the axis and its REF replica mirrored on the left, as a cell of the array does. From the edge at the array the rows carry bits 3, 3, 3, 3, 2, 2, 1, 0, the half unit, 1, 2, 2, 3, 3, 3, 3 and a dummy. Bit 3 takes both ends and bits 2 and 1 split about the middle, so the centroids of bits 3, 2 and 1 fall on the middle of the unit rows, with bit 0 and the half unit either side. The half unit is 3.6 x 1.765 um and its row is shorter by what it lacks, so that every plate faces its neighbours across the same 0.24 um. The dummy row at the far end holds one unit on each side with both plates on `vss`, and a TopMetal1 bar joins their top plates to the shields. At the array's end no dummy can be drawn, since CL and REF must cross that row, and the array's last cell is the neighbour there.
+
+The plate drivers, their REF copies and the five shifters (`cells/dac_shifter.spice`) sit under the units in one slice a bit, from 7.0 to 77.0 um, each with an NMOS row, eleven Metal3 tracks, a PMOS row and its own substrate and well ties. Metal4 lines take each driver's output to its plates. Only bit 3's line lies under CL, and the others run under the plates outside the line or near the axis, so CL sees no plate line but through the gaps between plates.
+
+| Port | Layer | Where |
+|---|---|---|
+| dac3 to dac0, dach | Metal3 | left edge |
+| cl, ref | TopMetal1 | bottom edge, at the array's lines |
+| vss | Metal4 | bottom edge, at the array's spines |
+| vddr | Metal4 | its own line at x = 5.65 um |
+
+The block is 14.12 x 83.845 um (15 rows of 5.04 um, the 3.205 um row of the half unit and the dummy row), 1183.9 um² by LVS. The array and the DAC together make the drawn compute line, 14.12 um wide and 164.5 um long, 2322.5 um².
+
+### Results
+
+`signoff run signoff/cap_dac.toml` on 2026-12-26 at about 07:45 UTC ended in SIGNOFF PASS: no error in the kit's DRC deck, LVS matches, and `layout/rules.py` finds no LU.b error over 30 N+ areas and 5 ties and no wide-metal error over 68 wide lines. Its row `bit_weights` holds the worst of |Q − w·Q0| over bits 3, 2, 1 and the half unit, in percent of bit 0's charge Q0, to 2 % (0.7 mV of the 1.2 V mode's 34 mV step) at ss_cold. It read 0.30 %. With a 3.6 x 1.8 um half unit it read 1.18 %, almost all of it the half unit, 2.35 % above half a unit, because the kit's MIM model adds a perimeter term that a half-area unit does not halve, and its plate border under the line adds the rest.
+
+The extracted wiring couples CL to each bit's plate by 0.336 fF a unit (0.350 fF for bit 0, 0.290 fF for the half unit), against 0.334 fF for a cell's unit in the array. CL carries 17.78 fF of wiring in the DAC and REF 17.77 fF, with 4.45 fF between them. The model bench (model note) puts a cell's unit 0.085 % above the mean DAC unit at ss_cold. The DAC carries no wire estimate. What remains estimated are the links from the DAC to the line switches and the comparator, 2 fF on each line in `cells/column.spice`, since the column's assembly is not drawn.
+
+No DRC or LVS run covers the array and the DAC joined. The abutment was checked on the first cut by listing the shapes within 1.5 um of the shared edge in both blocks, and the edge has not changed since.
+
+### Gradient along the column
+
+Extraction cannot show a process gradient, so it is estimated here. The centroid of the sixteen cell units sits 40.3 um above the array's bottom edge, and that of the DAC's units near 120 um, about 80 um apart. A linear gradient of 1 %/mm in the MIM's capacitance per area makes a cell's unit 0.08 % smaller than a DAC unit, which moves the threshold next to count k by k times that, 0.012 of a step at count 15, or 0.29 mV at 0.85 V. REF's stand-ins and replicas sit beside CL's units in every row, so a gradient moves both lines alike and leaves C_CL and C_REF balanced. Within the DAC the centroids of bits 3, 2 and 1 coincide, and bit 0 and the half unit sit half a row either side of them, which a 1 %/mm gradient turns into 0.0025 % of a unit.
 
 ## Rule script
 
 The kit's DRC deck as signoff runs it leaves out LU.b and the wide-metal spacing rules, so `layout/rules.py` measures both on a GDS:
 
     python3 layout/rules.py build/gds/line_switches.gds [TOP]
-    python3 layout/rules.py --blocks build/gds/array.gds:array build/gds/comparator.gds:comparator ...
+    python3 layout/rules.py --blocks build/gds/array.gds:array build/gds/cap_dac.gds:cap_dac ...
 
 It prints its figures as `name = number` and exits non-zero when a file is missing or unreadable, or when a top cell is absent or not unique. With `--blocks` it prints every block's figures under its top cell's name and the sums `lu_b_errors` and `wide_space_errors`. `make layout-rules` runs it on every drawn block and fails on any non-zero error count.
 
@@ -216,13 +249,15 @@ The tie reach is the Minkowski sum of the ties with a 64-sided polygon inscribed
 
 The tests in `tests/test_rules.py` build their layouts in code (`tests/cases/rule_layouts.py`). They cover a clean layout, N+ at 15, 19.9, 20.2 and 25 um from the tie, an uncontacted tie, N+ inside a well, a 0.5 um Metal1 line at 0.20, 0.21, 0.22 and 0.25 um beside another over 2 um with the wide line on either side, narrow lines and short runs that keep the plain space, the Metal2, 10 um and TopMetal2 rules at both sides of their limits, and a missing, garbled, empty or ambiguous file.
 
-The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, whose command bench `layout_rules` runs the script with `--blocks` on the array, the line switches and the comparator, with no corners. In `signoff/line_switches.toml` signoff refused it, because a command bench of an analog configuration must name a cell and read `$SIGNOFF_NETLIST`, which a geometric check has no use for.
+The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, whose command bench `layout_rules` runs the script with `--blocks` on the array, the DAC, the line switches and the comparator, with no corners. In `signoff/line_switches.toml` signoff refused it, because a command bench of an analog configuration must name a cell and read `$SIGNOFF_NETLIST`, which a geometric check has no use for.
 
 ## Planted faults
 
 `tests/faults/riser_via.patch` leaves out the lower Via2 of every riser between the shifter's two wiring channels, the slip of a designer who draws a via at one end of a jumper only. `signoff/line_switches.toml` lists it, and LVS must fail on the copy that it builds.
 
 `tests/faults/array_plate_gap.patch` sets the space between the array's Metal5 plates to the plain 0.21 um minimum instead of 0.24 um. The kit's deck as signoff runs it does not see this, but the plates are wider than 0.39 um over a run of several microns. `signoff/column.toml` lists it against the row `wide_metal_space`. On a patched copy the script found 46 places on Metal5.
+
+`tests/faults/dac_plate_gap.patch` makes the same slip in the DAC, where the script found 49 places on Metal5 of a patched copy (2026-12-26, about 07:50 UTC). It is listed against the same row.
 
 ## Problems met
 
@@ -244,4 +279,5 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 | LVS found the gates of S1 open while lanes were tried for the clock near row B | the lane lay further from the row than the track the kept stub ends on | the kept pin also runs on Metal2 down to its lane |
 | Smallest margin 6.78 mV at sf_cold in the 0.9 V mode with the array extracted, against the own row's 10 mV | TopMetal1 over each unit's Metal5 border adds 0.334 fF from CL to the cell's own plate, so a cell's unit was 1.5 % larger than the DAC's undrawn one, and count 15 sat a quarter step nearer its threshold | the DAC carries the same 0.334 fF a unit as a wire estimate until it is drawn: 11.17 mV (`signoff sim ... column_0v9 --corner sf_cold`, finished 2026-12-26 at about 05:10 UTC) |
 | The wake bench stopped with an `.ic` syntax error on the extracted array | signoff renames a drawn block's inner nets (`xcell0.q` to `xcell0_q`) one level deep only, and ngspice refuses an `.ic` on a node that does not exist below `xcol.xarray` | the wake bench names the stores as the extracted array does, and the model bench renames them itself when the netlist holds the drawn array |
-| A first cut of the DAC drawn on the array's pitch, with its units, drivers and shifters in one column that abutted the array, gave 3 to 4 count errors at ss_cold in the 1.2 V mode once extracted into the column (smallest margin 0.64 mV), though it passed DRC and LVS on its own and its bit weights were within 0.02 % | each bit's release, which is the level shifter's slow edge, took 1.9 to 2.1 ns to settle within 0.2 % with the drawn wiring, against 1.0 to 1.1 ns on the schematic, past the 1.8 ns that the 1.2 V mode leaves between the DAC's lines and the comparator clock. Twice the VDDR decoupling still left 3 errors | not kept: the DAC stays on its schematic with wire estimates, and its shifters must be sized for their drawn wiring before it is drawn again |
+| A first cut of the DAC drawn on the array's pitch, with its units, drivers and shifters in one column that abutted the array, gave 3 to 4 count errors at ss_cold in the 1.2 V mode once extracted into the column (smallest margin 0.64 mV), though it passed DRC and LVS on its own and its bit weights were within 0.02 % | each bit's release is the shared level shifter's slow edge, a weak 0.3 / 0.25 um load pulling up a latch node that carried 7.8 fF of channel wiring, and the plate drivers had been sized for unit caps without wiring (a plate carries 15 to 41 fF of its own). In the column the plates were still 30 to 90 mV short of VDDR 1.8 ns after their bit. Twice the VDDR decoupling still left 3 errors | the DAC's own `dac_shifter`, whose cross-coupled loads sit under series PMOS gated by the input, so no pull-down fights them and they are as strong as the pull-downs, and plate drivers sized for the drawn load: each bit settles within 0.2 % 0.9 to 1.0 ns after its edge at ss_cold on the extracted DAC, against 1.8 to 2.0 ns (`signoff sim` of a scratch deck, 2026-12-26, about 07:25 UTC) |
+| With the DAC drawn and its plates settling in time, the smallest margin at ss_cold in the 1.2 V mode was 10.76 mV, against the own row's 11 mV | the 3.6 x 1.8 um half unit held 0.509 of a unit, and the lines were still 2 to 3.6 mV apart when the reset opened: the reset's 7.5 ns at ss_cold is four time constants of the 4 um switches on a 776 fF line, and the drawn DAC's fast release at the start of the reset leaves a larger tail than the undrawn one did. The runs with the schematic DAC had the same residual, 1.7 to 3.0 mV | a 1.765 um half unit (11.04 mV), then switches of 8 um, which leave 0.31 mV after 7.5 ns on the reset bench: 13.16 mV (`signoff sim ... column_1v2 --corner ss_cold`, 2026-12-26, about 07:45 UTC) |

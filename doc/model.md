@@ -83,7 +83,7 @@ The row `model_step` is planted with `tests/faults/row_clamp_gate.patch`, which 
 |---|---|
 | offset sigma, 0.9 V mode | `offset_mv` of 30 comp_offset samples, VDDR at 0.85 V |
 | offset sigma, 1.2 V mode | `offset_high_mv` of the same samples, VDDR on `vdd` |
-| unit cap mismatch | the kit's MIM area mismatch (1 % um over the root of the area) at the DAC's drawn unit (3.6 x 3.6 um), 0.278 %, and half unit (3.6 x 1.8 um), 0.393 % |
+| unit cap mismatch | the kit's MIM area mismatch (1 % um over the root of the area) at the DAC's drawn unit (3.6 x 3.6 um), 0.278 %, and half unit (3.6 x 1.765 um), 0.397 % |
 | capacitances and delay | the model bench's figures at the corner |
 
 Each column draws an offset, a mismatch for each of the sixteen cell units, for each unit of every DAC bit and for the half unit, then writes random weights and converts random activations for every count from 0 to 16 (fixed seed, 200 columns and three conversions a count by default). The 0.9 V mode runs at VDDR 0.85 V with a 25 ns clock and the 1.2 V mode at the corner's `vdd` with a 5 ns clock. Both use the capacitances and the comparator delay measured at 0.85 V. The script is `benches/model/records.py`, tested by `tests/test_model_records.py`, and its run folder is `build/model/records`.
