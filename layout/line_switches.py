@@ -12,6 +12,11 @@ OUTPUT = "build/gds/line_switches.gds"
 
 # Lengths in nm
 PITCH = 600
+# Switch widths, as in cells/line_switches.spice
+N_SWITCH = 4000
+P_SWITCH = 12000
+# The line channel runs 0.6 um above the taller switch.
+LINE_TRACK = max(N_SWITCH, P_SWITCH) + 600
 
 drawing = shapes.Drawing("line_switches")
 layout, top = drawing.layout, drawing.top
@@ -54,15 +59,15 @@ def switch_half(sign):
     def placed(x0):
         return db.Trans(db.Trans.M90, -x0, 0) if sign < 0 else db.Trans(x0, 0)
 
-    n_switch = device("nmos", 8000, 500, placed(-2170))
-    p_switch = device("pmos", 8000, 130, placed(-4480))
+    n_switch = device("nmos", N_SWITCH, 500, placed(-2170))
+    p_switch = device("pmos", P_SWITCH, 130, placed(-4480))
     line = "cl" if sign > 0 else "ref"
     pins.setdefault(line, []).extend([n_switch["d"], p_switch["d"]])
     pins.setdefault("vmid", []).extend([n_switch["s"], p_switch["s"]])
     pins.setdefault("rst", []).append(n_switch["g"])
     pins.setdefault("rst_rb", []).append(p_switch["g"])
     pins.setdefault("vddc", []).append(tap("n", -5580, 2000, 1000, 780, mirror))
-    box(NWELL, -6400, -310, -3360, 8310, mirror)
+    box(NWELL, -6400, -310, -3360, P_SWITCH + 310, mirror)
 
 
 switch_half(+1)
@@ -136,10 +141,10 @@ for net, track_y in gate_tracks.items():
 
 # Line channel above the switches
 # CL and REF share the first track, split at the axis, so the two lines run mirrored.
-track(8600, pins["cl"], label="cl")
-track(8600, pins["ref"], label="ref")
-track(9200, pins["vmid"], label="vmid")
-track(9800, pins["vddc"], label="vddc")
+track(LINE_TRACK, pins["cl"], label="cl")
+track(LINE_TRACK, pins["ref"], label="ref")
+track(LINE_TRACK + PITCH, pins["vmid"], label="vmid")
+track(LINE_TRACK + 2 * PITCH, pins["vddc"], label="vddc")
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

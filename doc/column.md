@@ -29,7 +29,7 @@ The DAC units are repeated cap_cmim instances (3.6 x 3.6 um, the half unit 3.6 x
 
 ## Line switches
 
-An NMOS switch of 8 / 0.5 um on each line is gated by `rst` from VDDL, which gives 0.65 V of gate drive at a 0.85 V column supply. A PMOS of 8 / 0.13 um in parallel is gated by `rst` shifted onto VDDR. It carries the reset when VDDC is high and VDDL low, where the NMOS has only 0.42 V of drive (design review case R2). Both lines see identical switches, so their charge injection cancels to first order. The PMOS bodies sit on VDDC rather than VDDR, because in sleep VDDR collapses below VMID and their p+ at VMID, CL and REF would forward-bias into a VDDR well. The switches are drawn mirrored about the CL/REF pair (layout note) and every whole-column bench simulates their extracted netlist. They were 4 um wide until the DAC was drawn. The reset lasts 7.5 ns, and at ss_cold that was four time constants of the 4 um switches on the 776 fF line, so the lines were still 1.7 to 3.6 mV apart when it opened, which came straight off the positive margins. With 8 um they are 0.31 mV apart on the reset bench (layout note, section Problems met).
+An NMOS switch of 4 / 0.5 um on each line is gated by `rst` from VDDL, which gives 0.65 V of gate drive at a 0.85 V column supply. A PMOS of 12 / 0.13 um in parallel is gated by `rst` shifted onto VDDR. It carries the reset when VDDC is high and VDDL low, where the NMOS has only 0.42 V of drive (design review case R2). Both lines see identical switches, so their charge injection cancels to first order. The PMOS bodies sit on VDDC rather than VDDR, because in sleep VDDR collapses below VMID and their p+ at VMID, CL and REF would forward-bias into a VDDR well. The switches are drawn mirrored about the CL/REF pair (layout note) and every whole-column bench simulates their extracted netlist. The PMOS was 4 um wide until the DAC was drawn. The reset lasts 7.5 ns, and at ss_cold that was about four time constants of the 4 um switches on the 776 fF line, so the lines were still 1.7 to 3.6 mV apart when it opened, which came straight off the positive margins. A wider NMOS settles the reset best, but its channel charge leaves CL above REF at 0.8 V, ff_hot, so only the PMOS grew (layout note, section Problems met).
 
 ## Level shifter
 

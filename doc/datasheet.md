@@ -106,20 +106,24 @@ The step and offset plots come from the cl_step and comp_offset runs of that CI 
 
 ## Area
 
-Area is reported, not specified. The array, the comparator and the line switches are drawn, and their areas are measured. The rest is an estimate from the schematics.
+Area is reported, not specified. The array, the DAC, the comparator and the line switches are drawn, and their areas are measured. The rest is an estimate from the schematics.
 
 | Part | Area (um²) | How |
 |---|---|---|
 | array, 16 cells of 9 devices and 2 MIM units, with its edge shields | 1138.6 | drawn, LVS figure `array.area_um2` of that CI run |
+| DAC, 70 devices under 32 MIM units and 2 dummies, with its edge shields | 1183.9 | drawn, LVS figure `cap_dac.area_um2` of that CI run |
 | comparator, 48 devices | 1981.1 | drawn, LVS figure `comparator.area_um2` of that CI run |
-| line switches and their shifter, 14 devices | 412.6 | drawn, LVS figure `line_switches.area_um2` of that CI run |
-| the other 283 devices (row and write drivers, DAC drivers and shifters, header) | about 8,200, estimated | at the density of the drawn line switches, 29 um² a device with its wiring |
-| 32 MIM units of the DAC on CL and REF (30 whole, 2 half) | 402 of plate area, estimated | the cap_cmim sizes of the schematic; the MIM lies between the top metals and can sit over the devices |
-| column | about 11,700, estimated | the sum of the rows above without the DAC's MIM |
+| line switches and their shifter, 14 devices | 611.6 | drawn, LVS figure `line_switches.area_um2` of that CI run |
+| the other 213 devices (row and write drivers, header) | about 6,200, estimated | at the density of the first cut of the line switches, 29 um² a device with its wiring |
+| column | about 11,100, estimated | the sum of the rows above |
 
 The device counts come from the schematics. The estimate for the undrawn blocks is rough, because the drivers are regular rows that draw denser than a block of mixed switches.
 
+The drawn compute line, the array with the DAC on top of it, is 14.12 um wide and 164.5 um long (2322.5 um²), and its shields take 4.28 um of that width. The row drivers would stand beside the array at the cells' 5.04 um pitch. As drawn, the comparator is 56.9 um wide, so it sets the column's pitch at about 57 um; columns at the line's 14.12 um pitch would need the comparator drawn tall and narrow, which has not been done.
+
 ## Layout
+
+![The compute line: the array below and the DAC above](compute_line.png)
 
 ![Array](array_layout.png)
 
@@ -129,4 +133,4 @@ The device counts come from the schematics. The estimate for the undrawn blocks 
 
 ![Line switches](line_switches.png)
 
-The array (14.12 x 80.64 um with its shields), the comparator (56.9 x 34.8 um) and the line switches are drawn by short klayout.db scripts (layout note). The DAC, the drivers and the header are not drawn.
+The array (14.12 x 80.64 um with its shields), the DAC (14.12 x 83.85 um), the comparator (56.9 x 34.8 um) and the line switches are drawn by short klayout.db scripts (layout note). The row and write drivers and the header are not drawn.

@@ -10,7 +10,7 @@ The picture is written by `layout/plot.py` (`make layout-plot`). The long horizo
 
 ### Arrangement
 
-The switch row sits on top. The CL half is drawn left of the block's axis and mirrored to the right for REF, so both lines see the same devices, the same wiring and the same neighbours. The two NMOS switches (8 / 0.5 um) sit next to the axis around one shared substrate tie. The PMOS halves (8 / 0.13 um) sit outside them, each in its own N-well with a well tie at the outer edge, and both wells are strapped to `vddc`. These wells stay apart from the shifter's `vddr` well, so in sleep no p+ at VMID, CL or REF sits in a well that follows a collapsing VDDR.
+The switch row sits on top. The CL half is drawn left of the block's axis and mirrored to the right for REF, so both lines see the same devices, the same wiring and the same neighbours. The two NMOS switches (4 / 0.5 um) sit next to the axis around one shared substrate tie. The PMOS halves (12 / 0.13 um) sit outside them, each in its own N-well with a well tie at the outer edge, and both wells are strapped to `vddc`. These wells stay apart from the shifter's `vddr` well, so in sleep no p+ at VMID, CL or REF sits in a well that follows a collapsing VDDR.
 
 Every device has its gate pad at one end and its source and drain pins at the other. Channel nets therefore leave on one side and gate nets on the other, and each pin reaches its Metal3 track through a single Metal2 stub. Above the switch row run three tracks: CL and REF share the first one, split at the axis, then `vmid` and `vddc`. Below it runs the gate channel with `rst_rb`, `rst`, `vss` and the shifter's internal gate nets.
 
@@ -27,27 +27,27 @@ The level shifter hangs below the gate channel as one row, with gate pads up and
 
 ### Results
 
-All figures come from one run of `signoff run signoff/line_switches.toml` on 2026-12-26 at about 07:45 UTC, on the layout with 8 um switches that `make layout` writes now (section Problems met, last row, for why they doubled).
+All figures come from one run of `signoff run signoff/line_switches.toml` on 2026-12-26 at about 08:35 UTC, on the layout with 12 um PMOS switches that `make layout` writes now (section Problems met, last row, for why they grew).
 
 | Check | Result |
 |---|---|
-| Size | 512.07 um² (LVS figure `line_switches.area_um2`) |
+| Size | 611.55 um² (LVS figure `line_switches.area_um2`) |
 | KLayout DRC, kit deck | no violation (density and antenna rules not run by signoff) |
 | Magic and netgen LVS | 14 devices and 7 ports match |
-| Extracted wiring capacitance | 43.52 fF in all (`line_switches.wiring_fF`) |
+| Extracted wiring capacitance | 46.31 fF in all (`line_switches.wiring_fF`) |
 | Own rules, `layout/rules.py` | 0 LU.b errors over 7 N+ areas and 2 ties, 0 wide-metal spacing errors |
 
-Of the wiring capacitance, CL and REF carry 3.131 fF and 3.134 fF, and each couples 2.17 fF to VMID.
+Of the wiring capacitance, CL and REF carry 4.296 fF and 4.298 fF, and each couples 2.93 fF to VMID.
 
 The reset bench on the extracted block, in the same run:
 
 | Corner | CL - REF 25 ns into reset | 7.5 ns into reset (`reset_residual_short_mv`) |
 |---|---|---|
-| tt | 6.6e-9 mV | 3.8e-6 mV |
-| ss_cold | 5.3e-8 mV | 0.31 mV |
-| ff_hot | 3.0e-9 mV | 4.3e-7 mV |
+| tt | 2.2e-9 mV | 0.0018 mV |
+| ss_cold | 0.00082 mV | 9.7 mV |
+| ff_hot | 4.6e-10 mV | 2.7e-8 mV |
 
-With the 4 um switches of the earlier cut the lines were still 18.7 mV apart 7.5 ns into reset at ss_cold on this bench.
+With the 4 um PMOS of the earlier cut the lines were still 18.7 mV apart 7.5 ns into reset at ss_cold on this bench, which starts them 0.5 V apart.
 
 ## Comparator
 
@@ -280,4 +280,4 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 | Smallest margin 6.78 mV at sf_cold in the 0.9 V mode with the array extracted, against the own row's 10 mV | TopMetal1 over each unit's Metal5 border adds 0.334 fF from CL to the cell's own plate, so a cell's unit was 1.5 % larger than the DAC's undrawn one, and count 15 sat a quarter step nearer its threshold | the DAC carries the same 0.334 fF a unit as a wire estimate until it is drawn: 11.17 mV (`signoff sim ... column_0v9 --corner sf_cold`, finished 2026-12-26 at about 05:10 UTC) |
 | The wake bench stopped with an `.ic` syntax error on the extracted array | signoff renames a drawn block's inner nets (`xcell0.q` to `xcell0_q`) one level deep only, and ngspice refuses an `.ic` on a node that does not exist below `xcol.xarray` | the wake bench names the stores as the extracted array does, and the model bench renames them itself when the netlist holds the drawn array |
 | A first cut of the DAC drawn on the array's pitch, with its units, drivers and shifters in one column that abutted the array, gave 3 to 4 count errors at ss_cold in the 1.2 V mode once extracted into the column (smallest margin 0.64 mV), though it passed DRC and LVS on its own and its bit weights were within 0.02 % | each bit's release is the shared level shifter's slow edge, a weak 0.3 / 0.25 um load pulling up a latch node that carried 7.8 fF of channel wiring, and the plate drivers had been sized for unit caps without wiring (a plate carries 15 to 41 fF of its own). In the column the plates were still 30 to 90 mV short of VDDR 1.8 ns after their bit. Twice the VDDR decoupling still left 3 errors | the DAC's own `dac_shifter`, whose cross-coupled loads sit under series PMOS gated by the input, so no pull-down fights them and they are as strong as the pull-downs, and plate drivers sized for the drawn load: each bit settles within 0.2 % 0.9 to 1.0 ns after its edge at ss_cold on the extracted DAC, against 1.8 to 2.0 ns (`signoff sim` of a scratch deck, 2026-12-26, about 07:25 UTC) |
-| With the DAC drawn and its plates settling in time, the smallest margin at ss_cold in the 1.2 V mode was 10.76 mV, against the own row's 11 mV | the 3.6 x 1.8 um half unit held 0.509 of a unit, and the lines were still 2 to 3.6 mV apart when the reset opened: the reset's 7.5 ns at ss_cold is four time constants of the 4 um switches on a 776 fF line, and the drawn DAC's fast release at the start of the reset leaves a larger tail than the undrawn one did. The runs with the schematic DAC had the same residual, 1.7 to 3.0 mV | a 1.765 um half unit (11.04 mV), then switches of 8 um, which leave 0.31 mV after 7.5 ns on the reset bench: 13.16 mV (`signoff sim ... column_1v2 --corner ss_cold`, 2026-12-26, about 07:45 UTC) |
+| With the DAC drawn and its plates settling in time, the smallest margin at ss_cold in the 1.2 V mode was 10.76 mV, against the own row's 11 mV | the 3.6 x 1.8 um half unit held 0.509 of a unit, and the lines were still 2 to 3.6 mV apart when the reset opened: the reset's 7.5 ns at ss_cold is about four time constants of the switches on the 776 fF line, and the drawn DAC's fast release at the start of the reset leaves a larger tail than the undrawn one did. The runs with the schematic DAC had the same residual, 1.7 to 3.0 mV | a 1.765 um half unit: 11.04 mV. Switches of 8 um (NMOS and PMOS) then gave 13.16 mV, but the NMOS's channel charge left CL 1 to 2.5 mV above REF at 0.8 V, ff_hot, where the smallest margin fell from 10.07 to 7.55 mV. Trials with one device at a time showed that the NMOS does both (8 um NMOS: 13.18 and 7.41 mV; 8 um PMOS: 11.50 and 10.02 mV). Kept: the NMOS at 4 um and the PMOS at 12 um, 11.80 and 9.97 mV; 16 um gave no more (`signoff sim ... column_1v2 --corner ss_cold` and `column_0v9 --corner ff_hot --at vdd_low=0.8 --at conv_period=5e-7`, 2026-12-26, 07:45 to 08:30 UTC) |
