@@ -34,7 +34,7 @@ def step_plot(signoff_dir, out):
         plt.plot(range(17), [1000 * v for v in levels], marker="o", markersize=3, label=corner)
     plt.xlabel("count")
     plt.ylabel("CL - REF with the DAC at 15.5 units (mV)")
-    plt.title("Compute line against count, VDDR 0.85 V, array, comparator and switches extracted")
+    plt.title("Compute line against count, VDDR 0.85 V, drawn blocks extracted")
     plt.grid(True, alpha=0.3)
     plt.legend()
     plt.tight_layout()

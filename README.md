@@ -19,49 +19,51 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-The figures come from the CI run `bash .ci/run` on a clean clone of commit 018f032 on 2026-12-26 (TBD_MIN minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The array of sixteen cells, the comparator and the line switches are drawn, and every whole-column bench and the model bench simulate them extracted. The run's notes name only the undrawn blocks (row drivers, write driver, DAC, header and shifters) and the kit's buffers as simulated from the SPICE netlist. All four configurations end in SIGNOFF PASS.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit aa4e88a on 2026-12-26 (37 minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The array of sixteen cells, the DAC, the comparator and the line switches are drawn, and every whole-column bench and the model bench simulate them extracted. The run's notes name only the undrawn blocks (row drivers, write driver, header and the shared level shifter), the bitcell of the benches that use it alone and the kit's buffers as simulated from the SPICE netlist. All five configurations end in SIGNOFF PASS.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
-| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 15.12 mV | column_1v2, tt |
-| counts_1v2 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 12.02 mV at ss_cold | column_1v2 |
-| counts_0v9 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 11.17 mV at sf_cold | column_0v9 |
-| cl_step_0v85 | at least 20 mV | 23.68 mV (ff_hot) to 24.30 mV | cl_step, five corners |
+| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 15.29 mV | column_1v2, tt |
+| counts_1v2 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 11.80 mV at ss_cold | column_1v2 |
+| counts_0v9 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 11.68 mV at sf_cold | column_0v9 |
+| cl_step_0v85 | at least 20 mV | 22.99 mV (ff_hot) to 23.66 mV | cl_step, five corners |
 | comp_offset_sigma | at most 3 mV | 2.27 mV at tt (30 samples) | comp_offset, tt |
 | comp_delay_1v08 | at most 1.5 ns | 1.38 ns | comp_delay, ss_cold |
 | comp_delay_0v85 | at most 4 ns | 2.54 ns | comp_delay, ss_cold |
-| energy_1v2 | at most 6 pJ | 2.92 pJ | column_energy, tt |
-| sleep_current | at most 150 nA | 36.1 nA once VDDR has settled at 6.7 mV (VDDC 18.3, VDDL 14.7, VMID 3.2 nA) | sleep, ff_hot |
+| energy_1v2 | at most 6 pJ | 3.42 pJ | column_energy, tt |
+| sleep_current | at most 150 nA | 36.0 nA once VDDR has settled at 5.6 mV (VDDC 18.3, VDDL 14.5, VMID 3.2 nA) | sleep, ff_hot |
 | wake_1v2 | at most 80 ns | 55 ns at all five corners, the worse of a collapsed rail and a short sleep | wake |
 | wake_first_count | 0 errors | 0 at all five corners | wake |
-| model_step | within 5 % | 0.47 % (ss_cold) to 0.56 % (tt) | model, five corners |
+| model_step | within 5 % | 0.66 % (ss_cold) to 0.75 % (ff_hot) | model, five corners |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | sar_logic (Icarus, around the model) |
 | logic_setup_slack, logic_hold_slack | no negative slack | 0.124 ns setup, 0.155 ns hold, slow and fast Liberty, 5 % derate | sar_flow |
 | logic_route | no violation | 0 | sar_flow |
-| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 10.64 mV | column_0v9, tt, 0.8 V |
-| sleep_current_50na (stretch) | at most 50 nA | 36.1 nA | sleep, ff_hot |
+| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 10.88 mV | column_0v9, tt, 0.8 V |
+| sleep_current_50na (stretch) | at most 50 nA | 36.0 nA | sleep, ff_hot |
 
-The comparator's rows come from its extracted netlist, and every other row from the whole column with the array, the comparator and the switches extracted. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). `signoff/line_switches.toml` signs off the drawn switches, and `signoff/array.toml` the drawn array, whose plate settles in 1.10 ns at ss_cold.
+The comparator's rows come from its extracted netlist, and every other row from the whole column with the array, the DAC, the comparator and the switches extracted. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). `signoff/line_switches.toml` signs off the drawn switches, `signoff/array.toml` the drawn array, whose plate settles in 1.10 ns at ss_cold, and `signoff/cap_dac.toml` the drawn DAC, whose bit weights are within 0.30 % of a step at ss_cold.
 
 The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Result |
 |---|---|---|
-| margin_1v2_every_corner, margin_0v9_every_corner | at least 11 and 10 mV | 12.02 mV (ss_cold) and 11.17 mV (sf_cold) at worst |
+| margin_1v2_every_corner, margin_0v9_every_corner | at least 11 and 10 mV | 11.80 mV (ss_cold) and 11.68 mV (sf_cold) at worst |
 | dout_at_logic_1v2 | at most 1.5 ns after the comparator clock at the column | 1.48 ns at ss_cold |
 | feedthrough_0v85 | at most 0.5 mV | 0.024 mV at worst |
 | comp_offset_0v85_every_corner, comp_offset_1v2_every_corner | at most 3 mV, 30 samples | 2.06 to 2.69 mV and 1.64 to 2.27 mV |
-| cl_step_mismatch | at least 20 mV, five samples | 23.96 mV at worst |
+| cl_step_mismatch | at least 20 mV, five samples | 23.30 mV at worst |
 | cases_typical, refusals_typical | 0 errors | 0, 0 |
-| reset_after_wake, reset_high_vddc_low_vddl | at most 2 mV | 0.0039 and 0.47 mV |
+| reset_after_wake, reset_high_vddc_low_vddl | at most 2 mV | 0.00082 and 0.00011 mV |
 | write_every_corner | 0 errors | 0 |
 | sleep_weights_kept | 0 errors after 150 us of sleep | 0 |
-| latchup_ties, wide_metal_space | 0 | 0 on the array, the comparator and the switches |
+| latchup_ties, wide_metal_space | 0 | 0 on the array, the DAC, the comparator and the switches |
+| unit_ratio | at most 0.15 % | 0.14 % at ff_hot, 0.008 to 0.085 % at the other corners |
+| line_balance | at most 0.5 % | 0.023 % at worst |
 | logic_routed_bench, logic_routed_reset | 0 failures, 0 unknown outputs | 0, 0 on the routed netlist |
 
-Five planted faults are caught: a write-driver polarity slip, a row clamp gated by the activation (caught by the model bench), swapped DAC candidates in the logic, a plate gap at the plain Metal5 minimum in the array (caught by the wide-metal rule), and in `signoff/line_switches.toml` a missing via. The extracted comparator's offset with 200 samples a corner, outside CI, is 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV on `vdd` at worst (comparator note).
+Six planted faults are caught: a write-driver polarity slip, a row clamp gated by the activation (caught by the model bench), swapped DAC candidates in the logic, a plate gap at the plain Metal5 minimum in the array and the same in the DAC (both caught by the wide-metal rule), and in `signoff/line_switches.toml` a missing via. The extracted comparator's offset with 200 samples a corner, outside CI, is 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV on `vdd` at worst (comparator note).
 
-Nothing is open in [signoff/pending](signoff/pending), which CI prints. The DAC is not drawn yet: a first cut, extracted into the column, missed counts at ss_cold in the 1.2 V mode, and the column simulates the DAC's schematic with wire estimates (layout note, section Problems met). The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The datasheet is in the datasheet note.
+Nothing is open in [signoff/pending](signoff/pending), which CI prints. The DAC's first drawn cut missed counts at ss_cold in the 1.2 V mode, since its bits' release edge came too late with the drawn wiring. It now has its own shifter with both edges driven and plate drivers sized for the drawn load, and the line switches' PMOS grew to settle the reset in time (layout note, section Problems met). Outside CI, `make column-0v8` on this design read every count right at every corner at 0.8 V, with a smallest margin of 9.97 mV at ff_hot (column note, section The 0.8 V mode at every corner). The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The datasheet is in the datasheet note.
 
 ## Using it
 
@@ -90,7 +92,7 @@ The tests (pytest for the Python measurement code and the rule script, the Icaru
 make test
 ```
 
-CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/array.toml`, `signoff/comparator.toml`, `signoff/line_switches.toml`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note), `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note), `make column-0v8` (the 0.8 V mode at 2 MS/s at every corner, recorded in the column note), `make model-records` (the real-number model over many random columns with mismatch, recorded in the model note) and `make offset-samples` (the extracted comparator's offset with 200 samples a corner, recorded in the comparator note). Every target that simulates the column builds the layouts first. `make datasheet-plots` draws the datasheet's plots from a sign-off of the column.
+CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/array.toml`, `signoff/cap_dac.toml`, `signoff/comparator.toml`, `signoff/line_switches.toml`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note), `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note), `make column-0v8` (the 0.8 V mode at 2 MS/s at every corner, recorded in the column note), `make model-records` (the real-number model over many random columns with mismatch, recorded in the model note) and `make offset-samples` (the extracted comparator's offset with 200 samples a corner, recorded in the comparator note). Every target that simulates the column builds the layouts first. `make datasheet-plots` draws the datasheet's plots from a sign-off of the column.
 
 ## Layout of the repository
 
@@ -102,7 +104,7 @@ CI runs `make all`, `make test` and then `signoff run` on every configuration in
 | `rtl/` | the SAR logic in SystemVerilog |
 | `model/` | the real-number model of the column in SystemVerilog |
 | `flow/` | the OpenROAD flow of the SAR logic: configuration, constraints and the script that runs it and reads its slack |
-| `layout/` | the klayout.db scripts of the array, the comparator and the line switches with their shared PCell and tie drawing (`shapes.py`), the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
+| `layout/` | the klayout.db scripts of the array, the DAC, the comparator and the line switches with their shared PCell and tie drawing (`shapes.py`), the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the Icarus testbench and reset test of the logic |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `sweeps/` | configurations of the sweeps that CI does not run |

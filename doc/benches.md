@@ -44,29 +44,34 @@ The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supp
 
 We also tried `set xtrtol=7`, which undoes ngspice's cut of `trtol` from 7 to 1 for circuits with XSPICE devices. It ran `column_1v2` at tt in 275 s instead of 405 s with the same decision margin within 0.03 mV, but other runs then stopped with d_cosim "time reversal" errors, so it is not used. A SAR clock made inside Icarus, which could stop without a second source, was tried only together with `xtrtol=7` and gave the same errors in `column_1v2` and `wake`.
 
-The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit 8d93cbf (2026-12-26, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 1913 s, of which the sign-off of `signoff/column.toml` took 1814 s for its rows and 66 s for its faults.
+The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit aa4e88a (2026-12-26, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 2233 s, of which the sign-off of `signoff/column.toml` took 2078 s for its rows and 101 s for its faults.
 
 | Bench | Runs | Time of each run (s) | Sum (s) |
 |---|---|---|---|
-| column_1v2 | five corners | 354.3 to 394.4 | 1871.8 |
-| column_0v9 | five corners and the 0.8 V stretch run at tt | 365.1 to 406.6 | 2271.3 |
-| column_cases | tt | 320.0 | 320.0 |
-| column_energy | tt | 166.2 | 166.2 |
-| sleep | ff_hot | 142.3 | 142.3 |
-| wake | five corners | 102.0 to 118.1 | 554.9 |
-| cl_step | five corners | 62.8 to 70.1 | 339.1 |
-| cl_step | five mismatch samples at tt | 63.5 to 75.2 | 356.8 |
-| comp_offset | 30 samples at each of five corners | 4.3 to 6.4 | 815.8 |
-| comp_delay | ss_cold | 6.2 | 6.2 |
-| model | five corners | 12.7 to 14.8 | 67.5 |
-| sar_flow | once, two cores | 87.3 (wall) | about 175 (CPU) |
-| write | five corners | 12.0 to 14.6 | 66.2 |
-| reset_settle, layout_rules, sar_logic | | under 1 each | 2.0 |
-| the three planted faults of `signoff/column.toml` | write at five corners, model at five corners, the logic bench | | 66 (check time) |
-| `signoff/comparator.toml` | comp_delay, comp_offset and comp_noise, extracted | 2.3 to 8.1 | 47.7 |
-| `signoff/line_switches.toml` | reset_settle, extracted | 0.3 to 0.8 | 1.5 |
+| column_1v2 | five corners | 395.3 to 407.0 | 2004.2 |
+| column_0v9 | five corners and the 0.8 V stretch run at tt | 415.4 to 447.4 | 2568.3 |
+| column_cases | tt | 338.2 | 338.2 |
+| column_energy | tt | 187.0 | 187.0 |
+| sleep | ff_hot | 157.1 | 157.1 |
+| wake | five corners | 127.4 to 134.8 | 655.9 |
+| cl_step | five corners | 85.3 to 98.9 | 461.6 |
+| cl_step | five mismatch samples at tt | 96.6 to 101.7 | 497.3 |
+| feedthrough | five corners | 18.5 to 23.2 | 104.1 |
+| comp_offset | 30 samples at each of five corners | 4.5 to 6.1 | 798.1 |
+| comp_delay | ss_cold | 5.8 | 5.8 |
+| model | five corners | 18.8 to 19.5 | 96.5 |
+| sar_flow | once, two cores | 90.4 (wall) | about 181 (CPU) |
+| write | five corners | 12.0 to 13.8 | 64.5 |
+| reset_settle, layout_rules, sar_logic | | under 1 each | 1.8 |
+| the five planted faults of `signoff/column.toml` | write at five corners, model at five corners, the logic bench, the rule script twice | | 101 (check time) |
+| `signoff/comparator.toml` | comp_delay, comp_offset and comp_noise, extracted | 2.7 to 10.5 | 61.3 |
+| `signoff/array.toml` | array_plate, extracted | 2.1 to 4.7 | 10.7 |
+| `signoff/cap_dac.toml` | dac_ratio, extracted | 3.9 | 3.9 |
+| `signoff/line_switches.toml` | reset_settle, extracted | 0.3 to 0.9 | 1.7 |
 
-The runs add up to about 7270 s with the flow's second core and the fault reruns, or 121 CPU-minutes, against the budget of 150, and the longest whole-column run takes 406.6 s against 480. A machine with two cores runs two at a time, so the sign-off takes about an hour there. This has not been run on such a machine.
+The runs of `signoff/column.toml` add up to about 8220 s with the flow's second core and the fault reruns, or 137 CPU-minutes, against the budget of 150, and the longest whole-column run, the 0.8 V stretch run, takes 447.4 s against 480. The other four configurations add about 1.3 CPU-minutes. A machine with two cores runs two at a time, so the sign-off takes a little over an hour there. This has not been run on such a machine.
+
+Against the CI run on commit 8d93cbf, the whole-column runs take 5 to 10 % longer, with the drawn array and DAC extracted into them, and `cl_step` about 40 % longer. The budget of 150 CPU-minutes leaves 13 for what comes next.
 
 The CI run of commit c203bdb, with the same netlists and benches, gave the same margins, offsets, steps, delays, energy and sleep current, but took 412.5 to 452.6 s a whole-column run and 135 CPU-minutes in all. We ran no simulation beside it and have not traced the difference. The CI run of commit c3c1c31, with about 50 idle SAR cycles simulated after each whole-column program, took 429 to 495 s a whole-column run, four of them over 480 s. Ending each run six cycles after its program fixed that. The CI run of commit 27ee42d, with the comparator on its schematic and no model or flow bench, took 116.7 CPU-minutes.
 
@@ -87,3 +92,4 @@ The CI run of commit c203bdb, with the same netlists and benches, gave the same 
 | Every count of the energy bench read 0, and the first count of the wake bench | the comparator powered up holding a 1, the input bridge held that level from time zero, and the sequencer saw no event, so the logic read 0 | the sequencer reads `dout` again at every clock event |
 | `cl_step` at ff_hot stopped with "timestep too small" on `vmid` at 6.1 ns, the first write, in the CI run on commit e7e564e | not traced; it came with the shared junctions of the undrawn blocks, and either half of that change alone ran through | the deck's step limit from 500 ps to 200 ps |
 | Two planted faults of that CI run failed to apply | their patches still carried the device lines from before the junction areas were added | both patches made again on the present lines, with the same slips |
+| `make column-0v8` stopped at sf_cold with d_cosim "time reversal" on two intermediate designs of the drawn DAC (column note, section The 0.8 V mode at every corner) | ngspice rejected a step after the logic had moved 3 ps past it; not traced | none: the design that was kept ran through at every corner, and the failures are recorded |

@@ -39,36 +39,38 @@ The DAC has its own `dac_shifter`. The shared cell leaves its slow edge to the w
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit 018f032 (2026-12-26), with the array, the comparator and the line switches extracted. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit aa4e88a (2026-12-26), with the array, the DAC, the comparator and the line switches extracted. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
 
 | Corner | 1.2 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) | 0.9 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) |
 |---|---|---|---|---|---|---|
-| tt | 15.12 | 1.175 | 1.08 | 11.89 | 0.900 | 1.90 |
-| ss_cold | 12.02 | 1.034 | 1.48 | 11.35 | 0.850 | 2.91 |
-| ff_hot | 16.89 | 1.307 | 0.95 | 12.43 | 0.950 | 1.51 |
-| sf_cold | 13.44 | 1.052 | 1.29 | 11.17 | 0.850 | 2.36 |
-| fs_hot | 16.70 | 1.295 | 1.02 | 12.61 | 0.950 | 1.71 |
+| tt | 15.29 | 1.167 | 1.07 | 12.31 | 0.900 | 1.88 |
+| ss_cold | 11.80 | 1.021 | 1.48 | 11.80 | 0.850 | 2.84 |
+| ff_hot | 17.22 | 1.300 | 0.93 | 12.39 | 0.950 | 1.49 |
+| sf_cold | 13.61 | 1.043 | 1.28 | 11.68 | 0.850 | 2.31 |
+| fs_hot | 16.91 | 1.286 | 1.01 | 12.84 | 0.950 | 1.69 |
 
-Every count was read right in both modes at every corner, and at 0.8 V and 2 MS/s at tt (margin 10.64 mV). Against these margins, the extracted comparator's offset sigma is 2.06 to 2.69 mV at 0.85 V and 1.64 to 2.27 mV on `vdd` (30 samples a corner in the same run), so the smallest margin is about four sigma of the worst corner in both modes. The step per count at 0.85 V is 23.68 mV at worst (ff_hot), and 2.92 pJ are spent per all-ones conversion at tt.
+Every count was read right in both modes at every corner, and at 0.8 V and 2 MS/s at tt (margin 10.88 mV). Against these margins, the extracted comparator's offset sigma is 2.06 to 2.69 mV at 0.85 V and 1.64 to 2.27 mV on `vdd` (30 samples a corner in the same run), so the smallest margin is about four sigma of the worst corner in the 0.9 V mode and five in the 1.2 V mode. The step per count at 0.85 V is 22.99 mV at worst (ff_hot), and 3.42 pJ are spent per all-ones conversion at tt.
 
-Against the CI run on commit 8d93cbf, whose whole-column benches ran every block on its schematic, the margins fell by 1.4 to 2.5 mV in the 1.2 V mode and by 0.4 to 0.9 mV in the 0.9 V mode. Three changes sit between them. The drawn comparator and switches cost 0.3 mV at ss_cold in the 1.2 V mode (14.18 mV in the review's run with them extracted, against 14.50 mV). The shared junctions of the undrawn blocks moved nothing (14.21 mV, array note). The drawn array took the rest, through its wiring on the plates and the lines and the coupling between CL and REF, which the difference sees twice (4.6 fF in the array, 7.4 fF on the whole line at tt by the model bench).
+Against the CI run on commit 37b9179 (whose figures these notes gave before; that run failed only on a row's missing reason, added in commit 83bec5b), which simulated the DAC on its schematic with wire estimates and had 4 um PMOS switches, the smallest margin in the 1.2 V mode fell from 12.02 to 11.80 mV at ss_cold and rose at the other corners, and in the 0.9 V mode it rose at every corner but ff_hot, where it held (11.17 to 11.68 mV at the worst corner). The drawn DAC adds 4.45 fF between CL and REF, which the difference sees twice, and its release edge at the start of each reset is faster than the undrawn one's, which leaves a larger tail for the switches to remove in the reset's 7.5 ns (layout note, section Problems met). The larger PMOS switches take most of that back. The step per count fell by about 3 %, from the DAC's extracted wiring and the switches' larger junctions on the lines (C_CL 722 fF at tt by the model bench, against 708 fF). The energy rose from 2.92 to 3.42 pJ: the DAC's plate drivers and shifters are sized for the drawn load and take 1.01 pJ against 0.50 pJ.
 
 Since commit c3c1c31 the benches deliver the DAC and row lines 0.7 ns after the falling edge, as the routed logic may (logic note, section Place and route), so the column settles in 1.8 ns of the 2.5 ns half cycle in the 1.2 V mode.
 
 ## Mismatch in the whole column
 
-`make column-mismatch` runs `column_1v2` at tt with two fixed-seed mismatch samples of every device (`sweeps/mismatch.toml`, outside CI), with the comparator and the line switches extracted. In the run of 2026-12-26 from about 01:12 to 01:24 UTC on commit c203bdb both samples read every count right. The smallest decision margin was 15.93 and 16.27 mV, and the latest `dout` came 1.09 ns after the comparator clock. The margin is CL − REF at the comparator clock, so it shows the unit caps' mismatch and not the comparator's offset, which is judged by the count itself. The first run, on commit 375ee79 with the comparator on its schematic, gave 16.05 and 16.38 mV. The sweep has not been run since the array was drawn.
+`make column-mismatch` runs `column_1v2` at tt with two fixed-seed mismatch samples of every device (`sweeps/mismatch.toml`, outside CI), with the comparator and the line switches extracted. In the run of 2026-12-26 from about 01:12 to 01:24 UTC on commit c203bdb both samples read every count right. The smallest decision margin was 15.93 and 16.27 mV, and the latest `dout` came 1.09 ns after the comparator clock. The margin is CL − REF at the comparator clock, so it shows the unit caps' mismatch and not the comparator's offset, which is judged by the count itself. The first run, on commit 375ee79 with the comparator on its schematic, gave 16.05 and 16.38 mV. The sweep has not been run since the array and the DAC were drawn.
 
 ## The 0.8 V mode at every corner
 
-The specification asks for exact counts at 0.8 V and 2 MS/s at the typical corner, which the stretch row `counts_0v8` holds in CI. `make column-0v8` runs the same program at every corner (`sweeps/column_0v8.toml`, five whole-column runs, outside CI, with the array, the comparator and the line switches extracted). The run of 2026-12-26 from 06:20 to 06:28 UTC on the tree of commit 018f032 read every count right at every corner.
+The specification asks for exact counts at 0.8 V and 2 MS/s at the typical corner, which the stretch row `counts_0v8` holds in CI. `make column-0v8` runs the same program at every corner (`sweeps/column_0v8.toml`, five whole-column runs, outside CI, with the array, the DAC, the comparator and the line switches extracted). The run of 2026-12-26 from 09:21 to 09:29 UTC on the tree of commit aa4e88a read every count right at every corner.
 
 | Corner | count errors | margin (mV) | latest `dout` (ns) |
 |---|---|---|---|
-| tt | 0 | 10.64 | 2.70 |
-| ss_cold | 0 | 10.68 | 3.77 |
-| ff_hot | 0 | 10.26 | 2.18 |
-| sf_cold | 0 | 10.53 | 2.95 |
-| fs_hot | 0 | 10.76 | 2.58 |
+| tt | 0 | 10.88 | 2.65 |
+| ss_cold | 0 | 11.12 | 3.68 |
+| ff_hot | 0 | 9.97 | 2.13 |
+| sf_cold | 0 | 10.99 | 2.88 |
+| fs_hot | 0 | 10.54 | 2.54 |
 
-Half a step at 0.8 V is about 11.4 mV, so the margins sit within 1.2 mV of it. The SAR clock of the 0.9 V mode runs at 40 MHz, so the comparator has a high half of 12.5 ns, and the 3.77 ns at ss_cold leaves ample room.
+Half a step at 0.8 V is about 11 mV. The SAR clock of the 0.9 V mode runs at 40 MHz, so the comparator has a high half of 12.5 ns, and the 3.68 ns at ss_cold leaves ample room.
+
+Two runs on intermediate designs failed at sf_cold with d_cosim's "time reversal in Icarus Shim VPI" error and "XSPICE time is behind vtime" (ngspice rejected a step after the logic had moved 3 ps past it), at 7.25 us and 11.44 us of the program: the first drawn DAC with 4 um switches, and the drawn DAC with 8 um switches (`signoff sim ... column_0v9 --corner sf_cold`, 2026-12-26 at about 07:28 and 07:50 UTC; the second also in `make column-0v8` from 07:55 to 08:03 UTC, whose other four corners read every count right). Both runs finished their program with every count right, but the error makes the run fail, and it was not traced. The same sweep on the tree of commit 018f032, with the DAC on its schematic, read every count right at every corner (margins 10.26 to 10.76 mV). The switch trials of the layout note, section Problems met, took the 0.8 V margin at ff_hot to 7.55 mV with 8 um NMOS switches.

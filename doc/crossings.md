@@ -170,7 +170,7 @@ Every figure meets its limit. The reset at ss_cold_high_column settles to 0.47 m
 - The whole-column benches, at any crossing.
 - `comp_offset`, and mismatch samples of any bench at the crossings.
 - The first run had no extracted netlist. The second run simulated the drawn comparator and line switches extracted and every other block on its schematic.
-- Any run since the array was drawn, since REF's stand-ins moved into the cells, and since the undrawn blocks got their junction areas. `sweeps/crossings.toml` carries the array's layout key, so the next `make crossings` simulates it extracted.
+- Any run since the array and the DAC were drawn, since REF's stand-ins moved into the cells, since the undrawn blocks got their junction areas, and since the line switches' PMOS grew to 12 um. `sweeps/crossings.toml` carries the layout keys of the array and the DAC, so the next `make crossings` simulates them extracted.
 
 ## Problems met
 

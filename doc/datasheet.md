@@ -2,7 +2,7 @@
 
 siamaccolumn is a binary compute-in-memory column for IHP SG13G2. It stores sixteen binary weights and returns how many rows have both weight and activation at 1, as a count from 0 to 16, every count exact. Each of the sixteen 9T1C cells drives the bottom plate of a 20 fF MIM unit on the compute line (CL). A 4-bit binary-weighted DAC with a half unit on the same line and a dynamic comparator against a replica line (REF) resolve the 17 levels in five decisions, under the SAR logic. The column converts at 25 MS/s from a 1.2 V column supply and at 5 MS/s from 0.9 V, while the logic stays on a 1.2 V rail. Between inferences the read-out rail is switched off and the weights are kept.
 
-Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit 018f032 (2026-12-26), in which `signoff run signoff/column.toml` simulated the drawn array, comparator and line switches extracted and the row drivers, write driver, DAC and header on their schematics (transistors, with the PDK's ngspice models). "Drawn blocks extracted" below means exactly that.
+Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit aa4e88a (2026-12-26), in which `signoff run signoff/column.toml` simulated the drawn array, DAC, comparator and line switches extracted and the row drivers, write driver and header on their schematics (transistors, with the PDK's ngspice models). "Drawn blocks extracted" below means exactly that.
 
 ## Pins
 
@@ -55,15 +55,17 @@ With k active products and DAC code c, CL − REF = (k − c − ½)·Cu·VDDR/C
 | Count errors, 1.2 V mode | counts 0 to 16, five corners | 0 | column_1v2, drawn blocks extracted |
 | Count errors, 0.9 V mode | counts 0 to 16, five corners | 0 | column_0v9, drawn blocks extracted |
 | Count errors, 0.8 V and 2 MS/s | tt in CI, and every corner in `make column-0v8` | 0 | column_0v9, drawn blocks extracted |
-| Smallest decision margin, 1.2 V mode | five corners | 12.02 mV (ss_cold) | column_1v2, drawn blocks extracted |
-| Smallest decision margin, 0.9 V mode | five corners | 11.17 mV (sf_cold) | column_0v9, drawn blocks extracted |
-| Smallest decision margin, 0.8 V | five corners | 10.26 mV (ff_hot) | `make column-0v8` on 2026-12-26 (column note), drawn blocks extracted |
-| Step per count | VDDR 0.85 V, five corners | 23.68 to 24.30 mV | cl_step, drawn blocks extracted |
-| Step per count, model | VDDR 0.85 V, five corners | within 0.47 to 0.56 % of the transistors | model bench, drawn blocks extracted |
-| Row-line feedthrough onto CL − REF | all weights 0, VDDR 0.85 V, five corners | 0.024 mV at worst | feedthrough, drawn blocks extracted |
-| Energy per conversion | 1.2 V, tt, 25 C, all ones, logic excluded | 2.92 pJ | column_energy, drawn blocks extracted |
+| Smallest decision margin, 1.2 V mode | five corners | 11.80 mV (ss_cold) | column_1v2, drawn blocks extracted |
+| Smallest decision margin, 0.9 V mode | five corners | 11.68 mV (sf_cold) | column_0v9, drawn blocks extracted |
+| Smallest decision margin, 0.8 V | five corners | 9.97 mV (ff_hot) | `make column-0v8` on 2026-12-26 at 09:21 UTC (column note), drawn blocks extracted |
+| Step per count | VDDR 0.85 V, five corners | 22.99 to 23.66 mV | cl_step, drawn blocks extracted |
+| Step per count, model | VDDR 0.85 V, five corners | within 0.66 to 0.75 % of the transistors | model bench, drawn blocks extracted |
+| Row-line feedthrough onto CL − REF | all weights 0, VDDR 0.85 V, five corners | 0.024 mV at worst |
+| DAC unit against a cell's unit | five corners | within 0.14 % (ff_hot), 0.085 % at the other corners | model bench, drawn blocks extracted |
+| C_CL − C_REF | five corners | within 0.023 % | model bench, drawn blocks extracted | feedthrough, drawn blocks extracted |
+| Energy per conversion | 1.2 V, tt, 25 C, all ones, logic excluded | 3.42 pJ | column_energy, drawn blocks extracted |
 | Wake-up, power-down release to the first correct count | 1.2 V mode, five corners, from a short sleep and from a collapsed read-out rail | 55 ns | wake, drawn blocks extracted |
-| Sleep current, settled | ff, 1.32 V, 70 C, weights kept, VDDR settled at 6.7 mV | 36.1 nA (VDDC 18.3, VDDL 14.7, VMID 3.2 nA) | sleep, drawn blocks extracted |
+| Sleep current, settled | ff, 1.32 V, 70 C, weights kept, VDDR settled at 5.6 mV | 36.0 nA (VDDC 18.3, VDDL 14.5, VMID 3.2 nA) | sleep, drawn blocks extracted |
 | Comparator offset sigma | VDDR 0.85 V, 30 samples, untrimmed, tt | 2.27 mV | comp_offset, comparator extracted |
 | Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd, 30 samples | 2.06 to 2.69 mV and 1.64 to 2.27 mV | comp_offset, comparator extracted |
 | Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd, 200 samples | 1.66 to 2.18 mV and 1.72 to 2.23 mV (fs_hot the worst in both) | `make offset-samples` on 2026-12-26 (comparator note), comparator extracted |
@@ -74,25 +76,25 @@ With k active products and DAC code c, CL − REF = (k − c − ½)·Cu·VDDR/C
 | SAR logic timing | slow and fast Liberty, 5 % derate, routed | 0.124 ns setup and 0.155 ns hold slack, 0 routing violations | sar_flow, routed logic |
 | SAR logic, routed netlist | logic bench and reset test with the kit's cell models | 0 failures, 0 unknown outputs | sar_flow, routed logic |
 
-Every figure is met against the specification. The noise estimate comes from `.noise` on the input pair over the integration window, because ngspice has no periodic noise analysis (comparator note, section Noise). Against the smallest decision margin it is about 70 sigma, and the offset's worst corner about 4 sigma in the 0.9 V mode. Offsets are untrimmed.
+Every figure is met against the specification. The noise estimate comes from `.noise` on the input pair over the integration window, because ngspice has no periodic noise analysis (comparator note, section Noise). Against the smallest decision margin it is about 75 sigma, and the offset's worst corner about 4 sigma in the 0.9 V mode. Offsets are untrimmed.
 
 ## Energy
 
-The energy bench meters each block's supply in its own copy of the column, so the 2.92 pJ of an all-ones conversion at tt can be split. Each block's share is its charge times VDDC, because the header passes it from VDDC. The row drivers' share holds the sixteen plates with their drawn wiring, the row lines and the row shifters, and the DAC's holds its plates and bit shifters.
+The energy bench meters each block's supply in its own copy of the column, so the 3.42 pJ of an all-ones conversion at tt can be split. Each block's share is its charge times VDDC, because the header passes it from VDDC. The row drivers' share holds the sixteen plates with their drawn wiring, the row lines and the row shifters, and the DAC's holds its plates with their drawn wiring, the plate drivers and the bit shifters.
 
 | Pin or block | Energy per conversion (pJ) |
 |---|---|
-| VDDC pin | 2.918 |
+| VDDC pin | 3.425 |
 | VDDL pin | below 0.001 |
 | VMID pin | below 0.001 |
-| row drivers, plates and row lines | 1.329 |
-| comparator with its clock shifter, on VDDR | 0.983 |
-| DAC, plates and bit shifters | 0.495 |
-| line switches' shifter | 0.104 |
-| header and its shifter, by difference | 0.008 |
+| row drivers, plates and row lines | 1.318 |
+| DAC, plates, plate drivers and bit shifters | 1.007 |
+| comparator with its clock shifter, on VDDR | 0.974 |
+| line switches' shifter | 0.119 |
+| header and its shifter, by difference | 0.007 |
 | write driver and stores | below 0.001 |
 
-With the array on its schematic the same bench read 2.78 pJ (`signoff sim` at tt on the tree of commit e7e564e). The drawn array adds about 6.7 fF of wiring to each plate, and the row drivers' share rose from 1.198 to 1.329 pJ.
+In the CI run on commit 37b9179, with the DAC on its schematic and its plate drivers sized for the units alone, the DAC took 0.495 pJ and the conversion 2.92 pJ. The drawn DAC's plates carry 15 to 41 fF of wiring each, and its drivers and shifters are sized to settle them in the search's 1.8 ns (layout note, section Problems met), which doubled its share.
 
 ## Plots
 
@@ -102,7 +104,7 @@ With the array on its schematic the same bench read 2.78 pJ (`signoff sim` at tt
 
 ![Comparator offset](datasheet_offset.png)
 
-The step and offset plots come from the cl_step and comp_offset runs of that CI run. The delay plot comes from a sweep of the input difference that `make datasheet-plots` runs on its own (`signoff sim signoff/column.toml comp_delay --corner tt,ss_cold --at vdiff=...`, comparator extracted), run on 2026-12-26 at 02:02 UTC on commit 8d93cbf. At ss_cold, 1.08 V, the delay grows from 1.21 ns at 30 mV to 2.20 ns at 0.1 mV, and at 0.85 V from 2.24 ns to 3.84 ns, still inside the 4 ns of the specification. Below about 2 mV at 1.08 V it exceeds the 1.5 ns that the specification sets at 5 mV and the 1.65 ns that the logic's constraints budget for `dout`. In the 1.2 V mode the smallest input at a decision is the margin above, 14.5 mV or more, where the delay at ss_cold is about 1.3 ns, and the latest `dout` seen by the logic in the whole-column run was 1.12 ns. The plots are written by `doc/plots.py`.
+The step and offset plots come from the cl_step and comp_offset runs of that CI run. The delay plot comes from a sweep of the input difference that `make datasheet-plots` runs on its own (`signoff sim signoff/column.toml comp_delay --corner tt,ss_cold --at vdiff=...`, comparator extracted), run on 2026-12-26 at 09:31 UTC on the tree of commit aa4e88a. At ss_cold, 1.08 V, the delay grows from 1.21 ns at 30 mV to 2.20 ns at 0.1 mV, and at 0.85 V from 2.24 ns to 3.84 ns, still inside the 4 ns of the specification. Below about 2 mV at 1.08 V it exceeds the 1.5 ns that the specification sets at 5 mV and the 1.65 ns that the logic's constraints budget for `dout`. In the 1.2 V mode the smallest input at a decision is the margin above, 11.8 mV or more, where the delay at ss_cold is about 1.3 ns (1.32 ns at 10 mV), and the latest `dout` in the whole-column runs came 1.48 ns after the comparator clock at ss_cold (column note). The plots are written by `doc/plots.py`.
 
 ## Area
 

@@ -47,7 +47,7 @@ The stores power up unknown and take `wdata` while their word line and `wen` are
 | OFFSET | comparator offset (V) | 0 in the model bench; drawn in the records |
 | DELAY | comparator delay (ns) | `comp_delay.sp`: one comparator at VDDR between 705 fF lines, 5 mV of either sign, the worse edge |
 
-Every capacitance is taken as a charge over a known swing, with the line held by an ideal source, so it includes the MIM caps, the extracted wiring of the drawn blocks, the wire estimates of the others and whatever the devices add. The blocks come from the sign-off's netlist, so the array, the line switches and the comparator are extracted there. The module's defaults are drawn values (20 fF units, 705 fF lines, 1.2 V, and the comparator's specified 1.5 ns), which is what the logic testbenches use. The per-instance capacitances and the offset are variables (`cell_cap`, `dac_cap`, `offset`, `vddr`) set from the parameters at time zero, so a testbench can draw mismatch into them before the first conversion.
+Every capacitance is taken as a charge over a known swing, with the line held by an ideal source, so it includes the MIM caps, the extracted wiring of the drawn blocks, the wire estimates of the others and whatever the devices add. The blocks come from the sign-off's netlist, so the array, the DAC, the line switches and the comparator are extracted there. The module's defaults are drawn values (20 fF units, 705 fF lines, 1.2 V, and the comparator's specified 1.5 ns), which is what the logic testbenches use. The per-instance capacitances and the offset are variables (`cell_cap`, `dac_cap`, `offset`, `vddr`) set from the parameters at time zero, so a testbench can draw mismatch into them before the first conversion.
 
 ## Model bench
 
@@ -61,17 +61,17 @@ The bench also prints every parameter it used (in fF, ns and V), the difference 
 
 ### Results
 
-From the CI run on commit 018f032 (2026-12-26), with the array, the comparator and the line switches extracted in every block deck and in the whole column.
+From the CI run on commit aa4e88a (2026-12-26), with the array, the DAC, the comparator and the line switches extracted in every block deck and in the whole column.
 
 | Corner | step_error_pct | mean-step error (%) | model step (mV) | transistor step, min to max (mV) | UNIT_CAP (fF) | DAC unit (fF) | CL_CAP (fF) | C_CL − C_REF (%) | coupling (fF) | DELAY (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.56 | 0.36 | 24.18 | 24.04 to 24.13 | 20.34 | 20.38 | 707.7 | −0.015 | 7.43 | 2.01 | 23.9 |
-| ss_cold | 0.47 | 0.33 | 24.42 | 24.30 to 24.37 | 22.29 | 22.31 | 768.6 | 0.004 | 7.27 | 2.54 | 21.1 |
-| ff_hot | 0.52 | 0.39 | 23.90 | 23.77 to 23.84 | 18.40 | 18.49 | 647.1 | 0.004 | 7.37 | 1.74 | 17.2 |
-| sf_cold | 0.52 | 0.32 | 24.18 | 24.06 to 24.14 | 20.33 | 20.41 | 707.4 | −0.011 | 7.37 | 2.09 | 21.1 |
-| fs_hot | 0.54 | 0.40 | 24.17 | 24.04 to 24.11 | 20.35 | 20.40 | 708.2 | −0.020 | 7.47 | 2.02 | 16.7 |
+| tt | 0.75 | 0.60 | 23.55 | 23.37 to 23.43 | 20.34 | 20.33 | 722.3 | −0.020 | 12.08 | 2.01 | 18.7 |
+| ss_cold | 0.66 | 0.54 | 23.82 | 23.66 to 23.71 | 22.29 | 22.21 | 783.3 | −0.001 | 11.93 | 2.54 | 19.4 |
+| ff_hot | 0.75 | 0.65 | 23.22 | 23.04 to 23.09 | 18.40 | 18.47 | 661.6 | −0.001 | 12.02 | 1.74 | 19.3 |
+| sf_cold | 0.72 | 0.55 | 23.55 | 23.38 to 23.45 | 20.33 | 20.24 | 721.9 | −0.017 | 12.03 | 2.09 | 19.4 |
+| fs_hot | 0.75 | 0.64 | 23.54 | 23.36 to 23.41 | 20.35 | 20.39 | 722.9 | −0.023 | 12.13 | 2.02 | 19.4 |
 
-The DAC unit is bit 0's charge, from the DAC's schematic with its wire estimate of 0.334 fF a unit, and the cell's unit is the extracted array's, so the two agree within 0.2 % at tt and within 0.5 % at ff_hot, where the extracted border is smaller than the fixed estimate. The lines' capacitances agree within 0.02 %, and they couple by 7.3 to 7.5 fF, of which 4.6 fF lie in the array. The model's step is 0.5 % above the transistors' at every corner, against 0.7 to 0.9 % before the coupling was counted. The CPU time is that of the bench's own ngspice and Icarus runs.
+The DAC unit is bit 0's charge, and both it and the cell's unit come from extraction. The row `unit_ratio` compares the cell's unit with the mean of the DAC's fifteen whole units: 0.008 % at tt, 0.04 to 0.085 % at fs_hot, sf_cold and ss_cold, and 0.14 % at ff_hot, against its 0.15 %. The lines' capacitances agree within 0.023 % (row `line_balance`, limit 0.5 %), and they couple by 11.9 to 12.1 fF, of which 4.6 fF lie in the array and 4.45 fF in the DAC. The model's step is 0.7 % above the transistors' at every corner. The CPU time is that of the bench's own ngspice and Icarus runs.
 
 The row `model_step` is planted with `tests/faults/row_clamp_gate.patch`, which gates each row driver's sleep clamp with the activation. The clamp then fights the shifter, and the plates of active rows stop well short of VDDR. On a patched copy of the project at tt, the transistor step fell to 2.8 to 20.6 mV against the model's 24.3 mV, and `step_error_pct` read 758 %. A DAC unit drawn at the wrong size is not a fault of this row, because the DAC deck reads it from the same netlist and the step per count does not depend on the DAC. Such a slip is caught by the count rows.
 
@@ -90,7 +90,7 @@ Each column draws an offset, a mismatch for each of the sixteen cell units, for 
 
 ### Results
 
-Run with `make model-records MODEL_CONFIG=build/model/column.toml` on 2026-12-25 from 23:17 to 23:19 UTC (121 s, 200 CPU-s, most of it in the 30 offset samples), at tt with the defaults.
+Run with `make model-records MODEL_CONFIG=build/model/column.toml` on 2026-12-25 from 23:17 to 23:19 UTC (121 s, 200 CPU-s, most of it in the 30 offset samples), at tt with the defaults. It has not been run since the array and the DAC were drawn, so its parameters came from their schematics.
 
 | Mode | VDDR (V) | offset sigma (mV) | model step (mV) | half step over sigma | count errors |
 |---|---|---|---|---|---|
