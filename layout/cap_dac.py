@@ -67,19 +67,19 @@ DUMMY_VIA_X = 4600
 # pins of different nets lie within a stub pitch.
 TRACKS = ["vss", "in", "inb", "n1", "n2", "s1", "s2", "out", "plate", "ref_plate", "vddr"]
 TRACK_PITCH = 500
-SLOT = 1600
+SLOT = 1600  # eight slots fit the 14.12 um column with the ties
 SLOT_X = -6700
 TAP_X = 6300
 GATE_REACH = 540
 SLICE_SPACE = 600
-# The band of slices stands about the middle of the unit rows.
+# The band of slices spans 7 to 77 um of the 83.8 um of unit rows.
 BAND_Y = 7000
 STUB_PITCH = 2 * PAD + 210
 VIA2_REACH = 2 * VIA + 220
 # Short tracks grow to 0.6 um for the Metal3 area (M3.d).
 TRACK_LEAST = 600
 
-# Plate driver NMOS and PMOS widths by bit
+# Plate driver NMOS and PMOS widths by bit, as in cells/cap_dac.spice
 DRIVERS = {"3": (4000, 8000), "2": (2400, 4800), "1": (1200, 2400), "0": (700, 1400), "h": (700, 1400)}
 SLICES = ["3", "2", "1", "0", "h"]
 PORTS = {"3": "dac3", "2": "dac2", "1": "dac1", "0": "dac0", "h": "dach"}
@@ -162,7 +162,9 @@ def check_stubs(lower, upper, track_y):
 
 def driver_slice(bit, base):
     n_width, p_width = DRIVERS[bit]
-    # Shifter, plate driver and REF's copy, each NMOS under its PMOS, as source, drain and gate nets with w and l
+    # Shifter (cells/dac_shifter.spice), plate driver and REF's copy, each NMOS under its PMOS, as
+    # source, drain and gate nets with w and l. The shifter's cross-coupled loads stand alone in
+    # their slots, above no NMOS, and reach their series PMOS through the s1 and s2 tracks.
     pairs = [
         (("vss", "inb", "in", 1000, 130), ("vddr", "inb", "in", 2000, 130)),
         (("vss", "n1", "in", 2000, 130), ("vddr", "s1", "in", 2000, 130)),
