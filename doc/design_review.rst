@@ -175,5 +175,5 @@ The landed first cut was read again block by block with some of its benches reru
    * - 28
      - The rule script measured only the first two drawn blocks; a plate gap at the 0.21 um minimum passes the kit's deck but breaks the wide-metal space.
      - serious
-     - ``layout/rules.py --blocks`` measures the array, the DAC, the comparator and the line switches in the sign-off, every cell of the array carries its own ties, and the pitch is 5.04 um. The planted faults ``array_plate_gap`` and ``dac_plate_gap`` set the gap to 0.21 um.
-     - The kit's DRC passed the patched array (``signoff run signoff/array.toml --only drc`` on a patched copy) and the script found 46 places on Metal5. CI run on commit aa4e88a: no LU.b or wide-metal error on the array, the DAC, the comparator and the switches, and both faults caught (46 and 49 places).
+     - ``layout/rules.py --blocks`` measures the array, the DAC, the comparator and the line switches in the sign-off, every cell of the array carries its own ties, and the pitch is 5.04 um. The planted fault ``array_plate_gap`` sets the gap to 0.21 um in the cross-section that the array and the DAC share.
+     - The kit's DRC passed the patched array (``signoff run signoff/array.toml --only drc`` on a patched copy) and the script found 46 places on Metal5. CI run on commit aa4e88a: no LU.b or wide-metal error on the array, the DAC, the comparator and the switches. The fault on the shared cross-section gave 46 places in the array and 49 in the DAC on a patched copy.

@@ -8,31 +8,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import shapes
 from shapes import (GATPOLY, CONT, METAL1, METAL2, METAL3, METAL3_PIN, METAL4, METAL4_PIN, METAL5, NWELL, PAD,
                     TOPMETAL1, TOPMETAL1_PIN, TOPVIA1, VIA, VIA1, VIA2, VIA3, VIA4)
+from line_section import (HEIGHT, LINE_INNER, LINE_OUTER, SHIELD_INNER, SHIELD_OUTER, SPINE, TOPVIA, TOPVIA_RISE,
+                          UNIT, UNIT_X, UNIT_Y)
 
 OUTPUT = "build/gds/array.gds"
 ROWS = 16
 
-# Lengths in nm
-# One unit pitch: the 3.6 um unit, 0.6 um of Metal5 around it (MIM.c) and the 0.24 um wide-metal space
-# between plates. The plates of CL and REF keep the same space about the axis x = 0.
-UNIT = 3600
-PLATE_MARGIN = 600
-PLATE_SPACE = 240
-HEIGHT = UNIT + 2 * PLATE_MARGIN + PLATE_SPACE
-UNIT_X = PLATE_SPACE // 2 + PLATE_MARGIN
-UNIT_Y = PLATE_SPACE // 2 + PLATE_MARGIN
-
-# CL and REF follow the TopMetal1 that the PCell draws over each unit, 540 nm inside it, and the
-# PCell's own Vmim joins each unit's top plate to it.
-LINE_INNER = UNIT_X + 540
-LINE_OUTER = UNIT_X + UNIT - 540
-# Shields one TopMetal1 space (TM1.b) outside the lines, at the least TopMetal1 width (TM1.a)
-TOPMETAL_SPACE = 1640
-SHIELD_INNER = LINE_OUTER + TOPMETAL_SPACE
-SHIELD_OUTER = SHIELD_INNER + 1640
-SPINE = (SHIELD_INNER + SHIELD_OUTER) // 2
-TOPVIA = 210
-TOPVIA_RISE = 525
+# Lengths in nm. The unit pitch, the lines and the shields come from line_section.
 
 # Rows of devices and Metal3 tracks
 # NMOS hang up from ROW_N with their pins at the top and their gates below, over the word line.
@@ -55,11 +37,7 @@ drawing = shapes.Drawing("array")
 layout, array = drawing.layout, drawing.top
 cell = layout.create_cell("bitcell")
 drawing.top = cell
-box, device, tap = drawing.box, drawing.device, drawing.tap
-
-
-def via(layer, x, y):
-    box(layer, x - VIA, y - VIA, x + VIA, y + VIA)
+box, device, tap, via, label = drawing.box, drawing.device, drawing.tap, drawing.via, drawing.label
 
 
 def narrow_pmos(trans):
@@ -190,11 +168,6 @@ for sign in (1, -1):
 drawing.top = array
 for row in range(ROWS):
     array.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, row * HEIGHT)))
-
-
-def label(layer, name, x1, y1, x2, y2):
-    box(layer, x1, y1, x2, y2)
-    array.shapes(layout.layer(*layer)).insert(db.Text(name, db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
 
 
 for row in range(ROWS):

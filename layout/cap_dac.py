@@ -6,35 +6,17 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import shapes
-from shapes import METAL2, METAL3, METAL3_PIN, METAL4, NWELL, PAD, VIA, VIA2, VIA3
+from shapes import (METAL2, METAL3, METAL3_PIN, METAL4, METAL4_PIN, METAL5, NWELL, PAD, TOPMETAL1, TOPMETAL1_PIN,
+                    TOPVIA1, VIA, VIA2, VIA3, VIA4)
+from line_section import (HEIGHT, LINE_INNER, LINE_OUTER, SHIELD_INNER, SHIELD_OUTER, SPINE, TOPMETAL_SPACE, TOPVIA,
+                          TOPVIA_RISE, UNIT, UNIT_X, UNIT_Y)
 
 OUTPUT = "build/gds/cap_dac.gds"
 
-METAL4_PIN = (50, 2)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-TOPMETAL1_PIN = (126, 2)
-
-# Lengths in nm
-# Unit pitch, lines and shields as in the array, so that the DAC continues its column.
-UNIT = 3600
-PLATE_MARGIN = 600
-PLATE_SPACE = 240
-HEIGHT = UNIT + 2 * PLATE_MARGIN + PLATE_SPACE
-UNIT_X = PLATE_SPACE // 2 + PLATE_MARGIN
-UNIT_Y = PLATE_SPACE // 2 + PLATE_MARGIN
+# Lengths in nm. The unit pitch, the lines and the shields come from line_section, as in the
+# array, so that the DAC continues its column.
 PLATE_Y = HEIGHT // 2
-LINE_INNER = UNIT_X + 540
-LINE_OUTER = UNIT_X + UNIT - 540
-TOPMETAL_SPACE = 1640
-SHIELD_INNER = LINE_OUTER + TOPMETAL_SPACE
-SHIELD_OUTER = SHIELD_INNER + 1640
-SPINE = (SHIELD_INNER + SHIELD_OUTER) // 2
 SHIELD_VIA_Y = 2305
-TOPVIA = 210
-TOPVIA_RISE = 525
 
 # Unit rows from the edge that abuts the array's top
 # Bit 3 takes both ends and bits 2 and 1 split about the middle, so their centroids meet at the
@@ -86,16 +68,7 @@ PORTS = {"3": "dac3", "2": "dac2", "1": "dac1", "0": "dac0", "h": "dach"}
 
 drawing = shapes.Drawing("cap_dac")
 layout, top = drawing.layout, drawing.top
-box, device, tap = drawing.box, drawing.device, drawing.tap
-
-
-def via(layer, x, y):
-    box(layer, x - VIA, y - VIA, x + VIA, y + VIA)
-
-
-def label(layer, name, x1, y1, x2, y2):
-    box(layer, x1, y1, x2, y2)
-    top.shapes(layout.layer(*layer)).insert(db.Text(name, db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
+box, device, tap, via, label = drawing.box, drawing.device, drawing.tap, drawing.via, drawing.label
 
 
 # Units and plates

@@ -39,6 +39,15 @@ class Drawing:
         index = self.layout.layer(*layer)
         self.top.shapes(index).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(trans))
 
+    def via(self, layer, x, y, trans=db.Trans()):
+        """A via of the least size centred on (x, y)."""
+        self.box(layer, x - VIA, y - VIA, x + VIA, y + VIA, trans)
+
+    def label(self, layer, name, x1, y1, x2, y2):
+        """A pin shape with its net's name at its middle."""
+        self.box(layer, x1, y1, x2, y2)
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Text(name, db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
+
     def via1_pad(self, x, y, trans=db.Trans()):
         self.box(METAL1, x - PAD, y - PAD, x + PAD, y + PAD, trans)
         self.box(VIA1, x - VIA, y - VIA, x + VIA, y + VIA, trans)

@@ -8,7 +8,7 @@ LAYOUT_BLOCKS := line_switches comparator array cap_dac
 
 layout: $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/shapes.py layout/line_section.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(LAYOUT_KIT) $(KLAYOUT) -zz -r $<
 

@@ -61,7 +61,7 @@ The project adds rows of its own, all met in the same run:
 | line_balance | at most 0.5 % | 0.023 % at worst |
 | logic_routed_bench, logic_routed_reset | 0 failures, 0 unknown outputs | 0, 0 on the routed netlist |
 
-Six planted faults are caught: a write-driver polarity slip, a row clamp gated by the activation (caught by the model bench), swapped DAC candidates in the logic, a plate gap at the plain Metal5 minimum in the array and the same in the DAC (both caught by the wide-metal rule), and in `signoff/line_switches.toml` a missing via. The extracted comparator's offset with 200 samples a corner, outside CI, is 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV on `vdd` at worst (comparator note).
+Six planted faults are caught: a write-driver polarity slip, a row clamp gated by the activation (caught by the model bench), swapped DAC candidates in the logic, a plate gap at the plain Metal5 minimum in the array and the DAC (caught by the wide-metal rule), in `signoff/cap_dac.toml` the DAC's half unit drawn at a full unit (caught by the DAC's bit weights), and in `signoff/line_switches.toml` a missing via. The extracted comparator's offset with 200 samples a corner, outside CI, is 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV on `vdd` at worst (comparator note).
 
 Nothing is open in [signoff/pending](signoff/pending), which CI prints. The DAC's first drawn cut missed counts at ss_cold in the 1.2 V mode, since its bits' release edge came too late with the drawn wiring. It now has its own shifter with both edges driven and plate drivers sized for the drawn load, and the line switches' PMOS grew to settle the reset in time (layout note, section Problems met). Outside CI, `make column-0v8` on this design read every count right at every corner at 0.8 V, with a smallest margin of 9.97 mV at ff_hot (column note, section The 0.8 V mode at every corner). The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The datasheet is in the datasheet note.
 
@@ -104,7 +104,7 @@ CI runs `make all`, `make test` and then `signoff run` on every configuration in
 | `rtl/` | the SAR logic in SystemVerilog |
 | `model/` | the real-number model of the column in SystemVerilog |
 | `flow/` | the OpenROAD flow of the SAR logic: configuration, constraints and the script that runs it and reads its slack |
-| `layout/` | the klayout.db scripts of the array, the DAC, the comparator and the line switches with their shared PCell and tie drawing (`shapes.py`), the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
+| `layout/` | the klayout.db scripts of the array, the DAC, the comparator and the line switches with their shared PCell and tie drawing (`shapes.py`) and the cross-section that the array and the DAC share (`line_section.py`), the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the Icarus testbench and reset test of the logic |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `sweeps/` | configurations of the sweeps that CI does not run |

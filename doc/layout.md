@@ -194,7 +194,7 @@ The 0.334 fF from CL to each plate belongs to the unit, since it moves with the 
 
 ## DAC
 
-The DAC is drawn by `layout/cap_dac.py` as a column that continues the array, on the same 5.04 um pitch and 14.12 um width, and its bottom edge abuts the array's top edge. CL, REF, the shields and the `vss` spines run on at the same x, so a DAC unit sees the same plate and top-plate wiring as a cell's unit. `make layout` writes `build/gds/cap_dac.gds`.
+The DAC is drawn by `layout/cap_dac.py` as a column that continues the array, on the same 5.04 um pitch and 14.12 um width, and its bottom edge abuts the array's top edge. Both scripts take the pitch, the lines and the shields from `layout/line_section.py`. CL, REF, the shields and the `vss` spines run on at the same x, so a DAC unit sees the same plate and top-plate wiring as a cell's unit. `make layout` writes `build/gds/cap_dac.gds`.
 
 ![DAC](cap_dac_layout.png)
 
@@ -255,9 +255,9 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 
 `tests/faults/riser_via.patch` leaves out the lower Via2 of every riser between the shifter's two wiring channels, the slip of a designer who draws a via at one end of a jumper only. `signoff/line_switches.toml` lists it, and LVS must fail on the copy that it builds.
 
-`tests/faults/array_plate_gap.patch` sets the space between the array's Metal5 plates to the plain 0.21 um minimum instead of 0.24 um. The kit's deck as signoff runs it does not see this, but the plates are wider than 0.39 um over a run of several microns. `signoff/column.toml` lists it against the row `wide_metal_space`. On a patched copy the script found 46 places on Metal5.
+`tests/faults/array_plate_gap.patch` sets the space between the Metal5 plates to the plain 0.21 um minimum instead of 0.24 um in `layout/line_section.py`, the cross-section that the array and the DAC share. The kit's deck as signoff runs it does not see this, but the plates are wider than 0.39 um over a run of several microns. `signoff/column.toml` lists it against the row `wide_metal_space`. On a patched copy the script found 46 places on the array's Metal5 and 49 on the DAC's (2026-12-26, about 09:40 UTC); before the cross-section was shared, the array alone gave the same 46.
 
-`tests/faults/dac_plate_gap.patch` makes the same slip in the DAC, where the script found 49 places on Metal5 of a patched copy (2026-12-26, about 07:50 UTC). It is listed against the same row.
+`tests/faults/dac_half_full.patch` draws and netlists the DAC's half unit at a full unit, on CL and on REF. LVS matches, since both views agree, and `signoff/cap_dac.toml` lists it against its row `bit_weights`, which read 49.9 % of a step on a patched copy (2026-12-26, about 09:40 UTC). It replaced a plate-gap fault of the DAC's own, which became the array's fault once both blocks took their plate space from `layout/line_section.py`.
 
 ## Problems met
 
@@ -280,4 +280,6 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 | Smallest margin 6.78 mV at sf_cold in the 0.9 V mode with the array extracted, against the own row's 10 mV | TopMetal1 over each unit's Metal5 border adds 0.334 fF from CL to the cell's own plate, so a cell's unit was 1.5 % larger than the DAC's undrawn one, and count 15 sat a quarter step nearer its threshold | the DAC carries the same 0.334 fF a unit as a wire estimate until it is drawn: 11.17 mV (`signoff sim ... column_0v9 --corner sf_cold`, finished 2026-12-26 at about 05:10 UTC) |
 | The wake bench stopped with an `.ic` syntax error on the extracted array | signoff renames a drawn block's inner nets (`xcell0.q` to `xcell0_q`) one level deep only, and ngspice refuses an `.ic` on a node that does not exist below `xcol.xarray` | the wake bench names the stores as the extracted array does, and the model bench renames them itself when the netlist holds the drawn array |
 | A first cut of the DAC drawn on the array's pitch, with its units, drivers and shifters in one column that abutted the array, gave 3 to 4 count errors at ss_cold in the 1.2 V mode once extracted into the column (smallest margin 0.64 mV), though it passed DRC and LVS on its own and its bit weights were within 0.02 % | each bit's release is the shared level shifter's slow edge, a weak 0.3 / 0.25 um load pulling up a latch node that carried 7.8 fF of channel wiring, and the plate drivers had been sized for unit caps without wiring (a plate carries 15 to 41 fF of its own). In the column the plates were still 30 to 90 mV short of VDDR 1.8 ns after their bit. Twice the VDDR decoupling still left 3 errors | the DAC's own `dac_shifter`, whose cross-coupled loads sit under series PMOS gated by the input, so no pull-down fights them and they are as strong as the pull-downs, and plate drivers sized for the drawn load: each bit settles within 0.2 % 0.9 to 1.0 ns after its edge at ss_cold on the extracted DAC, against 1.8 to 2.0 ns (`signoff sim` of a scratch deck, 2026-12-26, about 07:25 UTC) |
+| DRC offgrid on Metal3 in the redrawn DAC, four places | a short track grows to 0.6 um about its middle, and the middle of an odd sum of edges fell between two 5 nm grid points | the middle is rounded down to the grid |
+| DRC offgrid on Metal4 and Via4 once the half unit was 1.765 um long | each plate's via sat at half the unit's height, 882.5 nm | the via's offset is rounded down to the grid |
 | With the DAC drawn and its plates settling in time, the smallest margin at ss_cold in the 1.2 V mode was 10.76 mV, against the own row's 11 mV | the 3.6 x 1.8 um half unit held 0.509 of a unit, and the lines were still 2 to 3.6 mV apart when the reset opened: the reset's 7.5 ns at ss_cold is about four time constants of the switches on the 776 fF line, and the drawn DAC's fast release at the start of the reset leaves a larger tail than the undrawn one did. The runs with the schematic DAC had the same residual, 1.7 to 3.0 mV | a 1.765 um half unit: 11.04 mV. Switches of 8 um (NMOS and PMOS) then gave 13.16 mV, but the NMOS's channel charge left CL 1 to 2.5 mV above REF at 0.8 V, ff_hot, where the smallest margin fell from 10.07 to 7.55 mV. Trials with one device at a time showed that the NMOS does both (8 um NMOS: 13.18 and 7.41 mV; 8 um PMOS: 11.50 and 10.02 mV). Kept: the NMOS at 4 um and the PMOS at 12 um, 11.80 and 9.97 mV; 16 um gave no more (`signoff sim ... column_1v2 --corner ss_cold` and `column_0v9 --corner ff_hot --at vdd_low=0.8 --at conv_period=5e-7`, 2026-12-26, 07:45 to 08:30 UTC) |
