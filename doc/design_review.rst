@@ -141,7 +141,7 @@ The landed first cut was read again block by block with some of its benches reru
      - The model bench listed the whole column as a cell, which hid the layouts under it, so every deck that includes the column simulated the comparator and the line switches on their schematics while the documents called those figures extracted.
      - serious
      - The model bench lists the column's leaf blocks and adds the column's own netlist itself. ``tests/test_signoff_cells.py`` fails where a listed cell without a layout contains a drawn one, with the configuration of commit f768ff2 as its known-bad case. Own row ``dout_at_logic_1v2`` on the latest ``dout`` in the 1.2 V mode at every corner. Every target that simulates the column builds the layouts first.
-     - CI run on commit aa4e88a: the notes of every whole-column bench name only the undrawn blocks as simulated from the SPICE netlist. ``dout_at_logic_1v2``: 1.48 ns at ss_cold and 0.93 to 1.28 ns at the other corners, within the 1.5 ns that the logic's constraints leave at the column. The configuration test and its known-bad case pass.
+     - CI run on commit aa2c3ad: the notes of every whole-column bench name only the undrawn blocks as simulated from the SPICE netlist. ``dout_at_logic_1v2``: 1.48 ns at ss_cold and 0.93 to 1.28 ns at the other corners, within the 1.5 ns that the logic's constraints leave at the column. The configuration test and its known-bad case pass.
    * - 22
      - No device of an undrawn block had junction areas, so they would switch and leak without junctions while the extracted blocks carry theirs.
      - serious
@@ -151,17 +151,17 @@ The landed first cut was read again block by block with some of its benches reru
      - The offset rows rest on 30 samples, whose sigma lies within about ±25 % of the true one.
      - minor
      - ``make offset-samples`` runs the extracted comparator with 200 fixed-seed samples at every corner, outside CI.
-     - Run of 2026-12-26 from about 04:07 to 04:42 UTC: 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV at fs_hot on ``vdd``, the worst corners, against 2.69 and 2.27 mV from the 30 samples of the CI runs on commits 8d93cbf and aa4e88a. One sample of 1000 stopped at ss_cold (comparator note).
+     - Run of 2026-12-26 from about 04:07 to 04:42 UTC: 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV at fs_hot on ``vdd``, the worst corners, against 2.69 and 2.27 mV from the 30 samples of the CI runs on commits 8d93cbf and aa2c3ad. One sample of 1000 stopped at ss_cold (comparator note).
    * - 24
      - Nothing said where the energy per conversion goes.
      - minor
      - ``column_energy`` meters each block's supply in its own copy of the column, which ``tests/test_energy_deck.py`` keeps equal to ``cells/column.spice``.
-     - CI run on commit aa4e88a: 3.42 pJ, of which 1.32 pJ in the row drivers with the plates, 1.01 pJ in the drawn DAC, 0.97 pJ in the comparator and 0.12 pJ in the switches' shifter; the VDDL and VMID pins draw under 0.001 pJ (datasheet, section Energy). The CI run on commit 37b9179, with the DAC on its schematic, gave 2.92 pJ with 0.50 pJ in the DAC.
+     - CI run on commit aa2c3ad: 3.42 pJ, of which 1.32 pJ in the row drivers with the plates, 1.01 pJ in the drawn DAC, 0.97 pJ in the comparator and 0.12 pJ in the switches' shifter; the VDDL and VMID pins draw under 0.001 pJ (datasheet, section Energy). The CI run on commit 37b9179, with the DAC on its schematic, gave 2.92 pJ with 0.50 pJ in the DAC.
    * - 25
      - The error budget of the drawn line let each error take its whole share and left the CL–REF coupling out, which leaves under 10 mV of margin at sf_cold in the 0.9 V mode.
      - serious
      - Own rows on the smallest margin at every corner, at least 10 mV in the 0.9 V mode and 11 mV in the 1.2 V mode, and a feedthrough bench held to 0.5 mV. The drawn array showed a cell's unit 1.5 % above the DAC's, from TopMetal1 over each unit's plate border, which took the 0.9 V margin to 6.78 mV. The drawn DAC's units carry the same border, and the row ``unit_ratio`` holds a cell's unit within 0.15 % of the mean DAC unit.
-     - CI run on commit aa4e88a, with the array and the DAC drawn and extracted: smallest margins 11.80 mV at ss_cold in the 1.2 V mode and 11.68 mV at sf_cold in the 0.9 V mode; ``feedthrough_0v85`` 0.024 mV at worst; ``unit_ratio`` 0.14 % at ff_hot.
+     - CI run on commit aa2c3ad, with the array and the DAC drawn and extracted: smallest margins 11.80 mV at ss_cold in the 1.2 V mode and 11.68 mV at sf_cold in the 0.9 V mode; ``feedthrough_0v85`` 0.024 mV at worst; ``unit_ratio`` 0.14 % at ff_hot.
    * - 26
      - In a tiled macro REF of one column runs beside CL of the next, which moves this column's REF by 3.7 to 5.2 mV at count 0.
      - serious (for the macro)
@@ -171,9 +171,9 @@ The landed first cut was read again block by block with some of its benches reru
      - With REF's stand-ins in the cells, the model bench would have missed half of REF and counted the CL–REF coupling once.
      - serious
      - The model bench measures the array's share of both lines, the coupling in each block deck, solves the two coupled lines and prints ``line_cap_mismatch_pct``.
-     - Row ``model_step`` in the CI run on commit aa4e88a: 0.66 to 0.75 %, C_CL − C_REF within 0.023 % (row ``line_balance``), coupling 11.9 to 12.1 fF with the DAC drawn.
+     - Row ``model_step`` in the CI run on commit aa2c3ad: 0.66 to 0.75 %, C_CL − C_REF within 0.023 % (row ``line_balance``), coupling 11.9 to 12.1 fF with the DAC drawn.
    * - 28
      - The rule script measured only the first two drawn blocks; a plate gap at the 0.21 um minimum passes the kit's deck but breaks the wide-metal space.
      - serious
      - ``layout/rules.py --blocks`` measures the array, the DAC, the comparator and the line switches in the sign-off, every cell of the array carries its own ties, and the pitch is 5.04 um. The planted fault ``array_plate_gap`` sets the gap to 0.21 um in the cross-section that the array and the DAC share.
-     - The kit's DRC passed the patched array (``signoff run signoff/array.toml --only drc`` on a patched copy) and the script found 46 places on Metal5. CI run on commit aa4e88a: no LU.b or wide-metal error on the array, the DAC, the comparator and the switches. The fault on the shared cross-section gave 46 places in the array and 49 in the DAC on a patched copy.
+     - The kit's DRC passed the patched array (``signoff run signoff/array.toml --only drc`` on a patched copy) and the script found 46 places on Metal5. CI run on commit aa2c3ad: no LU.b or wide-metal error on the array, the DAC, the comparator and the switches. The fault on the shared cross-section was caught with 95 places, 46 in the array and 49 in the DAC.

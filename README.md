@@ -19,7 +19,7 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-The figures come from the CI run `bash .ci/run` on a clean clone of commit aa4e88a on 2026-12-26 (37 minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The array of sixteen cells, the DAC, the comparator and the line switches are drawn, and every whole-column bench and the model bench simulate them extracted. The run's notes name only the undrawn blocks (row drivers, write driver, header and the shared level shifter), the bitcell of the benches that use it alone and the kit's buffers as simulated from the SPICE netlist. All five configurations end in SIGNOFF PASS.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit aa2c3ad on 2026-12-26 (38 minutes on 8 cores, at most four sign-off runs at once, exit 0; the run on commit aa4e88a before it gave every figure the same), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The array of sixteen cells, the DAC, the comparator and the line switches are drawn, and every whole-column bench and the model bench simulate them extracted. The run's notes name only the undrawn blocks (row drivers, write driver, header and the shared level shifter), the bitcell of the benches that use it alone and the kit's buffers as simulated from the SPICE netlist. All five configurations end in SIGNOFF PASS.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|

@@ -44,34 +44,34 @@ The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supp
 
 We also tried `set xtrtol=7`, which undoes ngspice's cut of `trtol` from 7 to 1 for circuits with XSPICE devices. It ran `column_1v2` at tt in 275 s instead of 405 s with the same decision margin within 0.03 mV, but other runs then stopped with d_cosim "time reversal" errors, so it is not used. A SAR clock made inside Icarus, which could stop without a second source, was tried only together with `xtrtol=7` and gave the same errors in `column_1v2` and `wake`.
 
-The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit aa4e88a (2026-12-26, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 2233 s, of which the sign-off of `signoff/column.toml` took 2078 s for its rows and 101 s for its faults.
+The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit aa2c3ad (2026-12-26, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 2287 s, of which the sign-off of `signoff/column.toml` took 2131 s for its rows and 95 s for its faults.
 
 | Bench | Runs | Time of each run (s) | Sum (s) |
 |---|---|---|---|
-| column_1v2 | five corners | 395.3 to 407.0 | 2004.2 |
-| column_0v9 | five corners and the 0.8 V stretch run at tt | 415.4 to 447.4 | 2568.3 |
-| column_cases | tt | 338.2 | 338.2 |
-| column_energy | tt | 187.0 | 187.0 |
-| sleep | ff_hot | 157.1 | 157.1 |
-| wake | five corners | 127.4 to 134.8 | 655.9 |
-| cl_step | five corners | 85.3 to 98.9 | 461.6 |
-| cl_step | five mismatch samples at tt | 96.6 to 101.7 | 497.3 |
-| feedthrough | five corners | 18.5 to 23.2 | 104.1 |
-| comp_offset | 30 samples at each of five corners | 4.5 to 6.1 | 798.1 |
-| comp_delay | ss_cold | 5.8 | 5.8 |
-| model | five corners | 18.8 to 19.5 | 96.5 |
-| sar_flow | once, two cores | 90.4 (wall) | about 181 (CPU) |
-| write | five corners | 12.0 to 13.8 | 64.5 |
+| column_1v2 | five corners | 407.3 to 452.3 | 2176.3 |
+| column_0v9 | five corners and the 0.8 V stretch run at tt | 412.8 to 464.8 | 2630.9 |
+| column_cases | tt | 345.8 | 345.8 |
+| column_energy | tt | 204.2 | 204.2 |
+| sleep | ff_hot | 168.8 | 168.8 |
+| wake | five corners | 123.7 to 136.8 | 642.5 |
+| cl_step | five corners | 80.2 to 94.1 | 435.1 |
+| cl_step | five mismatch samples at tt | 96.0 to 104.9 | 505.0 |
+| feedthrough | five corners | 17.4 to 23.2 | 103.6 |
+| comp_offset | 30 samples at each of five corners | 4.5 to 6.4 | 786.6 |
+| comp_delay | ss_cold | 6.0 | 6.0 |
+| model | five corners | 16.5 to 20.7 | 93.6 |
+| sar_flow | once, two cores | 88.2 (wall) | about 176 (CPU) |
+| write | five corners | 12.6 to 15.0 | 66.8 |
 | reset_settle, layout_rules, sar_logic | | under 1 each | 1.8 |
-| the five planted faults of `signoff/column.toml` | write at five corners, model at five corners, the logic bench, the rule script twice | | 101 (check time) |
-| `signoff/comparator.toml` | comp_delay, comp_offset and comp_noise, extracted | 2.7 to 10.5 | 61.3 |
-| `signoff/array.toml` | array_plate, extracted | 2.1 to 4.7 | 10.7 |
-| `signoff/cap_dac.toml` | dac_ratio, extracted | 3.9 | 3.9 |
-| `signoff/line_switches.toml` | reset_settle, extracted | 0.3 to 0.9 | 1.7 |
+| the four planted faults of `signoff/column.toml` | write at five corners, model at five corners, the logic bench, the rule script | | 95 (check time) |
+| `signoff/comparator.toml` | comp_delay, comp_offset and comp_noise, extracted | 2.1 to 10.3 | 53.1 |
+| `signoff/array.toml` | array_plate, extracted | 2.4 to 4.7 | 11.5 |
+| `signoff/cap_dac.toml` | dac_ratio, extracted, and its planted fault | 4.3 | 4.3, and 8 (check time) |
+| `signoff/line_switches.toml` | reset_settle, extracted | 0.2 to 0.6 | 1.2 |
 
-The runs of `signoff/column.toml` add up to about 8220 s with the flow's second core and the fault reruns, or 137 CPU-minutes, against the budget of 150, and the longest whole-column run, the 0.8 V stretch run, takes 447.4 s against 480. The other four configurations add about 1.3 CPU-minutes. A machine with two cores runs two at a time, so the sign-off takes a little over an hour there. This has not been run on such a machine.
+The runs of `signoff/column.toml` add up to about 8440 s with the flow's second core and the fault reruns, or 141 CPU-minutes, against the budget of 150, and the longest whole-column run, the 0.8 V stretch run, takes 464.8 s against 480. The other four configurations add about 1.3 CPU-minutes. A machine with two cores runs two at a time, so the sign-off takes a little over an hour there. This has not been run on such a machine.
 
-Against the CI run on commit 8d93cbf, the whole-column runs take 5 to 10 % longer, with the drawn array and DAC extracted into them, and `cl_step` about 40 % longer. The budget of 150 CPU-minutes leaves 13 for what comes next.
+The CI run on commit aa4e88a, with the same netlists and GDS, gave every figure the same and took 395.3 to 447.4 s a whole-column run and about 137 CPU-minutes for the column; nothing else ran beside either run. Against the CI run on commit 8d93cbf, the whole-column runs take 5 to 15 % longer, with the drawn array and DAC extracted into them, and `cl_step` about 30 % longer. Both whole-column limits now hold with little to spare: 15 s under the 480 s of one run and 9 CPU-minutes under the 150 of the sign-off.
 
 The CI run of commit c203bdb, with the same netlists and benches, gave the same margins, offsets, steps, delays, energy and sleep current, but took 412.5 to 452.6 s a whole-column run and 135 CPU-minutes in all. We ran no simulation beside it and have not traced the difference. The CI run of commit c3c1c31, with about 50 idle SAR cycles simulated after each whole-column program, took 429 to 495 s a whole-column run, four of them over 480 s. Ending each run six cycles after its program fixed that. The CI run of commit 27ee42d, with the comparator on its schematic and no model or flow bench, took 116.7 CPU-minutes.
 

@@ -39,7 +39,7 @@ The DAC has its own `dac_shifter`. The shared cell leaves its slow edge to the w
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit aa4e88a (2026-12-26), with the array, the DAC, the comparator and the line switches extracted. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit aa2c3ad (2026-12-26), with the array, the DAC, the comparator and the line switches extracted. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
 
 | Corner | 1.2 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) | 0.9 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) |
 |---|---|---|---|---|---|---|

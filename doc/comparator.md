@@ -70,7 +70,7 @@ Offsets come from `signoff sim signoff/column.toml comp_offset -j 6` on the sche
 | sf_cold | 1.70 | 1.82 |
 | fs_hot | 2.20 | 2.53 |
 
-Both modes meet the specification's 3 mV at every corner. The figures of attempt 6 were lower (1.67 to 2.28 mV), but they were read through the hysteresis described below and are not comparable. Each `comp_offset` sample takes about 5 CPU-s (two comparators a deck). In the sign-off the column simulates the extracted comparator, so its offset rows there hold the extracted figures. In the CI runs on commits 8d93cbf and aa4e88a they read 2.06 to 2.69 mV at 0.85 V (fs_hot the worst, 2.27 mV at tt) and 1.64 to 2.27 mV on `vdd`, the same in both, since the comparator and its bench did not change between them. The extracted netlist numbers its devices in another order, so each sample draws other mismatch than on the schematic, and the two sets are not sample-for-sample comparable.
+Both modes meet the specification's 3 mV at every corner. The figures of attempt 6 were lower (1.67 to 2.28 mV), but they were read through the hysteresis described below and are not comparable. Each `comp_offset` sample takes about 5 CPU-s (two comparators a deck). In the sign-off the column simulates the extracted comparator, so its offset rows there hold the extracted figures. In the CI runs on commits 8d93cbf and aa2c3ad they read 2.06 to 2.69 mV at 0.85 V (fs_hot the worst, 2.27 mV at tt) and 1.64 to 2.27 mV on `vdd`, the same in both, since the comparator and its bench did not change between them. The extracted netlist numbers its devices in another order, so each sample draws other mismatch than on the schematic, and the two sets are not sample-for-sample comparable.
 
 ### 200 samples
 
@@ -84,7 +84,7 @@ A sigma from 30 samples lies within about ±25 % of the true one in 95 % of draw
 | sf_cold | 1.66 | 0.08 | 1.72 | -0.03 | 200 |
 | fs_hot | 2.18 | 0.10 | 2.23 | -0.08 | 200 |
 
-fs_hot is the worst corner in both modes, at 2.18 and 2.23 mV, under the 2.3 mV of the offset budget and the specification's 3 mV. The 30 samples of the CI run on commit aa4e88a read 2.69 and 2.27 mV at fs_hot, 23 % and 2 % above these, inside the ±25 %. Sample 38 at ss_cold stopped at 3.56 ns with "timestep too small" on the bench's `vddlow`, the failure recorded among the design failures below, so that corner has 199 values and the run as a whole did not pass. Its sigma is taken over the 199. The 1000 samples took about 85 CPU-minutes.
+fs_hot is the worst corner in both modes, at 2.18 and 2.23 mV, under the 2.3 mV of the offset budget and the specification's 3 mV. The 30 samples of the CI run on commit aa2c3ad read 2.69 and 2.27 mV at fs_hot, 23 % and 2 % above these, inside the ±25 %. Sample 38 at ss_cold stopped at 3.56 ns with "timestep too small" on the bench's `vddlow`, the failure recorded among the design failures below, so that corner has 199 values and the run as a whole did not pass. Its sigma is taken over the 199. The 1000 samples took about 85 CPU-minutes.
 
 The wider output latch, NOR and direct pull-down of attempt 7 sit on VDDL and leak in sleep. The settled sleep current at ff_hot rose from 29.4 nA to 39.1 nA (VDDL pin from 8.0 nA to 17.4 nA), still inside the 150 nA of the specification and the project's 50 nA stretch row.
 

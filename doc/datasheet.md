@@ -2,7 +2,7 @@
 
 siamaccolumn is a binary compute-in-memory column for IHP SG13G2. It stores sixteen binary weights and returns how many rows have both weight and activation at 1, as a count from 0 to 16, every count exact. Each of the sixteen 9T1C cells drives the bottom plate of a 20 fF MIM unit on the compute line (CL). A 4-bit binary-weighted DAC with a half unit on the same line and a dynamic comparator against a replica line (REF) resolve the 17 levels in five decisions, under the SAR logic. The column converts at 25 MS/s from a 1.2 V column supply and at 5 MS/s from 0.9 V, while the logic stays on a 1.2 V rail. Between inferences the read-out rail is switched off and the weights are kept.
 
-Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit aa4e88a (2026-12-26), in which `signoff run signoff/column.toml` simulated the drawn array, DAC, comparator and line switches extracted and the row drivers, write driver and header on their schematics (transistors, with the PDK's ngspice models). "Drawn blocks extracted" below means exactly that.
+Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit aa2c3ad (2026-12-26), in which `signoff run signoff/column.toml` simulated the drawn array, DAC, comparator and line switches extracted and the row drivers, write driver and header on their schematics (transistors, with the PDK's ngspice models). "Drawn blocks extracted" below means exactly that.
 
 ## Pins
 
@@ -104,7 +104,7 @@ In the CI run on commit 37b9179, with the DAC on its schematic and its plate dri
 
 ![Comparator offset](datasheet_offset.png)
 
-The step and offset plots come from the cl_step and comp_offset runs of that CI run. The delay plot comes from a sweep of the input difference that `make datasheet-plots` runs on its own (`signoff sim signoff/column.toml comp_delay --corner tt,ss_cold --at vdiff=...`, comparator extracted), run on 2026-12-26 at 09:31 UTC on the tree of commit aa4e88a. At ss_cold, 1.08 V, the delay grows from 1.21 ns at 30 mV to 2.20 ns at 0.1 mV, and at 0.85 V from 2.24 ns to 3.84 ns, still inside the 4 ns of the specification. Below about 2 mV at 1.08 V it exceeds the 1.5 ns that the specification sets at 5 mV and the 1.65 ns that the logic's constraints budget for `dout`. In the 1.2 V mode the smallest input at a decision is the margin above, 11.8 mV or more, where the delay at ss_cold is about 1.3 ns (1.32 ns at 10 mV), and the latest `dout` in the whole-column runs came 1.48 ns after the comparator clock at ss_cold (column note). The plots are written by `doc/plots.py`.
+The step and offset plots come from the cl_step and comp_offset runs of that CI run. The delay plot comes from a sweep of the input difference that `make datasheet-plots` runs on its own (`signoff sim signoff/column.toml comp_delay --corner tt,ss_cold --at vdiff=...`, comparator extracted), run on 2026-12-26 at 10:33 UTC on the tree of commit aa2c3ad. At ss_cold, 1.08 V, the delay grows from 1.21 ns at 30 mV to 2.20 ns at 0.1 mV, and at 0.85 V from 2.24 ns to 3.84 ns, still inside the 4 ns of the specification. Below about 2 mV at 1.08 V it exceeds the 1.5 ns that the specification sets at 5 mV and the 1.65 ns that the logic's constraints budget for `dout`. In the 1.2 V mode the smallest input at a decision is the margin above, 11.8 mV or more, where the delay at ss_cold is about 1.3 ns (1.32 ns at 10 mV), and the latest `dout` in the whole-column runs came 1.48 ns after the comparator clock at ss_cold (column note). The plots are written by `doc/plots.py`.
 
 ## Area
 

@@ -61,7 +61,7 @@ The bench also prints every parameter it used (in fF, ns and V), the difference 
 
 ### Results
 
-From the CI run on commit aa4e88a (2026-12-26), with the array, the DAC, the comparator and the line switches extracted in every block deck and in the whole column.
+From the CI run on commit aa2c3ad (2026-12-26), with the array, the DAC, the comparator and the line switches extracted in every block deck and in the whole column.
 
 | Corner | step_error_pct | mean-step error (%) | model step (mV) | transistor step, min to max (mV) | UNIT_CAP (fF) | DAC unit (fF) | CL_CAP (fF) | C_CL − C_REF (%) | coupling (fF) | DELAY (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
