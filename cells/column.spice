@@ -38,8 +38,4 @@ xwrite wdata wen bl blb vddr vss write_driver
 xdac dac3 dac2 dac1 dac0 dach cl ref vddr vss cap_dac
 xswitch rst cl ref vmid vddr vddc vss line_switches
 xcomp cl ref cclk pd dout vddr vddl vss comparator
-
-* undrawn links from the DAC to the line switches and the comparator, about 20 um of TopMetal1 each
-clink_cl cl vss 2f
-clink_ref ref vss 2f
 .ends column

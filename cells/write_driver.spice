@@ -1,6 +1,8 @@
 * write_driver: tri-state bit-line drivers on vddr
 * Junctions as drawn: each end of a device a contacted diffusion 0.34 um long (ad = W x 0.34 um, pd = 2 (W + 0.34 um)),
 * except pb, nb, pc and nc, which the stacked pair shares as one diffusion 0.18 um long (Gat.b) with no contact, half to each
+* The layout draws that shared diffusion 0.38 um long and contacted, since the kit's PCell contacts both ends
+* of every device. Those four junctions are thus larger in the extracted netlist than here.
 .subckt write_driver wdata wen bl blb vddr vss
 
 * shifters

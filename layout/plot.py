@@ -11,6 +11,10 @@ PICTURES = {
     "doc/array_layout.png": (["array"], None, 200, 900),
     "doc/cap_dac_layout.png": (["cap_dac"], None, 200, 900),
     "doc/compute_line.png": (["array", "cap_dac"], None, 200, 1400),
+    "doc/row_driver_layout.png": (["row_driver"], None, 900, 320),
+    "doc/write_driver_layout.png": (["write_driver"], None, 700, 780),
+    "doc/power_header_layout.png": (["power_header"], None, 300, 1000),
+    "doc/column_layout.png": (["column"], None, 360, 1300),
 }
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (14, 0), (6, 0), (19, 0), (29, 0), (49, 0), (50, 0),
          (66, 0), (67, 0), (36, 0), (126, 0)}

@@ -34,3 +34,9 @@ SWEEP_JOBS ?= 5
 
 column-0v8: cosim layout
 	$(SIGNOFF) sim sweeps/column_0v8.toml column_0v9 -j $(SWEEP_JOBS) --out build/sweeps/column_0v8
+
+# Energy of a conversion split by block, at tt (one whole-column run of the metered copy, about 4 CPU-minutes)
+.PHONY: energy-split
+
+energy-split: cosim layout
+	$(SIGNOFF) sim sweeps/energy_split.toml energy_split --corner tt -j 1 --out build/sweeps/energy_split

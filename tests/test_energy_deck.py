@@ -1,4 +1,4 @@
-# The energy deck meters each block's supply in its own copy of the column
+# The split energy deck meters each block's supply in its own copy of the column
 import re
 from pathlib import Path
 
@@ -38,13 +38,13 @@ def unmetered(lines):
 
 def test_the_copy_is_the_column():
     column, _ = unmetered(column_body((ROOT / "cells/column.spice").read_text()))
-    copy, nets = unmetered(column_body((ROOT / "benches/column_energy.sp").read_text()))
+    copy, nets = unmetered(column_body((ROOT / "benches/energy_split.sp").read_text()))
     assert copy == column
     assert set(nets.values()) == {"vddr", "vddc"} and len(nets) == 6
 
 
 def test_a_changed_instance_is_seen():
-    deck = (ROOT / "benches/column_energy.sp").read_text().replace("\n+ bl blb cl ref vddc_cells vss array", "\n+ bl blb ref cl vddc_cells vss array")
+    deck = (ROOT / "benches/energy_split.sp").read_text().replace("\n+ bl blb cl ref vddc_cells vss array", "\n+ bl blb ref cl vddc_cells vss array")
     column, _ = unmetered(column_body((ROOT / "cells/column.spice").read_text()))
     copy, _ = unmetered(column_body(deck))
     assert copy != column

@@ -60,9 +60,9 @@ With k active products and DAC code c, CL − REF = (k − c − ½)·Cu·VDDR/C
 | Smallest decision margin, 0.8 V | five corners | 9.97 mV (ff_hot) | `make column-0v8` on 2026-12-26 at 09:21 UTC (column note), drawn blocks extracted |
 | Step per count | VDDR 0.85 V, five corners | 22.99 to 23.66 mV | cl_step, drawn blocks extracted |
 | Step per count, model | VDDR 0.85 V, five corners | within 0.66 to 0.75 % of the transistors | model bench, drawn blocks extracted |
-| Row-line feedthrough onto CL − REF | all weights 0, VDDR 0.85 V, five corners | 0.024 mV at worst |
+| Row-line feedthrough onto CL − REF | all weights 0, VDDR 0.85 V, five corners | 0.024 mV at worst | feedthrough, drawn blocks extracted |
 | DAC unit against a cell's unit | five corners | within 0.14 % (ff_hot), 0.085 % at the other corners | model bench, drawn blocks extracted |
-| C_CL − C_REF | five corners | within 0.023 % | model bench, drawn blocks extracted | feedthrough, drawn blocks extracted |
+| C_CL − C_REF | five corners | within 0.023 % | model bench, drawn blocks extracted |
 | Energy per conversion | 1.2 V, tt, 25 C, all ones, logic excluded | 3.42 pJ | column_energy, drawn blocks extracted |
 | Wake-up, power-down release to the first correct count | 1.2 V mode, five corners, from a short sleep and from a collapsed read-out rail | 55 ns | wake, drawn blocks extracted |
 | Sleep current, settled | ff, 1.32 V, 70 C, weights kept, VDDR settled at 5.6 mV | 36.0 nA (VDDC 18.3, VDDL 14.5, VMID 3.2 nA) | sleep, drawn blocks extracted |
