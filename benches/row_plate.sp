@@ -1,7 +1,8 @@
-* row_plate: one cell's plate lifted onto CL by the drawn row driver, 1.2 V mode
+* row_plate: one cell's plate lifted onto CL and dropped again by the drawn row driver, 1.2 V mode
 
-* The array holds a 1 in row 0 and 0 in the others. Row 0's activation rises at 1 ns from a kit
-* buffer on VDDL, and the row driver shifts it onto VDDR. CL and REF sit at VMID through one source.
+* The array holds a 1 in row 0 and 0 in the others. Row 0's activation rises at 1 ns and falls
+* at 11.1 ns, from a kit buffer on VDDL, and the row driver shifts it onto VDDR. CL and REF sit
+* at VMID through one source.
 
 * bench supplies
 vlogic vddl 0 {vdd_logic}
@@ -37,25 +38,34 @@ xhigh idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
 .ic v(xhigh.xcell14.q)=0 v(xhigh.xcell14.qb)={vdd}
 .ic v(xhigh.xcell15.q)=0 v(xhigh.xcell15.qb)={vdd}
 
-.tran 2p 8n 0 2p
+.tran 2p 20n 0 2p
 
 .control
 run
-* Settled is the first time after which the node stays within 1 % of VDDR, to one 2 ps step.
+* Settled is the first time after which the node stays within 1 % of its final level, to one
+* 2 ps step. The rise is judged before the input starts to fall at 11.1 ns.
 let logic = v(vddl)[0]
 let half = logic/2
 let supply = v(vddr)[0]
 let band = 0.01*supply
 meas tran act_mid when v(act)=$&half rise=1
+meas tran act_fall when v(act)=$&half fall=1
+let rising = time lt 11e-9
+let falling = time gt act_fall
 
-let outside = abs(v(a0) - supply) gt band
+let outside = (abs(v(a0) - supply) gt band) * rising
 let row_last = vecmax(time*outside)
 let row_settle_ns = (row_last - act_mid)*1e9
 echo "row_settle_ns = $&row_settle_ns"
 
-let outside = abs(v(xhigh.xcell0.plate) - supply) gt band
+let outside = (abs(v(xhigh.xcell0.plate) - supply) gt band) * rising
 let plate_last = vecmax(time*outside)
 let plate_settle_ns = (plate_last - act_mid)*1e9
 echo "plate_settle_ns = $&plate_settle_ns"
+
+let outside = (abs(v(a0)) gt band) * falling
+let release_last = vecmax(time*outside)
+let row_release_ns = (release_last - act_fall)*1e9
+echo "row_release_ns = $&row_release_ns"
 .endc
 .end

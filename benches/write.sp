@@ -1,4 +1,4 @@
-Write test of the bitcell through the write and row drivers, 1.2 V and 0.9 V modes
+Write test of the far cell of the drawn array through the write and row drivers, 1.2 V and 0.9 V modes
 
 * 1v2 copy on vdd with 5 ns word-line pulses, 0v9 copy on vdd_low with 20 ns pulses
 
@@ -31,34 +31,15 @@ xbword_1v2 wl_in_1v2 word_src_1v2 vddl 0 sg13g2_buf_2
 xhead_1v2 pd_1v2 sleep_1v2 vddc_1v2 vddr_1v2 0 power_header
 xrow_1v2 act_1v2 sleep_1v2 a_1v2 vddr_1v2 0 row_driver
 xwrite_1v2 wdata_1v2 wen_1v2 bl_1v2 blb_1v2 vddr_1v2 0 write_driver
-xcut_1v2 wl_in_1v2 bl_1v2 blb_1v2 a_1v2 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
+xarray_1v2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_in_1v2
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 a_1v2
++ bl_1v2 blb_1v2 cl_1v2 ref_1v2 vddc_1v2 0 array
 
 * compute line: reset switch and the rest of the line (DAC, REF side, comparator)
 rline_1v2 mid_1v2 cl_1v2 1k
 cline_1v2 cl_1v2 0 400f
 rref_1v2 mid_1v2 ref_1v2 1k
 cref_1v2 ref_1v2 0 400f
-
-* bit-line wiring of sixteen rows
-cbl_1v2 bl_1v2 0 20f
-cblb_1v2 blb_1v2 0 20f
-
-* other rows, word lines held low
-xcell1_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell2_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell3_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell4_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell5_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell6_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell7_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell8_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell9_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell10_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell11_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell12_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell13_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell14_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
-xcell15_1v2 0 bl_1v2 blb_1v2 0 cl_1v2 ref_1v2 vddc_1v2 0 bitcell
 
 * 0v9 copy stimulus
 vpd_0v9 pd_src_0v9 0 0
@@ -80,104 +61,86 @@ xbword_0v9 wl_in_0v9 word_src_0v9 vddl 0 sg13g2_buf_2
 xhead_0v9 pd_0v9 sleep_0v9 vddc_0v9 vddr_0v9 0 power_header
 xrow_0v9 act_0v9 sleep_0v9 a_0v9 vddr_0v9 0 row_driver
 xwrite_0v9 wdata_0v9 wen_0v9 bl_0v9 blb_0v9 vddr_0v9 0 write_driver
-xcut_0v9 wl_in_0v9 bl_0v9 blb_0v9 a_0v9 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
+xarray_0v9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_in_0v9
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 a_0v9
++ bl_0v9 blb_0v9 cl_0v9 ref_0v9 vddc_0v9 0 array
 
 rline_0v9 mid_0v9 cl_0v9 1k
 cline_0v9 cl_0v9 0 400f
 rref_0v9 mid_0v9 ref_0v9 1k
 cref_0v9 ref_0v9 0 400f
 
-* bit-line wiring of sixteen rows
-cbl_0v9 bl_0v9 0 20f
-cblb_0v9 blb_0v9 0 20f
-
-xcell1_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell2_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell3_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell4_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell5_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell6_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell7_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell8_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell9_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell10_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell11_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell12_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell13_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell14_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-xcell15_0v9 0 bl_0v9 blb_0v9 0 cl_0v9 ref_0v9 vddc_0v9 0 bitcell
-
 * starting weights
-* The cell under test starts at 0, and the others alternate (odd rows hold 1) so that
-* both bit lines see stores of either state.
-.ic v(xcut_1v2.q)=0 v(xcut_1v2.qb)={vdd}
-.ic v(xcut_0v9.q)=0 v(xcut_0v9.qb)={vdd_low}
-.ic v(xcell1_1v2.q)={vdd} v(xcell1_1v2.qb)=0 v(xcell2_1v2.q)=0 v(xcell2_1v2.qb)={vdd}
-.ic v(xcell3_1v2.q)={vdd} v(xcell3_1v2.qb)=0 v(xcell4_1v2.q)=0 v(xcell4_1v2.qb)={vdd}
-.ic v(xcell5_1v2.q)={vdd} v(xcell5_1v2.qb)=0 v(xcell6_1v2.q)=0 v(xcell6_1v2.qb)={vdd}
-.ic v(xcell7_1v2.q)={vdd} v(xcell7_1v2.qb)=0 v(xcell8_1v2.q)=0 v(xcell8_1v2.qb)={vdd}
-.ic v(xcell9_1v2.q)={vdd} v(xcell9_1v2.qb)=0 v(xcell10_1v2.q)=0 v(xcell10_1v2.qb)={vdd}
-.ic v(xcell11_1v2.q)={vdd} v(xcell11_1v2.qb)=0 v(xcell12_1v2.q)=0 v(xcell12_1v2.qb)={vdd}
-.ic v(xcell13_1v2.q)={vdd} v(xcell13_1v2.qb)=0 v(xcell14_1v2.q)=0 v(xcell14_1v2.qb)={vdd}
-.ic v(xcell15_1v2.q)={vdd} v(xcell15_1v2.qb)=0
-.ic v(xcell1_0v9.q)={vdd_low} v(xcell1_0v9.qb)=0 v(xcell2_0v9.q)=0 v(xcell2_0v9.qb)={vdd_low}
-.ic v(xcell3_0v9.q)={vdd_low} v(xcell3_0v9.qb)=0 v(xcell4_0v9.q)=0 v(xcell4_0v9.qb)={vdd_low}
-.ic v(xcell5_0v9.q)={vdd_low} v(xcell5_0v9.qb)=0 v(xcell6_0v9.q)=0 v(xcell6_0v9.qb)={vdd_low}
-.ic v(xcell7_0v9.q)={vdd_low} v(xcell7_0v9.qb)=0 v(xcell8_0v9.q)=0 v(xcell8_0v9.qb)={vdd_low}
-.ic v(xcell9_0v9.q)={vdd_low} v(xcell9_0v9.qb)=0 v(xcell10_0v9.q)=0 v(xcell10_0v9.qb)={vdd_low}
-.ic v(xcell11_0v9.q)={vdd_low} v(xcell11_0v9.qb)=0 v(xcell12_0v9.q)=0 v(xcell12_0v9.qb)={vdd_low}
-.ic v(xcell13_0v9.q)={vdd_low} v(xcell13_0v9.qb)=0 v(xcell14_0v9.q)=0 v(xcell14_0v9.qb)={vdd_low}
-.ic v(xcell15_0v9.q)={vdd_low} v(xcell15_0v9.qb)=0
+* The cell under test, row 15, the farthest from the write driver, starts at 0. The others
+* alternate (row 0 holds 1) so that both bit lines see stores of either state.
+.ic v(xarray_1v2.xcell15.q)=0 v(xarray_1v2.xcell15.qb)={vdd}
+.ic v(xarray_0v9.xcell15.q)=0 v(xarray_0v9.xcell15.qb)={vdd_low}
+.ic v(xarray_1v2.xcell0.q)={vdd} v(xarray_1v2.xcell0.qb)=0 v(xarray_1v2.xcell1.q)=0 v(xarray_1v2.xcell1.qb)={vdd}
+.ic v(xarray_1v2.xcell2.q)={vdd} v(xarray_1v2.xcell2.qb)=0 v(xarray_1v2.xcell3.q)=0 v(xarray_1v2.xcell3.qb)={vdd}
+.ic v(xarray_1v2.xcell4.q)={vdd} v(xarray_1v2.xcell4.qb)=0 v(xarray_1v2.xcell5.q)=0 v(xarray_1v2.xcell5.qb)={vdd}
+.ic v(xarray_1v2.xcell6.q)={vdd} v(xarray_1v2.xcell6.qb)=0 v(xarray_1v2.xcell7.q)=0 v(xarray_1v2.xcell7.qb)={vdd}
+.ic v(xarray_1v2.xcell8.q)={vdd} v(xarray_1v2.xcell8.qb)=0 v(xarray_1v2.xcell9.q)=0 v(xarray_1v2.xcell9.qb)={vdd}
+.ic v(xarray_1v2.xcell10.q)={vdd} v(xarray_1v2.xcell10.qb)=0 v(xarray_1v2.xcell11.q)=0 v(xarray_1v2.xcell11.qb)={vdd}
+.ic v(xarray_1v2.xcell12.q)={vdd} v(xarray_1v2.xcell12.qb)=0 v(xarray_1v2.xcell13.q)=0 v(xarray_1v2.xcell13.qb)={vdd}
+.ic v(xarray_1v2.xcell14.q)={vdd} v(xarray_1v2.xcell14.qb)=0
+.ic v(xarray_0v9.xcell0.q)={vdd_low} v(xarray_0v9.xcell0.qb)=0 v(xarray_0v9.xcell1.q)=0 v(xarray_0v9.xcell1.qb)={vdd_low}
+.ic v(xarray_0v9.xcell2.q)={vdd_low} v(xarray_0v9.xcell2.qb)=0 v(xarray_0v9.xcell3.q)=0 v(xarray_0v9.xcell3.qb)={vdd_low}
+.ic v(xarray_0v9.xcell4.q)={vdd_low} v(xarray_0v9.xcell4.qb)=0 v(xarray_0v9.xcell5.q)=0 v(xarray_0v9.xcell5.qb)={vdd_low}
+.ic v(xarray_0v9.xcell6.q)={vdd_low} v(xarray_0v9.xcell6.qb)=0 v(xarray_0v9.xcell7.q)=0 v(xarray_0v9.xcell7.qb)={vdd_low}
+.ic v(xarray_0v9.xcell8.q)={vdd_low} v(xarray_0v9.xcell8.qb)=0 v(xarray_0v9.xcell9.q)=0 v(xarray_0v9.xcell9.qb)={vdd_low}
+.ic v(xarray_0v9.xcell10.q)={vdd_low} v(xarray_0v9.xcell10.qb)=0 v(xarray_0v9.xcell11.q)=0 v(xarray_0v9.xcell11.qb)={vdd_low}
+.ic v(xarray_0v9.xcell12.q)={vdd_low} v(xarray_0v9.xcell12.qb)=0 v(xarray_0v9.xcell13.q)=0 v(xarray_0v9.xcell13.qb)={vdd_low}
+.ic v(xarray_0v9.xcell14.q)={vdd_low} v(xarray_0v9.xcell14.qb)=0
 
 .tran 10p {tstop} 0 50p
 
 * written cell at the end of each word-line pulse, signed so that a full write reads +vddc
-.meas tran end_1v2_1 find par('v(xcut_1v2.q) - v(xcut_1v2.qb)') at=15n
-.meas tran end_1v2_2 find par('v(xcut_1v2.qb) - v(xcut_1v2.q)') at=25n
-.meas tran end_1v2_3 find par('v(xcut_1v2.q) - v(xcut_1v2.qb)') at=35n
-.meas tran end_0v9_1 find par('v(xcut_0v9.q) - v(xcut_0v9.qb)') at=30n
-.meas tran end_0v9_2 find par('v(xcut_0v9.qb) - v(xcut_0v9.q)') at=70n
-.meas tran end_0v9_3 find par('v(xcut_0v9.q) - v(xcut_0v9.qb)') at=110n
+.meas tran end_1v2_1 find par('v(xarray_1v2.xcell15.q) - v(xarray_1v2.xcell15.qb)') at=15n
+.meas tran end_1v2_2 find par('v(xarray_1v2.xcell15.qb) - v(xarray_1v2.xcell15.q)') at=25n
+.meas tran end_1v2_3 find par('v(xarray_1v2.xcell15.q) - v(xarray_1v2.xcell15.qb)') at=35n
+.meas tran end_0v9_1 find par('v(xarray_0v9.xcell15.q) - v(xarray_0v9.xcell15.qb)') at=30n
+.meas tran end_0v9_2 find par('v(xarray_0v9.xcell15.qb) - v(xarray_0v9.xcell15.q)') at=70n
+.meas tran end_0v9_3 find par('v(xarray_0v9.xcell15.q) - v(xarray_0v9.xcell15.qb)') at=110n
 
 * written cell after its word line has closed
-.meas tran kept_1v2_1 find par('v(xcut_1v2.q) - v(xcut_1v2.qb)') at=18n
-.meas tran kept_1v2_2 find par('v(xcut_1v2.qb) - v(xcut_1v2.q)') at=28n
-.meas tran kept_1v2_3 find par('v(xcut_1v2.q) - v(xcut_1v2.qb)') at=38n
-.meas tran kept_0v9_1 find par('v(xcut_0v9.q) - v(xcut_0v9.qb)') at=33n
-.meas tran kept_0v9_2 find par('v(xcut_0v9.qb) - v(xcut_0v9.q)') at=73n
-.meas tran kept_0v9_3 find par('v(xcut_0v9.q) - v(xcut_0v9.qb)') at=113n
+.meas tran kept_1v2_1 find par('v(xarray_1v2.xcell15.q) - v(xarray_1v2.xcell15.qb)') at=18n
+.meas tran kept_1v2_2 find par('v(xarray_1v2.xcell15.qb) - v(xarray_1v2.xcell15.q)') at=28n
+.meas tran kept_1v2_3 find par('v(xarray_1v2.xcell15.q) - v(xarray_1v2.xcell15.qb)') at=38n
+.meas tran kept_0v9_1 find par('v(xarray_0v9.xcell15.q) - v(xarray_0v9.xcell15.qb)') at=33n
+.meas tran kept_0v9_2 find par('v(xarray_0v9.xcell15.qb) - v(xarray_0v9.xcell15.q)') at=73n
+.meas tran kept_0v9_3 find par('v(xarray_0v9.xcell15.q) - v(xarray_0v9.xcell15.qb)') at=113n
 
 * other rows at the end, signed by the weight each started with
-.meas tran row_1v2_1 find par('v(xcell1_1v2.q) - v(xcell1_1v2.qb)') at={tstop}
-.meas tran row_1v2_2 find par('v(xcell2_1v2.qb) - v(xcell2_1v2.q)') at={tstop}
-.meas tran row_1v2_3 find par('v(xcell3_1v2.q) - v(xcell3_1v2.qb)') at={tstop}
-.meas tran row_1v2_4 find par('v(xcell4_1v2.qb) - v(xcell4_1v2.q)') at={tstop}
-.meas tran row_1v2_5 find par('v(xcell5_1v2.q) - v(xcell5_1v2.qb)') at={tstop}
-.meas tran row_1v2_6 find par('v(xcell6_1v2.qb) - v(xcell6_1v2.q)') at={tstop}
-.meas tran row_1v2_7 find par('v(xcell7_1v2.q) - v(xcell7_1v2.qb)') at={tstop}
-.meas tran row_1v2_8 find par('v(xcell8_1v2.qb) - v(xcell8_1v2.q)') at={tstop}
-.meas tran row_1v2_9 find par('v(xcell9_1v2.q) - v(xcell9_1v2.qb)') at={tstop}
-.meas tran row_1v2_10 find par('v(xcell10_1v2.qb) - v(xcell10_1v2.q)') at={tstop}
-.meas tran row_1v2_11 find par('v(xcell11_1v2.q) - v(xcell11_1v2.qb)') at={tstop}
-.meas tran row_1v2_12 find par('v(xcell12_1v2.qb) - v(xcell12_1v2.q)') at={tstop}
-.meas tran row_1v2_13 find par('v(xcell13_1v2.q) - v(xcell13_1v2.qb)') at={tstop}
-.meas tran row_1v2_14 find par('v(xcell14_1v2.qb) - v(xcell14_1v2.q)') at={tstop}
-.meas tran row_1v2_15 find par('v(xcell15_1v2.q) - v(xcell15_1v2.qb)') at={tstop}
-.meas tran row_0v9_1 find par('v(xcell1_0v9.q) - v(xcell1_0v9.qb)') at={tstop}
-.meas tran row_0v9_2 find par('v(xcell2_0v9.qb) - v(xcell2_0v9.q)') at={tstop}
-.meas tran row_0v9_3 find par('v(xcell3_0v9.q) - v(xcell3_0v9.qb)') at={tstop}
-.meas tran row_0v9_4 find par('v(xcell4_0v9.qb) - v(xcell4_0v9.q)') at={tstop}
-.meas tran row_0v9_5 find par('v(xcell5_0v9.q) - v(xcell5_0v9.qb)') at={tstop}
-.meas tran row_0v9_6 find par('v(xcell6_0v9.qb) - v(xcell6_0v9.q)') at={tstop}
-.meas tran row_0v9_7 find par('v(xcell7_0v9.q) - v(xcell7_0v9.qb)') at={tstop}
-.meas tran row_0v9_8 find par('v(xcell8_0v9.qb) - v(xcell8_0v9.q)') at={tstop}
-.meas tran row_0v9_9 find par('v(xcell9_0v9.q) - v(xcell9_0v9.qb)') at={tstop}
-.meas tran row_0v9_10 find par('v(xcell10_0v9.qb) - v(xcell10_0v9.q)') at={tstop}
-.meas tran row_0v9_11 find par('v(xcell11_0v9.q) - v(xcell11_0v9.qb)') at={tstop}
-.meas tran row_0v9_12 find par('v(xcell12_0v9.qb) - v(xcell12_0v9.q)') at={tstop}
-.meas tran row_0v9_13 find par('v(xcell13_0v9.q) - v(xcell13_0v9.qb)') at={tstop}
-.meas tran row_0v9_14 find par('v(xcell14_0v9.qb) - v(xcell14_0v9.q)') at={tstop}
-.meas tran row_0v9_15 find par('v(xcell15_0v9.q) - v(xcell15_0v9.qb)') at={tstop}
+.meas tran row_1v2_1 find par('v(xarray_1v2.xcell0.q) - v(xarray_1v2.xcell0.qb)') at={tstop}
+.meas tran row_1v2_2 find par('v(xarray_1v2.xcell1.qb) - v(xarray_1v2.xcell1.q)') at={tstop}
+.meas tran row_1v2_3 find par('v(xarray_1v2.xcell2.q) - v(xarray_1v2.xcell2.qb)') at={tstop}
+.meas tran row_1v2_4 find par('v(xarray_1v2.xcell3.qb) - v(xarray_1v2.xcell3.q)') at={tstop}
+.meas tran row_1v2_5 find par('v(xarray_1v2.xcell4.q) - v(xarray_1v2.xcell4.qb)') at={tstop}
+.meas tran row_1v2_6 find par('v(xarray_1v2.xcell5.qb) - v(xarray_1v2.xcell5.q)') at={tstop}
+.meas tran row_1v2_7 find par('v(xarray_1v2.xcell6.q) - v(xarray_1v2.xcell6.qb)') at={tstop}
+.meas tran row_1v2_8 find par('v(xarray_1v2.xcell7.qb) - v(xarray_1v2.xcell7.q)') at={tstop}
+.meas tran row_1v2_9 find par('v(xarray_1v2.xcell8.q) - v(xarray_1v2.xcell8.qb)') at={tstop}
+.meas tran row_1v2_10 find par('v(xarray_1v2.xcell9.qb) - v(xarray_1v2.xcell9.q)') at={tstop}
+.meas tran row_1v2_11 find par('v(xarray_1v2.xcell10.q) - v(xarray_1v2.xcell10.qb)') at={tstop}
+.meas tran row_1v2_12 find par('v(xarray_1v2.xcell11.qb) - v(xarray_1v2.xcell11.q)') at={tstop}
+.meas tran row_1v2_13 find par('v(xarray_1v2.xcell12.q) - v(xarray_1v2.xcell12.qb)') at={tstop}
+.meas tran row_1v2_14 find par('v(xarray_1v2.xcell13.qb) - v(xarray_1v2.xcell13.q)') at={tstop}
+.meas tran row_1v2_15 find par('v(xarray_1v2.xcell14.q) - v(xarray_1v2.xcell14.qb)') at={tstop}
+.meas tran row_0v9_1 find par('v(xarray_0v9.xcell0.q) - v(xarray_0v9.xcell0.qb)') at={tstop}
+.meas tran row_0v9_2 find par('v(xarray_0v9.xcell1.qb) - v(xarray_0v9.xcell1.q)') at={tstop}
+.meas tran row_0v9_3 find par('v(xarray_0v9.xcell2.q) - v(xarray_0v9.xcell2.qb)') at={tstop}
+.meas tran row_0v9_4 find par('v(xarray_0v9.xcell3.qb) - v(xarray_0v9.xcell3.q)') at={tstop}
+.meas tran row_0v9_5 find par('v(xarray_0v9.xcell4.q) - v(xarray_0v9.xcell4.qb)') at={tstop}
+.meas tran row_0v9_6 find par('v(xarray_0v9.xcell5.qb) - v(xarray_0v9.xcell5.q)') at={tstop}
+.meas tran row_0v9_7 find par('v(xarray_0v9.xcell6.q) - v(xarray_0v9.xcell6.qb)') at={tstop}
+.meas tran row_0v9_8 find par('v(xarray_0v9.xcell7.qb) - v(xarray_0v9.xcell7.q)') at={tstop}
+.meas tran row_0v9_9 find par('v(xarray_0v9.xcell8.q) - v(xarray_0v9.xcell8.qb)') at={tstop}
+.meas tran row_0v9_10 find par('v(xarray_0v9.xcell9.qb) - v(xarray_0v9.xcell9.q)') at={tstop}
+.meas tran row_0v9_11 find par('v(xarray_0v9.xcell10.q) - v(xarray_0v9.xcell10.qb)') at={tstop}
+.meas tran row_0v9_12 find par('v(xarray_0v9.xcell11.qb) - v(xarray_0v9.xcell11.q)') at={tstop}
+.meas tran row_0v9_13 find par('v(xarray_0v9.xcell12.q) - v(xarray_0v9.xcell12.qb)') at={tstop}
+.meas tran row_0v9_14 find par('v(xarray_0v9.xcell13.qb) - v(xarray_0v9.xcell13.q)') at={tstop}
+.meas tran row_0v9_15 find par('v(xarray_0v9.xcell14.q) - v(xarray_0v9.xcell14.qb)') at={tstop}
 
 * figures
 * An error is a write that did not hold after its word line closed, or another row that

@@ -73,11 +73,4 @@ xarray idle idle idle idle idle idle idle idle idle idle idle idle idle idle idl
 * smallest signed q - qb of the far cell as its word line starts to close
 .meas tran far_margin_v param='min(end_1, end_0)'
 
-* word-line midpoint to the far cell's flip, the slower of both writes
-.meas tran word_1 when v(wl15)='vdd_logic/2' rise=1
-.meas tran word_0 when v(wl15)='vdd_logic/2' rise=2
-.meas tran flip_1 when v(xarray.xcell15.q)=v(xarray.xcell15.qb) cross=1
-.meas tran flip_0 when v(xarray.xcell15.q)=v(xarray.xcell15.qb) cross=2
-.meas tran far_flip_ns param='max(flip_1 - word_1, flip_0 - word_0)*1e9'
-
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, with no simulation. A second reading of the plan against the specification added two cases (R1, R2). Every case that held is listed here with the change it caused and the test or run that covers it. Every result below is from the schematic (transistors with estimated wire loads), from the full sign-off run ``signoff run signoff/column.toml -j 8`` of 2026-12-25, except where an entry names a ``signoff sim`` run of one bench at one corner. Cases 21 to 24 come from a review of the second landing, and 25 to 28 from a review of the plan for the drawn compute line; their entries name their own runs.
+The plan was reviewed before any design work by reading and hand calculation, with no simulation. A second reading of the plan against the specification added two cases (R1, R2). Every case that held is listed here with the change it caused and the test or run that covers it. Every result below is from the schematic (transistors with estimated wire loads), from the full sign-off run ``signoff run signoff/column.toml -j 8`` of 2026-12-25, except where an entry names a ``signoff sim`` run of one bench at one corner. Cases 21 to 24 come from a review of the second landing, 25 to 28 from a review of the plan for the drawn compute line, and 29, 30, 33, 34 and 36 from the review of the third landing and of the plan for the column drawn whole; their entries name their own runs. Findings 31, 32, 35 and 37 of that review belong to the read-out at the line's pitch and to the tile, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,18 @@ The landed first cut was read again block by block with some of its benches reru
      - serious
      - ``layout/rules.py --blocks`` measures the array, the DAC, the comparator and the line switches in the sign-off, every cell of the array carries its own ties, and the pitch is 5.04 um. The planted fault ``array_plate_gap`` sets the gap to 0.21 um in the cross-section that the array and the DAC share.
      - The kit's DRC passed the patched array (``signoff run signoff/array.toml --only drc`` on a patched copy) and the script found 46 places on Metal5. CI run on commit aa2c3ad: no LU.b or wide-metal error on the array, the DAC, the comparator and the switches. The fault on the shared cross-section was caught with 95 places, 46 in the array and 49 in the DAC.
+   * - 29
+     - ``make crossings``, ``make column-mismatch`` and ``make model-records`` had not run since the array and the DAC were drawn.
+     - minor
+     - All three rerun on the drawn column, the whole-column mismatch with ten samples.
+     - ``make crossings`` on 2026-12-26 from 14:15 to 14:22 UTC on the working tree of commit bf6df7f, every block extracted: every limit of the sweep met, smallest step 22.78 mV at ff_hot_low_column (crossings note). ``make model-records`` from 14:22 to 14:25 UTC: 0 count errors in 10200 conversions in each mode (model note). ``make column-mismatch``, ten samples at tt: column note, section Mismatch in the whole column.
+   * - 34
+     - ``row_clamp_gate`` and ``write_driver_polarity`` patched only the schematics, so on drawn blocks the fault copies would have simulated the unchanged layout.
+     - serious
+     - Each fault patches the netlist and the layout script together, rebuilds with ``make layout`` and is listed in the drawn block's own configuration, against that block's short row. The header gains a fault of its own, drawn and netlisted with two fingers.
+     - ``signoff run`` of ``signoff/row_driver.toml``, ``signoff/write_driver.toml`` and ``signoff/power_header.toml`` on 2026-12-26, 14:00 to 14:20 UTC: ``row_clamp_gate`` caught by ``row_settle`` (6.83 ns against 2 ns), ``write_driver_polarity`` by ``far_write`` (2 writes wrong), ``header_fingers`` by ``header_settle`` (14.05 ns against 10 ns). LVS matched each patched copy, since both views agree.
+   * - 36
+     - ``line_balance`` was measured on the leaf blocks only, so the links between them were not in C_CL − C_REF.
+     - minor
+     - ``benches/line_balance.sp`` steps CL and REF of the whole extracted column, each with the other held, through sources on the column's inner nets.
+     - ``signoff sim signoff/column.toml line_balance --corner tt`` on 2026-12-26 at about 14:03 UTC: C_CL 726.14 fF, C_REF 726.47 fF, 0.045 % against 0.5 %.

@@ -18,20 +18,18 @@ OUTPUT = "build/gds/row_driver.gds"
 ROW_N = 650
 PLACEMENT = [
     # name, kind, w, l, x, mirrored
-    ("mpi", "pmos", 300, 130, -15510, False),
-    ("mpo2", "pmos", 1200, 130, -13970, False),
-    ("mp1", "pmos", 300, 250, -12950, False),
-    ("mp2", "pmos", 300, 250, -11290, False),
+    ("mpi", "pmos", 1200, 130, -15510, False),
+    ("mp1", "pmos", 600, 250, -12950, False),
+    ("mp2", "pmos", 600, 250, -11290, False),
     ("mpo1", "pmos", 1200, 130, -10150, False),
-    ("mno1", "nmos", 600, 130, -8720, False),
-    ("mno2", "nmos", 600, 130, -7180, False),
+    ("mno1", "nmos", 1200, 130, -8720, False),
     ("mn2", "nmos", 1200, 130, -5640, False),
     ("mn1", "nmos", 1200, 130, -4100, False),
     ("mni", "nmos", 500, 130, -3080, False),
     ("mca", "nmos", 300, 130, -200, True),
 ]
-GATE_GROUPS = [("mpo2", "mp1"), ("mp2", "mpo1", "mno1"), ("mn1", "mni")]
-RISERS = {"mpi", "mp1", "mno1", "mno2", "mn2", "mni", "mca"}
+GATE_GROUPS = [("mp2", "mpo1", "mno1"), ("mn1", "mni")]
+RISERS = {"mpi", "mp1", "mno1", "mn2", "mni", "mca"}
 
 # Lengths in nm
 LEFT = -15820
@@ -41,9 +39,10 @@ WELL_RIGHT = -9030
 # Metal3 tracks
 # The column's word line crosses the cell on Metal3 at y = 270, so nothing on Metal3 or its vias
 # lies below 625. The top track keeps one Metal3 space from the next row's word line.
-TRACKS = {"inb": 1305, "act": 1805, "a": 2305, "vss": 2805, "vddr": 3305, "actb": 3805, "n1": 4305, "n2": 4805}
+TRACKS = {"inb": 1305, "act": 1805, "a": 2305, "vss": 2805, "vddr": 3305, "n1": 4305, "n2": 4805}
 SLEEP_Y = 805
 TIE_Y = 2500
+SUPPLY_TIE_X = -13820
 
 # Vertical lines on Metal4, each 0.5 um wide
 LINES = {"vddr": -11470, "vss": -3190, "sleep": -1390}
@@ -67,7 +66,7 @@ for group in GATE_GROUPS:
 
 # Ties, above the row on a stub of their own net
 ground = tap("p", pins["mn2"]["s"][0], TIE_Y, 780, 480)
-supply = tap("n", pins["mpo2"]["s"][0], TIE_Y, 780, 480)
+supply = tap("n", SUPPLY_TIE_X, TIE_Y, 780, 480)
 # The well spans the full height, so that stepped rows continue it across their edges.
 box(NWELL, LEFT, 0, WELL_RIGHT, HEIGHT)
 
@@ -75,19 +74,18 @@ box(NWELL, LEFT, 0, WELL_RIGHT, HEIGHT)
 # The clamp is mirrored, so its pin "s" is the one at the row line's end of the cell.
 nets = {
     "inb": [pins["mpi"]["d"], pins["mn2"]["g"], pins["mni"]["d"]],
-    "actb": [pins["mpo2"]["d"], pins["mno2"]["d"]],
     "a": [pins["mpo1"]["d"], pins["mno1"]["d"], pins["mca"]["s"]],
-    "vss": [pins[name]["s"] for name in ("mno1", "mno2", "mn2", "mn1", "mni")] + [pins["mca"]["d"]],
-    "vddr": [pins[name]["s"] for name in ("mpi", "mpo2", "mp1", "mp2", "mpo1")],
+    "vss": [pins[name]["s"] for name in ("mno1", "mn2", "mn1", "mni")] + [pins["mca"]["d"]],
+    "vddr": [pins[name]["s"] for name in ("mpi", "mp1", "mp2", "mpo1")] + [supply],
     "act": [pins["mpi"]["g"], pins["mni"]["g"]],
     "n1": [pins["mp1"]["d"], pins["mno1"]["g"], pins["mn1"]["d"]],
-    "n2": [pins["mp1"]["g"], pins["mp2"]["d"], pins["mno2"]["g"], pins["mn2"]["d"]],
+    "n2": [pins["mp1"]["g"], pins["mp2"]["d"], pins["mn2"]["d"]],
 }
 spans = {"a": (-PAD,), "act": (LEFT + PAD,)}
 for net, net_pins in nets.items():
     track_y = TRACKS[net]
     for x, y in net_pins:
-        box(METAL2, x - PAD, y - PAD, x + PAD, track_y + PAD)
+        box(METAL2, x - PAD, min(y, track_y) - PAD, x + PAD, max(y, track_y) + PAD)
         via(VIA2, x, track_y)
     xs = [x for x, _ in net_pins] + list(spans.get(net, ()))
     box(METAL3, min(xs) - PAD, track_y - PAD, max(xs) + PAD, track_y + PAD)

@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CROSSINGS_OUT ?= build/crossings
+SWEEP_JOBS ?= 5
 
 .PHONY: crossings
 
@@ -11,11 +12,13 @@ crossings: layout
 	git diff --stat cells/comparator.spice
 	$(SIGNOFF) sim sweeps/crossings.toml comp_delay -j 2 --out $(CROSSINGS_OUT)/comparator
 
-# Whole column with mismatch at tt, two samples (about 16 CPU-minutes)
+# Whole column with mismatch at tt, ten samples (about 90 CPU-minutes)
 .PHONY: column-mismatch
 
+MISMATCH_SAMPLES ?= 10
+
 column-mismatch: cosim layout
-	$(SIGNOFF) sim sweeps/mismatch.toml column_1v2 --samples 2 -j 2 --out build/sweeps/mismatch
+	$(SIGNOFF) sim sweeps/mismatch.toml column_1v2 --samples $(MISMATCH_SAMPLES) -j $(SWEEP_JOBS) --out build/sweeps/mismatch
 
 # Comparator offset with 200 fixed-seed samples a corner, extracted, both modes (about 85 CPU-minutes)
 # The sign-off's 30 samples give a sigma within about 25 % of the true one.
@@ -28,7 +31,6 @@ offset-samples: layout
 	$(SIGNOFF) sim signoff/column.toml comp_offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) -j 4 --out build/sweeps/offset
 
 # The 0.8 V mode at 2 MS/s at every corner (five whole-column runs, about 35 CPU-minutes)
-SWEEP_JOBS ?= 5
 
 .PHONY: column-0v8
 

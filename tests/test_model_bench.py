@@ -135,6 +135,14 @@ def test_store_names_follow_the_drawn_array():
     assert run.store_names(deck, schematic) == deck
 
 
+def test_store_names_follow_the_drawn_column():
+    deck = [".ic v(xcol.xarray.xcell3.q)={vddr} v(xcol.xarray.xcell3.qb)=0"]
+    column = ".subckt column act0\nX7 xarray_xcell3_q xarray_xcell3_qb vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    assert run.store_names(deck, column)[0] == ".ic v(xcol.xarray_xcell3_q)={vddr} v(xcol.xarray_xcell3_qb)=0"
+    assert run.drawn_column(column)
+    assert not run.drawn_column(".subckt array wl0\n.ends\n")
+
+
 @pytest.mark.parametrize("cell, dac", [(20.3e-15, 20.0e-15), (20.0e-15, 20.3e-15)])
 def test_unit_ratio_error_known_answer(cell, dac):
     parameters = {"UNIT_CAP": cell, "DAC_BIT3_CAP": 8 * dac, "DAC_BIT2_CAP": 4 * dac,

@@ -5,6 +5,17 @@ alogic_in [clk dout] [seqd_clk seqd_dout] logic_in
 .model logic_in adc_bridge in_low={0.3*vdd_logic} in_high={0.7*vdd_logic}
 + rise_delay=10p fall_delay=10p
 
+* Clock marker
+* d_cosim runs the logic only on accepted steps. A step that passes a clock event by more than
+* its delay is cut back by d_cosim, and a shorter retry can land behind the logic's time, which
+* d_cosim reports as a time reversal. A breakpoint 5 ps after every clock event keeps each step
+* short of that.
+.model clock_mark d_buffer rise_delay=5p fall_delay=5p
+.model mark_bridge dac_bridge out_low=0 out_high=1 t_rise=0.1p t_fall=0.1p
+amark_clock seqd_clk seqm_clk clock_mark
+amark_bridge [seqm_clk] [mark_clk] mark_bridge
+rmark_clk mark_clk 0 1meg
+
 * Sequencer and sar_logic, model seq from the deck. Vector ports are listed MSB first.
 alogic [seqd_clk seqd_dout]
 + [seqd_act15 seqd_act14 seqd_act13 seqd_act12 seqd_act11 seqd_act10 seqd_act9 seqd_act8

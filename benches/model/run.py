@@ -156,24 +156,36 @@ def spiceinit(folder):
 
 
 def store_names(lines, netlist):
-    """Store nodes as the netlist names them: Magic's flat netlist of the drawn array has xcellN_q."""
-    if not re.search(r"\bxcell\d+_q\b", netlist):
-        return lines
-    return [re.sub(r"\.(xcell\d+)\.(qb?)\)", r".\1_\2)", line) for line in lines]
+    """Store nodes as the netlist names them.
+
+    Magic's flat netlist of the drawn array has xcellN_q, and that of the drawn column xarray_xcellN_q.
+    """
+    if re.search(r"\bxarray_xcell\d+_q\b", netlist):
+        return [re.sub(r"\.xarray\.(xcell\d+)\.(qb?)\)", r".xarray_\1_\2)", line) for line in lines]
+    if re.search(r"\bxcell\d+_q\b", netlist):
+        return [re.sub(r"\.(xcell\d+)\.(qb?)\)", r".\1_\2)", line) for line in lines]
+    return lines
+
+
+def drawn_column(netlist):
+    """True when the netlist holds the extracted column, which then stands in for cells/column.spice."""
+    return re.search(r"^\.subckt column\b", netlist, re.IGNORECASE | re.MULTILINE) is not None
 
 
 def simulate(folder, name, header, netlist):
     title, *body = (HERE / f"{name}.sp").read_text().splitlines()
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     deck = folder / f"{name}.sp"
-    body = store_names(body, Path(netlist).read_text())
-    # The netlist holds the leaf blocks as signed off, drawn ones extracted; the
-    # column's own wiring of them comes from the project.
+    text = Path(netlist).read_text()
+    body = store_names(body, text)
+    # The netlist holds the blocks as signed off, drawn ones extracted, and the whole column
+    # once it is drawn; until then the column's wiring of them comes from the project.
+    column = [] if drawn_column(text) else [f".include {COLUMN}"]
     deck.write_text("\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
-        f".include {COLUMN}",
+        *column,
         f".include {cells}",
         f".param vddr={VDDR}",
         *body,

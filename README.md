@@ -76,11 +76,21 @@ The project needs these tools on the machine:
 | Icarus Verilog 13 | the SAR logic inside the SPICE benches, its own testbench around the real-number model, and the model bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models, standard cells and the KLayout PCells |
 | KLayout with its Python module | the layout scripts and the project's rule script |
-| Magic and Netgen | extraction and LVS, run by `signoff` |
+| Magic and Netgen | extraction and LVS, run by `signoff`, and the column's LEF (`make layout`) |
 | OpenROAD-flow-scripts with OpenROAD and Yosys | place and route of the SAR logic on sg13g2_stdcell (`make sar-flow`) |
 | Python 3 with numpy, scipy, pytest and matplotlib | measurement scripts and their tests (`requirements.txt`) |
 
-`make` builds the co-simulation programs and the three layouts into `build/`. One conversion run of the whole column in the 1.2 V mode at the typical corner (SAR logic in Icarus, every analog block as transistors):
+`make` builds the co-simulation programs, the layouts of the drawn blocks and of the column, and the column's LEF into `build/`. An integrator places the one top cell `column` and takes these views of it:
+
+| View | File |
+|---|---|
+| layout | `build/gds/column.gds`, written by `layout/column.py` from the drawn blocks |
+| abstract | `build/lef/column.lef`, written by Magic's `lef write` from that GDS |
+| netlist | `cells/column.spice` with the block subcircuits in `cells/` |
+| model | `model/column_model.sv`, the real-number model (model note) |
+| datasheet | the datasheet note, with pins, modes, performance and area |
+
+One conversion run of the whole column in the 1.2 V mode at the typical corner (SAR logic in Icarus, every analog block as transistors):
 
 ```
 make convert
@@ -92,7 +102,7 @@ The tests (pytest for the Python measurement code and the rule script, the Icaru
 make test
 ```
 
-CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/array.toml`, `signoff/cap_dac.toml`, `signoff/comparator.toml`, `signoff/line_switches.toml`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note), `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note), `make column-0v8` (the 0.8 V mode at 2 MS/s at every corner, recorded in the column note), `make model-records` (the real-number model over many random columns with mismatch, recorded in the model note) and `make offset-samples` (the extracted comparator's offset with 200 samples a corner, recorded in the comparator note). Every target that simulates the column builds the layouts first. `make datasheet-plots` draws the datasheet's plots from a sign-off of the column.
+CI runs `make all`, `make test` and then `signoff run` on every configuration in `signoff/` (`signoff/column.toml`, `signoff/column_layout.toml`, and one for each drawn block: `array`, `cap_dac`, `comparator`, `line_switches`, `row_driver`, `write_driver`, `power_header`), and prints `signoff/pending`. Sweeps that CI does not run are make targets: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, recorded in the crossings note), `make column-mismatch` (the whole column with device mismatch at tt, recorded in the column note), `make column-0v8` (the 0.8 V mode at 2 MS/s at every corner, recorded in the column note), `make model-records` (the real-number model over many random columns with mismatch, recorded in the model note), `make energy-split` (the energy of a conversion split by block, on a metered copy of the column built from the drawn blocks) and `make offset-samples` (the extracted comparator's offset with 200 samples a corner, recorded in the comparator note). Every target that simulates the column builds the layouts first. `make datasheet-plots` draws the datasheet's plots from a sign-off of the column.
 
 ## Layout of the repository
 
@@ -104,7 +114,7 @@ CI runs `make all`, `make test` and then `signoff run` on every configuration in
 | `rtl/` | the SAR logic in SystemVerilog |
 | `model/` | the real-number model of the column in SystemVerilog |
 | `flow/` | the OpenROAD flow of the SAR logic: configuration, constraints and the script that runs it and reads its slack |
-| `layout/` | the klayout.db scripts of the array, the DAC, the comparator and the line switches with their shared PCell and tie drawing (`shapes.py`) and the cross-section that the array and the DAC share (`line_section.py`), the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
+| `layout/` | the klayout.db scripts of every block and of the column's top cell (`column.py`), with their shared PCell and tie drawing (`shapes.py`) and the cross-section that the array and the DAC share (`line_section.py`), the Magic script of the column's LEF, the rule script for LU.b and the wide-metal spacing, and the script that draws the layout pictures |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the Icarus testbench and reset test of the logic |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `sweeps/` | configurations of the sweeps that CI does not run |

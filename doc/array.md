@@ -1,6 +1,6 @@
 # Array side of the column
 
-The array holds the sixteen weights and drives their plates. Each row has one `bitcell` and one `row_driver`. The sixteen cells form one block, `array` (`cells/array.spice`), and share one pair of bit lines, driven by the `write_driver`, and the compute line (CL) with REF beside it. The stores sit on VDDC, which stays on in sleep. Everything that drives a line (row drivers, write driver) sits on VDDR, which the `power_header` switches off in sleep. The array is drawn and every whole-column bench simulates it extracted (layout note, section Array). The row drivers, the write driver and the header are first-cut schematics with estimated wire loads and no layout.
+The array holds the sixteen weights and drives their plates. Each row has one `bitcell` and one `row_driver`. The sixteen cells form one block, `array` (`cells/array.spice`), and share one pair of bit lines, driven by the `write_driver`, and the compute line (CL) with REF beside it. The stores sit on VDDC, which stays on in sleep. Everything that drives a line (row drivers, write driver) sits on VDDR, which the `power_header` switches off in sleep. Every block is drawn, and every whole-column bench simulates the extracted column (layout note, sections Array to Column).
 
 ## Blocks
 
@@ -27,9 +27,9 @@ The cell is a 6T store (q, qb) plus a plate driver of three devices and one unit
 
 The store is never read through its bit lines, so it needs no read margin and the usual pull-down to access ratio does not apply. The cell has no wire estimates, since the drawn array carries its wiring. Benches that use the bitcell on its own (write, level_shift) give the bit lines their 20 fF of wiring themselves.
 
-### Junctions of the undrawn blocks
+### Junctions in the schematics
 
-Every device of the undrawn blocks (row and write drivers, level shifter, header, and the DAC until it was drawn) carries its drain and source areas and perimeters as a drawn device would have them, and so does the bitcell's schematic, which the write and level-shift benches use on its own. In the column the drawn array's extracted areas take their place. Each end of a device is a contacted diffusion 0.34 um long, which gives ad = W x 0.34 um and pd = 2 (W + 0.34 um). Where two devices in series share a diffusion, each takes half of it: 0.38 um with a contact between the access device and the pull-down at q and qb and between the gate's NMOS and N2 at the plate, and 0.18 um (Gat.b) with no contact inside the write driver's stacks. The header is taken as one 30 um finger.
+Every device of the schematics carries its drain and source areas and perimeters as a drawn device would have them, as the blocks were netlisted before they were drawn. The benches that use a schematic on its own (level_shift, and any run with `--schematic`) see these, and the extracted netlists carry the drawn areas in their place. Each end of a device is a contacted diffusion 0.34 um long, which gives ad = W x 0.34 um and pd = 2 (W + 0.34 um). Where two devices in series share a diffusion, each takes half of it: 0.38 um with a contact between the access device and the pull-down at q and qb and between the gate's NMOS and N2 at the plate, and 0.18 um (Gat.b) with no contact inside the write driver's stacks. The header is taken as one 30 um finger, and the layout draws five of 6 um.
 
 The kit's MOS subcircuits already compute the single-device areas when ad and as are left at zero (0.34 um ends, their parameter z1), so the change moved only the shared nodes. A one-device check at tt gave the same 0.34 fF drain junction with the areas left out and with ad = W x 0.34 um written in. In the whole column this left the figures where they were: 2.78 pJ per all-ones conversion at tt against 2.78 pJ in the review's run with the same blocks extracted, and a smallest margin of 14.21 mV at ss_cold in the 1.2 V mode against 14.18 mV (`signoff sim` runs of `column_energy` at tt and `column_1v2` at ss_cold on the tree of commit e7e564e, 2026-12-26 at about 04:10 UTC).
 
@@ -37,7 +37,7 @@ A scratch deck (power_header, row_driver and one bitcell holding 1, CL at VMID t
 
 ### row_driver
 
-Ports `act sleep a vddr vss`. One shared level shifter moves `act` from VDDL onto VDDR and drives `a` (one plate of 20 fF plus wire). An NMOS clamp (0.3 / 0.13 um) pulls `a` to vss while `sleep` is high, because VDDR is off in sleep and the shifter stops driving.
+Ports `act sleep a vddr vss`. A cross-coupled shifter moves `act` from VDDL onto VDDR and one inverter drives `a` (one plate of 20 fF plus wire). It is the level shifter's circuit without the complementary output, with 1.2 um input PMOS, 0.6 / 0.25 um loads and a 1.2 um pull-down on `a`. The level shifter's sizes were kept until the row driver was drawn, whose latch nodes carry about 6 fF of wiring each. With them `a` fell to within 1 % of vss 2.18 ns after `act` at ss_cold on the extracted driver, against 1.17 ns on the schematic, and in the extracted column the lines' reset at the start of each conversion started from a larger bump of CL (layout note, section Problems met). The resized driver falls in 1.38 ns and rises in 1.22 ns. An NMOS clamp (0.3 / 0.13 um) pulls `a` to vss while `sleep` is high, because VDDR is off in sleep and the shifter stops driving.
 
 The word lines do not pass through the row driver. They gate only the NMOS access devices of stores on VDDC, which stays on, so the column takes `wl0` to `wl15` straight from the logic rail, and the logic holds them low through sleep. The first cut had a second shifter and clamp per row for the word line. It was removed to save 176 devices in every whole-column simulation (see the note on simulation time), and the write bench was rerun at every corner and at the crossing of VDDC 1.32 V with VDDL 1.08 V, where the word line is weakest against the store (results below).
 
@@ -53,7 +53,7 @@ Ports `pd sleep vddc vddr vss`. An always-on shifter on vddc turns `pd` (VDDL le
 
 A write opens one word line for one SAR cycle while the write driver holds `bl` at `wdata` and `blb` at its complement. The access device pulls the high side of the store down against the weak pull-up, and the store flips in well under a nanosecond. The other rows' word lines stay low, driven by the logic.
 
-The testbench `benches/write.sp` holds two copies of the path, each with a power_header (pd low), a row_driver, a write_driver and sixteen bitcells on one pair of bit lines. The 1v2 copy runs VDDC from `vdd` with 5 ns word-line pulses (the 200 MHz cycle), and the 0v9 copy runs VDDC from `vdd_low` with 20 ns pulses. Every input comes through an sg13g2_buf_2 on `vdd_logic`. The cell under test starts at 0 and is written 1, 0, 1 while the other fifteen start with alternating weights and keep their word lines low. Word lines come from kit buffers on `vdd_logic`, as in the column. The bench prints:
+The testbench `benches/write.sp` holds two copies of the path, each with a power_header (pd low), a row_driver, a write_driver and the drawn array of sixteen cells, all extracted. The cell under test is row 15, the farthest from the write driver. The 1v2 copy runs VDDC from `vdd` with 5 ns word-line pulses (the 200 MHz cycle), and the 0v9 copy runs VDDC from `vdd_low` with 20 ns pulses. Every input comes through an sg13g2_buf_2 on `vdd_logic`. The cell under test starts at 0 and is written 1, 0, 1 while the other fifteen start with alternating weights and keep their word lines low. Word lines come from kit buffers on `vdd_logic`, as in the column. The bench prints:
 
 | Figure | Meaning |
 |---|---|

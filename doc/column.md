@@ -25,7 +25,7 @@ CL − REF = (k − c − ½) · Cu · VDDR / C_CL
 
 where Cu is the unit of about 20 fF and C_CL is the whole capacitance of CL. REF carries the same total capacitance. Its 15.5 units in the DAC stay at VDDR through copies of the DAC drivers, and its sixteen stand-ins for the cell units stay at VSS, so a droop of VDDR moves both lines by the same amount. Each stand-in sits in its bitcell beside the cell's own unit, so REF runs beside CL through the whole array with the same length, neighbours and crossings. The two lines couple to each other by about 5 fF in the drawn array, which the difference sees twice, so the step is C_CL / (C_CL + C_m) of the formula above, about 0.7 % smaller. The first decision tests c = 15 and reads a count of 16 directly. The next four are a binary search with c equal to the trial count minus one.
 
-The DAC units are repeated cap_cmim instances (3.6 x 3.6 um, the half unit 3.6 x 1.765 um, since the kit's perimeter term does not halve) so each carries its own mismatch. Each bit reaches VDDR through its own `dac_shifter` (section Level shifter), and the plate drivers are sized for their drawn load, units, Metal4 line and neighbouring plates, so that each plate settles within 0.2 % about 1 ns after its bit at ss_cold. The array and the DAC are drawn and simulated extracted (layout note, sections Array and DAC), so the wiring of CL and REF comes from extraction, except the links from the DAC to the line switches and the comparator, 2 fF on each line in `cells/column.spice`, since the column's assembly is not drawn.
+The DAC units are repeated cap_cmim instances (3.6 x 3.6 um, the half unit 3.6 x 1.765 um, since the kit's perimeter term does not halve) so each carries its own mismatch. Each bit reaches VDDR through its own `dac_shifter` (section Level shifter), and the plate drivers are sized for their drawn load, units, Metal4 line and neighbouring plates, so that each plate settles within 0.2 % about 1 ns after its bit at ss_cold. The array and the DAC are drawn and simulated extracted (layout note, sections Array and DAC), and so is the column's top cell with the links from the DAC to the line switches and the comparator, so the wiring of CL and REF comes from extraction of the whole column.
 
 ## Line switches
 

@@ -108,22 +108,24 @@ The step and offset plots come from the cl_step and comp_offset runs of that CI 
 
 ## Area
 
-Area is reported, not specified. The array, the DAC, the comparator and the line switches are drawn, and their areas are measured. The rest is an estimate from the schematics.
+Area is reported, not specified. Every block is drawn, and the areas are the LVS figures of the sign-off runs of 2026-12-26 on commit bf6df7f (`signoff run` of `signoff/column_layout.toml` and of each block's configuration).
 
-| Part | Area (um²) | How |
-|---|---|---|
-| array, 16 cells of 9 devices and 2 MIM units, with its edge shields | 1138.6 | drawn, LVS figure `array.area_um2` of that CI run |
-| DAC, 70 devices under 32 MIM units and 2 dummies, with its edge shields | 1183.9 | drawn, LVS figure `cap_dac.area_um2` of that CI run |
-| comparator, 48 devices | 1981.1 | drawn, LVS figure `comparator.area_um2` of that CI run |
-| line switches and their shifter, 14 devices | 611.6 | drawn, LVS figure `line_switches.area_um2` of that CI run |
-| the other 213 devices (row and write drivers, header) | about 6,200, estimated | at the density of the first cut of the line switches, 29 um² a device with its wiring |
-| column | about 11,100, estimated | the sum of the rows above |
+| Part | Area (um²) |
+|---|---|
+| array, 16 cells of 9 devices and 2 MIM units, with its edge shields | 1138.6 |
+| DAC, 70 devices under 32 MIM units and 2 dummies, with its edge shields | 1183.9 |
+| comparator, 48 devices | 1981.1 |
+| line switches and their shifter, 14 devices | 611.6 |
+| row drivers, 16 of 9 devices | 1275.7 |
+| write driver, 28 devices | 220.0 |
+| header, its PMOS in five fingers, its shifter of 10 devices and 4 MIM units of 18 x 18 um | 1766.2 |
+| column, the drawn top cell (64.3 x 252.97 um) | 16266 |
 
-The device counts come from the schematics. The estimate for the undrawn blocks is rough, because the drivers are regular rows that draw denser than a block of mixed switches.
-
-The drawn compute line, the array with the DAC on top of it, is 14.12 um wide and 164.5 um long (2322.5 um²), and its shields take 4.28 um of that width. The row drivers would stand beside the array at the cells' 5.04 um pitch. As drawn, the comparator is 56.9 um wide, so it sets the column's pitch at about 57 um; columns at the line's 14.12 um pitch would need the comparator drawn tall and narrow, which has not been done.
+The blocks take half of the top cell's box. The rest is the bus band, the channels between the strip and its periphery, and the space that the 56.9 um wide comparator leaves beside the 14.12 um wide line. The compute line, the array with the DAC on top of it, is 14.12 um wide and 164.5 um long. Columns at the line's pitch need the comparator and the switches drawn in the line's width, which has not been done.
 
 ## Layout
+
+![The column](column_layout.png)
 
 ![The compute line: the array below and the DAC above](compute_line.png)
 
@@ -135,4 +137,4 @@ The drawn compute line, the array with the DAC on top of it, is 14.12 um wide an
 
 ![Line switches](line_switches.png)
 
-The array (14.12 x 80.64 um with its shields), the DAC (14.12 x 83.85 um), the comparator (56.9 x 34.8 um) and the line switches are drawn by short klayout.db scripts (layout note). The row and write drivers and the header are not drawn.
+The array (14.12 x 80.64 um with its shields), the DAC (14.12 x 83.85 um), the comparator (56.9 x 34.8 um) and the line switches the row and write drivers and the header are drawn by short klayout.db scripts, and the column's top cell places them and wires them with straight wires (layout note).

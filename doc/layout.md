@@ -219,13 +219,71 @@ The block is 14.12 x 83.845 um (15 rows of 5.04 um, the 3.205 um row of the half
 
 `signoff run signoff/cap_dac.toml` on 2026-12-26 at about 07:45 UTC ended in SIGNOFF PASS: no error in the kit's DRC deck, LVS matches, and `layout/rules.py` finds no LU.b error over 30 N+ areas and 5 ties and no wide-metal error over 68 wide lines. Its row `bit_weights` holds the worst of |Q − w·Q0| over bits 3, 2, 1 and the half unit, in percent of bit 0's charge Q0, to 2 % (0.7 mV of the 1.2 V mode's 34 mV step) at ss_cold. It read 0.30 %. With a 3.6 x 1.8 um half unit it read 1.18 %, almost all of it the half unit, 2.35 % above half a unit, because the kit's MIM model adds a perimeter term that a half-area unit does not halve, and its plate border under the line adds the rest.
 
-The extracted wiring couples CL to each bit's plate by 0.336 fF a unit (0.350 fF for bit 0, 0.290 fF for the half unit), against 0.334 fF for a cell's unit in the array. CL carries 17.78 fF of wiring in the DAC and REF 17.77 fF, with 4.45 fF between them. The model bench (model note) puts a cell's unit 0.085 % above the mean DAC unit at ss_cold. The DAC carries no wire estimate. What remains estimated are the links from the DAC to the line switches and the comparator, 2 fF on each line in `cells/column.spice`, since the column's assembly is not drawn.
-
-No DRC or LVS run covers the array and the DAC joined. The abutment was checked on the first cut by listing the shapes within 1.5 um of the shared edge in both blocks, and the edge has not changed since.
+The extracted wiring couples CL to each bit's plate by 0.336 fF a unit (0.350 fF for bit 0, 0.290 fF for the half unit), against 0.334 fF for a cell's unit in the array. CL carries 17.78 fF of wiring in the DAC and REF 17.77 fF, with 4.45 fF between them. The model bench (model note) puts a cell's unit 0.085 % above the mean DAC unit at ss_cold. The DAC carries no wire estimate. The links from the DAC to the line switches and the comparator are drawn in the column's top cell (section Column), which DRC and LVS check with the array and the DAC joined.
 
 ### Gradient along the column
 
 Extraction cannot show a process gradient, so it is estimated here. The centroid of the sixteen cell units sits 40.3 um above the array's bottom edge, and that of the DAC's units near 120 um, about 80 um apart. A linear gradient of 1 %/mm in the MIM's capacitance per area makes a cell's unit 0.08 % smaller than a DAC unit, which moves the threshold next to count k by k times that, 0.012 of a step at count 15, or 0.29 mV at 0.85 V. REF's stand-ins and replicas sit beside CL's units in every row, so a gradient moves both lines alike and leaves C_CL and C_REF balanced. Within the DAC the centroids of bits 3, 2 and 1 coincide, and bit 0 and the half unit sit half a row either side of them, which a 1 %/mm gradient turns into 0.0025 % of a unit.
+
+## Row driver
+
+The row driver of one row is drawn by `layout/row_driver.py`, 15.82 x 5.04 um, and the column steps it sixteen times at the cells' pitch, abutting the array's left edge. Its nine devices hang up from one row with seven Metal3 tracks above them. The column's word line crosses the cell on Metal3 at y = 0.27 um, so nothing on Metal3 or its vias lies below 0.625 um. The well spans the full height, so stepped rows continue it, and each row has its own substrate and well tie.
+
+![Row driver](row_driver_layout.png)
+
+| Port | Layer | Where |
+|---|---|---|
+| act | Metal3 | left edge, y = 1.805 um |
+| a | Metal3 | right edge, y = 2.305 um, on the array's row line |
+| vddr, vss, sleep | Metal4 | lines over the full height at x = -11.47, -3.19 and -1.39 um |
+
+The wire estimate of 3 fF on `a` is gone from `cells/row_driver.spice`. `signoff/row_driver.toml` runs `benches/row_plate.sp`, in which the drawn driver lifts one cell's plate of the drawn array onto CL. The row `row_settle` (act at the driver's input to `a` within 1 % of VDDR, at most 2 ns at ss_cold) read 1.219 ns, and the driver is 79.73 um² by LVS (`signoff run signoff/row_driver.toml --only drc,lvs,spec`, 2026-12-26, about 15:12 UTC). The row `row_release` judges the fall to within 1 % of vss the same way, also at most 2 ns, and read 1.380 ns (`signoff sim signoff/row_driver.toml row_plate --corner ss_cold`, 2026-12-26, about 15:30 UTC). The fall was added as a row once the first drawn driver was found too slow there (section Problems met).
+
+## Write driver
+
+The write driver is drawn by `layout/write_driver.py` under the array, 14.12 x 15.58 um, 220.0 um² by LVS. Three rows hang below the array's bottom edge: the tri-state drivers, then the shifter of `wdata`, then that of `wen`. Each shifter repeats the row driver's shifter. Each stacked pair is two PCells, the inner one mirrored, sharing one drain contact. The kit's PCell contacts both ends of a device, so the shared diffusion is 0.38 um long and contacted, where the schematic assumes 0.18 um without a contact, and the extracted netlist carries the drawn junctions.
+
+![Write driver](write_driver_layout.png)
+
+| Port | Layer | Where |
+|---|---|---|
+| bl, blb | Metal4 | top edge, at the array's bit lines (x = -4.55 and 1.23 um) |
+| vss | Metal4 | x = ±6.24 um, full height, under the array's spines |
+| vddr | Metal3 | right edge, y = -1.495 um |
+| wdata, wen | Metal3 | left edge, y = -8.735 and -13.775 um |
+
+No Metal4 or Via3 comes within 0.6 um of x = -1.4 um, where the column's `vddc` line passes down through the block. `signoff/write_driver.toml` runs `benches/write_far.sp`, which writes a 1 and then a 0 into row 15 of the drawn array, the cell farthest from the driver, through 20 ns word-line pulses with VDDR and VDDC at 0.85 V. The row `far_write` read 0 errors at sf_cold, with the far cell's q − qb at 0.85 V, the full supply, as its word line starts to close (`signoff run signoff/write_driver.toml`, 2026-12-26, about 14:20 UTC). The bit lines run on neighbouring Metal3 tracks in the driver row and couple by 1.27 fF.
+
+## Power header
+
+The header is drawn by `layout/power_header.py` right of the DAC, mirrored so that its rails face the strip across a 2 um channel, 22.3 x 79.2 um, 1766 um² by LVS. The header PMOS is five 6 x 0.35 um fingers beside its level shifter in one row of slots at the bottom, and the four 18 x 18 um decoupling units stand above them. Their bottom plates take `vss` from its line through Via4. Their top plates meet on a TopMetal1 strap, which drops to a second `vddr` line on the far side.
+
+![Power header](power_header_layout.png)
+
+| Port | Layer | Where, from the header's right edge |
+|---|---|---|
+| vddr | Metal4 | line 1 um wide at 0.5 um, full height |
+| vddc | Metal4 | line 1 um wide at 8 um, full height |
+| vss | Metal4 | line 1 um wide at 14 um, full height |
+| sleep, pd | Metal4 | legs 0.4 um wide at 2 and 17 um, from the bottom edge |
+
+`signoff/power_header.toml` runs `benches/header_wake.sp` with the drawn row drivers, write driver and DAC as the VDDR load. The row `header_settle` (VDDR within 1 % after `pd` falls, at most 10 ns at ss_cold) read 7.35 ns against 6.64 ns on the schematic (`signoff run signoff/power_header.toml`, 2026-12-26, about 14:01 UTC).
+
+## Column
+
+The column's top cell is `layout/column.py`. It places the drawn leaves from one table, abutted where their edges were made to meet, and draws a list of straight wires for the rest. `make layout` writes `build/gds/column.gds`, and Magic's `lef write` (`layout/column_lef.tcl`) writes `build/lef/column.lef` from it, with every top-level label a pin and the rest obstruction.
+
+![The column](column_layout.png)
+
+The strip is, from the bottom, the write driver, the array, the DAC, a band of Metal5 buses 8 um tall, the line switches (mirrored, so that their CL half lies under CL) and the comparator. The row drivers stand at the array's left edge, one a row, and the header right of the DAC. CL and REF leave the DAC on TopMetal2 over its dummy row, drop onto the switches' tracks and go on up on Metal4 to the comparator's inputs, as one pair mirrored about the strip's axis. The buses carry `vss`, `vddr`, `vddc`, `vmid` and `pd` across the strip, and Metal4 drops join them to the tracks of the switches and the comparator and to the lines of the row drivers and the header. `vddr` reaches the write driver down the header's line, and the DAC's `vddr` bar on two Metal3 tracks. Three Metal3 rails under the write driver join `vddc`, `sleep` and `vss` of the periphery to the strip.
+
+| Port | Layer | Edge |
+|---|---|---|
+| act0 to act15, wl0 to wl15, dac3 to dac0, dach | Metal3 | left |
+| wdata, wen, vddc, vss | Metal4 | bottom |
+| rst, cclk, pd, dout, vmid, vddl | Metal4 | top |
+
+The column is 64.3 x 252.97 um in its LEF, 16266 um² by LVS. `signoff/column_layout.toml` runs DRC, LVS, extraction and the `lef` check on it, and one short bench, `benches/column_power_up.sp`, which wakes the column from sleep with the reset closed: VDDR within 1 % 7.51 ns after `pd` falls at ss_cold (row `vddr_settle_drawn`, at most 10 ns), and CL − REF under 0.001 mV at the end of the reset at every corner. `signoff/column.toml` lists the column with its layout, so every whole-column bench simulates the one extracted netlist of the whole column.
 
 ## Rule script
 
@@ -267,6 +325,12 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 | DRC V2.a on the `rst` track | the gate stubs of the input PMOS and of the REF NMOS land 175 nm apart, so their vias merged | a stub that close shares its neighbour's via through a Metal2 bridge |
 | LVS refused the schematic | the wire estimate `cvmid` is an ideal capacitor | removed from `cells/line_switches.spice`, since extraction now gives the wiring |
 | The rule script missed two wide lines side by side | a region separation check between the metal and its own wide part skips overlapping polygons | the check runs on edges, and a test keeps that case |
+| Write driver: LVS left the driver's gates and the PMOS sources open, and DRC found small Metal2 areas and short Via2 endcaps | each Metal2 stub was drawn upwards only, so a stub to a track below its pin stopped short | each stub spans from the lower to the higher of pin and track |
+| Write driver: M2.d on the shared pins of the stacked pairs and on the driver's substrate tie | a shared pin takes no stub, and its pad alone is under the least Metal2 area; the tie's stub to its track was 105 nm long | 230 nm more Metal2 on the shared pads, and the tie 500 nm lower |
+| Write driver: the block reached 240 nm past its right edge | the last shifter riser reaches 525 nm past its device's active area, which the first placement did not count | the shifters moved 240 nm to the left |
+| Row driver: in the extracted column at ss_cold the smallest margin of the 1.2 V mode fell from 13.96 mV, with the row drivers and every other block extracted under the schematic top cell, to 6.45 mV with the whole column extracted, and CL − REF stood 5 to 9 mV low in every decision of a conversion | the reset at the start of each conversion began from a bump of CL 0.3 V high that lasted about 1 ns, since the DAC's plates rose before the rows' plates fell. The drawn driver's fall took 2.18 ns against 1.17 ns on its schematic, from about 6 fF of wiring on each latch node and the gates of an output nothing used, and the column's word lines, which cross each driver on Metal3, added about 1.5 fF more | the driver's own shifter without the unused output, 1.2 um input PMOS, 0.6 um loads and a 1.2 um pull-down on `a`: the fall takes 1.38 ns (`signoff sim` of `column_1v2` at ss_cold, 2026-12-26, about 15:15 UTC, for the column; column note) |
+| Row driver: DRC M2.d and LVS open on the input PMOS once it was 1.2 um wide | its pins then lay above the `inb` track, and the script drew every Metal2 stub from the pin upwards | each stub spans from the lower to the higher of pin and track |
+| Column: Metal4 space of 155 nm between the `wen` drop and the row drivers' `sleep` line under the write driver | the drop was placed for a 290 nm line beside it, and the `sleep` line is 500 nm wide | the drops of `wdata` and `wen` moved to x = -7.27 and -7.80 um |
 | The layout script reported no error and wrote no GDS | `klayout -zz` ends with exit code 0 and no message on `SystemExit` | the script raises `RuntimeError` |
 | The first comparator cut decided a 5 mV input the wrong way at ss_cold, and two of three offset searches found no value | each member of a pair had a different neighbour track, so Vout saw 6.5 fF to `mtail` on one side and 2.4 fF on the other | every pair between two grounded tracks, stubs of both nets to the far track |
 | Offset of -0.6 to -1.7 mV at VDDR = vdd on the second cut | in the order A B B A the mirror maps M1p onto itself, so `vip` and `vin` had different pins, and their capacitance to the inputs differed by 0.28 fF and to the tail by 0.44 fF | the pair in quarters, B A A B A B B A, which the mirror maps onto each other |

@@ -90,12 +90,14 @@ Each column draws an offset, a mismatch for each of the sixteen cell units, for 
 
 ### Results
 
-Run with `make model-records MODEL_CONFIG=build/model/column.toml` on 2026-12-25 from 23:17 to 23:19 UTC (121 s, 200 CPU-s, most of it in the 30 offset samples), at tt with the defaults. It has not been run since the array and the DAC were drawn, so its parameters came from their schematics.
+Run with `make model-records` on 2026-12-26 from about 14:22 to 14:25 UTC (172 s, 276 CPU-s, most of it in the 30 offset samples), at tt with the defaults, on the working tree of commit bf6df7f. Its parameters came from the drawn blocks, each extracted, and the offsets from the extracted comparator. The run of 2026-12-25 at 23:17 UTC, on the schematics of the array and the DAC, gave the steps in brackets.
 
 | Mode | VDDR (V) | offset sigma (mV) | model step (mV) | half step over sigma | count errors |
 |---|---|---|---|---|---|
-| 1.2 V | 1.2 | 1.89 | 34.36 | 9.1 | 0 in 10200 |
-| 0.9 V | 0.85 | 2.27 | 24.34 | 5.4 | 0 in 10200 |
+| 1.2 V | 1.2 | 1.89 | 33.80 (34.36) | 8.9 | 0 in 10200 |
+| 0.9 V | 0.85 | 2.27 | 23.94 (24.34) | 5.3 | 0 in 10200 |
+
+The step fell by about 1.6 %, since the drawn DAC and the larger switches add capacitance to the lines.
 
 Every count from 0 to 16 read right in all 600 of its conversions in both modes. Note that the offset and the mismatch are drawn once a column, so the record holds 200 independent draws and not 10200. It shows that no column of 200 fails, which bounds the rate of failing columns at about 1.5 % (95 % confidence) and no lower. With a Gaussian offset and the smallest margin at half a step, the expected rate in the 0.9 V mode is about 1e-7, far below what the record can see.
 
