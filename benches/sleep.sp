@@ -6,6 +6,10 @@
 .param clock_pulses=100 clock_resume={1n+100*tclk+150u}
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sleep.vvp"] delay=10p
 .include column_rig.inc
+* ngspice cuts trtol from 7 to 1 when XSPICE devices are present. The clock marker of the rig
+* keeps d_cosim clear of time reversal at 7, and every margin and count agreed with the cut
+* at every corner (testbench note).
+.option xtrtol=7
 
 * The SAR clock stops after 100 periods, once the weights are written and pd is high,
 * and starts again 150 us later, since VDDR takes tens of microseconds to settle at the

@@ -6,6 +6,10 @@
 .param clock_pulses=0 clock_resume=1
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/wake.vvp"] delay=10p
 .include column_rig.inc
+* ngspice cuts trtol from 7 to 1 when XSPICE devices are present. The clock marker of the rig
+* keeps d_cosim clear of time reversal at 7, and every margin and count agreed with the cut
+* at every corner (testbench note).
+.option xtrtol=7
 
 * asleep from time zero
 * The supplies start at their value and every store holds 1, as after a long sleep,

@@ -9,20 +9,23 @@ Every row of the specification has a plain ngspice deck in `benches/`, named as 
 | column_1v2 | whole column at 25 MS/s from `vdd`: twelve weights written, counts 0 to 12 by activations with the four zero-weight rows always active, the last four weights written, then counts 16, 0, 15, 13 and 14 (18 conversions) | count_errors, flag_errors, and from `benches/margin.py` the smallest decision margin, VDDR at the decisions and the comparator delay seen at the logic |
 | column_0v9 | the same program at 5 MS/s from `vdd_low`, eight SAR cycles of 25 ns a conversion, period from `conv_period` | the same |
 | column_cases | at tt only: two all-ones conversions in a row, activations moving mid-conversion, counts 16 down to 0 by weights (two rows cleared before each conversion), a start during a write and one during sleep, and a conversion after the wake | the same |
-| cl_step | the array and DAC with all weights 1, driven by kit buffers with no logic, stepped through counts 0 to 16 at `vdd_low` | step_min_mv, step_max_mv, and CL − REF at counts 0 and 16 |
+| cl_step | the extracted column with all weights 1, driven by kit buffers with no logic, stepped through counts 0 to 16 at `vdd_low` | step_min_mv, step_max_mv, and CL − REF at counts 0 and 16 |
 | comp_offset | two comparators between 705 fF lines fed through 1 kohm, one on `vdd_low` and one on `vdd`, each searched for its switching point | offset_mv and offset_high_mv (signed, one a sample each) |
 | comp_delay | the comparator at 5 mV input of either sign, on `vdd` and `vdd_low` | delay_high_ns, delay_low_ns, and each edge on its own |
 | comp_noise | the comparator's integration window from a transient, then `.noise` on a copy of its input pair and tail biased as during the fall of Vi (in `signoff/comparator.toml`) | window_low_ns, window_high_ns, noise_low_mv and noise_high_mv, an estimate |
-| column_energy | ten all-ones conversions at 25 MS/s, on a copy of the column with a meter in each block's supply | energy_pj (VDDC, VDDL and VMID pins, logic excluded), the energy of each pin, and of the row drivers, DAC, comparator, line switches, write driver and stores, each as its charge times VDDC |
+| column_energy | ten all-ones conversions at 25 MS/s on the extracted column | energy_pj (VDDC, VDDL and VMID pins, logic excluded) and the energy of each pin |
+| energy_split | the same on a copy of the column built from the extracted blocks, with a meter in each block's supply (`make energy-split`, outside CI) | the energy of each pin, and of the row drivers, DAC, comparator, line switches, write driver and stores, each as its charge times VDDC |
+| line_balance | CL and REF of the extracted column stepped by 50 mV in turn, each with the other held by a source on the column's inner net | cl_cap_ff, ref_cap_ff, coupling_cap_ff and line_cap_mismatch_pct |
 | feedthrough | the column with every weight written 0 at `vdd_low`, the reset opened and the sixteen activations switched up together and back down 25 ns later, from kit buffers with no logic | feedthrough_mv, the larger change of CL − REF over a rising or a falling edge of the row lines |
 | array_plate | the array alone (in `signoff/array.toml`), row 0 holding 1, its row line lifted from a kit buffer with CL and REF held | plate_settle_ns in the 1.2 V mode and plate_settle_low_ns at 0.85 V, from the row line's midpoint to the plate within 1 % |
 | dac_ratio | the DAC alone (in `signoff/cap_dac.toml`), its bits engaged one at a time 4 ns apart from kit buffers on the logic rail, CL and REF held at mid-supply | step_error_pct, the worst difference between a bit's charge Q and its weight times bit 0's charge Q0, over bits 3, 2, 1 and the half unit, in percent of Q0, and each bit's ratio error |
 | sleep | a pattern of weights, 150 us of sleep with the SAR clock stopped, then one conversion after wake | sleep_na once VDDR has settled (sum of the magnitudes per pin), the current of each pin, VDDR settled, the time it took, sleep_count_errors |
 | wake | a start from a collapsed read-out rail, then a count of 0 and a 300 ns sleep, each released with a start held, the first count after each checked | wake_ns (the worse of the two), first_count_errors |
-| write | two copies of the write path (1.2 V mode and 0.9 V mode), a cell written 1, 0, 1 among fifteen that must keep their weights | write_errors, write_margin_v |
+| write | two copies of the write path (1.2 V mode and 0.9 V mode) with the drawn array, its far cell written 1, 0, 1 among fifteen that must keep their weights | write_errors, write_margin_v |
 | reset_settle | the line switches pulling CL and REF back to VMID from 0.5 V apart | reset_residual_mv after 25 ns |
-| layout_rules | `layout/rules.py --blocks` on the array, the DAC, the line switches and the comparator | lu_b_errors, wide_space_errors, summed over the blocks, and each block's own |
+| layout_rules | `layout/rules.py --blocks` on the column's top cell and on every drawn block | lu_b_errors, wide_space_errors, summed over the blocks, and each block's own |
 | sar_logic | `make logic-test`: the Icarus testbench and reset test of the logic | failures, unknown_outputs |
+| row_plate, write_far, header_wake, column_power_up | each drawn block's own bench in its own configuration (layout note) | row_settle_ns and row_release_ns, far_write_errors, header_settle_ns, vddr_settle_ns and reset_residual_mv |
 
 The whole-column benches capture `dout` and the comparator clock, and `benches/margin.py` reads them back. It reports CL − REF at each rising comparator clock edge, which is the analog quantity behind every count, and it counts decisions whose `dout` settled after the falling edge that captures them. A count that reads right with a late decision would only be luck of the previous state. It also reports the latest `dout` edge after the comparator clock's rise at the column pin (`dout_delay_max_ns`). The logic's constraints give `dout` 1.65 ns from their `comp_clk` port, of which the port's kit buffer takes 0.15 ns, so the row `dout_at_logic_1v2` holds it to 1.5 ns at every corner in the 1.2 V mode.
 

@@ -267,7 +267,7 @@ The header is drawn by `layout/power_header.py` right of the DAC, mirrored so th
 | vss | Metal4 | line 1 um wide at 14 um, full height |
 | sleep, pd | Metal4 | legs 0.4 um wide at 2 and 17 um, from the bottom edge |
 
-`signoff/power_header.toml` runs `benches/header_wake.sp` with the drawn row drivers, write driver and DAC as the VDDR load. The row `header_settle` (VDDR within 1 % after `pd` falls, at most 10 ns at ss_cold) read 7.35 ns against 6.64 ns on the schematic (`signoff run signoff/power_header.toml`, 2026-12-26, about 14:01 UTC).
+`signoff/power_header.toml` runs `benches/header_wake.sp` with the drawn row drivers, write driver and DAC as the VDDR load. The row `header_settle` (VDDR within 1 % after `pd` falls, at most 10 ns at ss_cold) read 7.35 ns against 6.64 ns on the schematic (`signoff run signoff/power_header.toml`, 2026-12-26, about 14:01 UTC). In sleep the drawn header leaks about ten times what its schematic did, 5.4 to 5.6 nA through the channel at ff, 70 C, 1.32 V against 0.43 to 0.57 nA (crossings note). The kit's model gives a single 30 um device far less subthreshold current per width than any narrower one. At ff, 70 C, 1.32 V a plain ngspice deck on the kit's models read 0.57 nA for one 30 / 0.35 um device, 1.61 nA at 20 um, 2.17 nA at 18 um, and 5.08 to 6.06 nA for 30 um split into two to ten fingers, so the schematic's figure rested on that one width. The drawn fingers keep their 6 um, since any split gives about the same leakage.
 
 ## Column
 
@@ -317,6 +317,8 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 
 `tests/faults/dac_half_full.patch` draws and netlists the DAC's half unit at a full unit, on CL and on REF. LVS matches, since both views agree, and `signoff/cap_dac.toml` lists it against its row `bit_weights`, which read 49.9 % of a step on a patched copy (2026-12-26, about 09:40 UTC). It replaced a plate-gap fault of the DAC's own, which became the array's fault once both blocks took their plate space from `layout/line_section.py`.
 
+`tests/faults/row_clamp_gate.patch` gates the row driver's sleep clamp by the activation instead of by `sleep`, in the netlist and in the layout script together, so LVS still matches. `signoff/row_driver.toml` lists it against `row_settle`, which read 6.83 ns against 2 ns on the patched copy, since the clamp fights the output whenever the row is active. `tests/faults/write_driver_polarity.patch` gates both stacks of the write driver by the true data in both views, and `signoff/write_driver.toml` catches it by `far_write` with both writes wrong. `tests/faults/header_fingers.patch` draws and netlists the header with two 6 um fingers instead of five, as if it were sized at the typical corner, and `signoff/power_header.toml` catches it by `header_settle`, 14.05 ns against 10 ns (each from `signoff run` of that configuration, 2026-12-26, 14:00 to 14:20 UTC). The first two faults patched only the schematics while the drivers were undrawn.
+
 ## Problems met
 
 | Problem | Cause | Fix |
@@ -328,7 +330,7 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 | Write driver: LVS left the driver's gates and the PMOS sources open, and DRC found small Metal2 areas and short Via2 endcaps | each Metal2 stub was drawn upwards only, so a stub to a track below its pin stopped short | each stub spans from the lower to the higher of pin and track |
 | Write driver: M2.d on the shared pins of the stacked pairs and on the driver's substrate tie | a shared pin takes no stub, and its pad alone is under the least Metal2 area; the tie's stub to its track was 105 nm long | 230 nm more Metal2 on the shared pads, and the tie 500 nm lower |
 | Write driver: the block reached 240 nm past its right edge | the last shifter riser reaches 525 nm past its device's active area, which the first placement did not count | the shifters moved 240 nm to the left |
-| Row driver: in the extracted column at ss_cold the smallest margin of the 1.2 V mode fell from 13.96 mV, with the row drivers and every other block extracted under the schematic top cell, to 6.45 mV with the whole column extracted, and CL − REF stood 5 to 9 mV low in every decision of a conversion | the reset at the start of each conversion began from a bump of CL 0.3 V high that lasted about 1 ns, since the DAC's plates rose before the rows' plates fell. The drawn driver's fall took 2.18 ns against 1.17 ns on its schematic, from about 6 fF of wiring on each latch node and the gates of an output nothing used, and the column's word lines, which cross each driver on Metal3, added about 1.5 fF more | the driver's own shifter without the unused output, 1.2 um input PMOS, 0.6 um loads and a 1.2 um pull-down on `a`: the fall takes 1.38 ns (`signoff sim` of `column_1v2` at ss_cold, 2026-12-26, about 15:15 UTC, for the column; column note) |
+| Row driver: in the extracted column at ss_cold the smallest margin of the 1.2 V mode fell from 13.96 mV, with the row drivers and every other block extracted under the schematic top cell, to 6.45 mV with the whole column extracted, and CL − REF stood 5 to 9 mV low in every decision of a conversion | the reset at the start of each conversion began from a bump of CL 0.3 V high that lasted about 1 ns, since the DAC's plates rose before the rows' plates fell. The drawn driver's fall took 2.18 ns against 1.17 ns on its schematic, from about 6 fF of wiring on each latch node and the gates of an output nothing used, and the column's word lines, which cross each driver on Metal3, added about 1.5 fF more | the driver's own shifter without the unused output, 1.2 um input PMOS, 0.6 um loads and a 1.2 um pull-down on `a`: the fall takes 1.38 ns, and the smallest margin at ss_cold came back to 11.42 mV (`signoff sim signoff/column.toml column_1v2 --corner ss_cold`, 2026-12-26, 15:15 to 15:24 UTC) |
 | Row driver: DRC M2.d and LVS open on the input PMOS once it was 1.2 um wide | its pins then lay above the `inb` track, and the script drew every Metal2 stub from the pin upwards | each stub spans from the lower to the higher of pin and track |
 | Column: Metal4 space of 155 nm between the `wen` drop and the row drivers' `sleep` line under the write driver | the drop was placed for a 290 nm line beside it, and the `sleep` line is 500 nm wide | the drops of `wdata` and `wen` moved to x = -7.27 and -7.80 um |
 | The layout script reported no error and wrote no GDS | `klayout -zz` ends with exit code 0 and no message on `SystemExit` | the script raises `RuntimeError` |
