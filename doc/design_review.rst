@@ -182,6 +182,16 @@ The landed first cut was read again block by block with some of its benches reru
      - minor
      - All three rerun on the drawn column, the whole-column mismatch with ten samples.
      - ``make crossings`` on 2026-12-26 from 14:15 to 14:22 UTC on the working tree of commit bf6df7f, every block extracted: every limit of the sweep met, smallest step 22.78 mV at ff_hot_low_column (crossings note). ``make model-records`` from 14:22 to 14:25 UTC: 0 count errors in 10200 conversions in each mode (model note). ``make column-mismatch``, ten samples at tt: column note, section Mismatch in the whole column.
+   * - 30
+     - d_cosim stopped ``make column-0v8`` at sf_cold with "time reversal in Icarus Shim VPI", untraced, which also barred ngspice's larger steps.
+     - serious
+     - Traced on the recorded design (commit aa735c8, ``column_0v9`` at sf_cold, 0.8 V). At 11438.654 ns the analog step across the SAR clock buffer's edge was 102 ps long. d_cosim, which runs the logic only on accepted steps, took the logic to the clock event at 11438.664 ns and asked for a breakpoint 3.3 ps later. ngspice rejected that step and retried 6.8 ps after its last good point, 3.2 ps behind the logic, which the Icarus shim reports as a time reversal. The run went on to the end with every count right, but signoff rightly refuses a log with the error. The rig now puts a breakpoint 5 ps after every clock event that reaches the logic (``benches/cosim/logic_io.inc``), so no accepted step can pass a clock-driven output by more than the d_cosim delay.
+     - The failing run with the marker: no error, every count right, smallest margin 10.688 mV against 10.698 mV read by hand from the refused run. With the marker, ``xtrtol=7`` was run against the cut trtol on the drawn column at every corner of ``column_1v2``, ``column_0v9`` (and the 0.8 V run), ``column_cases``, ``wake``, ``sleep`` and ``column_energy`` (``signoff sim``, 2026-12-26, 15:25 to 16:05 UTC): every count equal, every smallest margin within 0.06 mV, the latest ``dout`` within 0.04 ns and the sleep current within 0.01 %. The energy moved by 1.4 %, so ``column_energy`` keeps the cut and the other five take ``xtrtol=7`` (testbench note, section Simulation time).
+   * - 33
+     - CPU: the sign-off took 141 of 150 CPU-minutes and the longest whole-column run 464.8 of 480 s, and drawing the rest would cost more.
+     - serious
+     - The extracted column measured at one corner first; ``xtrtol=7`` where it agrees with the cut; the CPU table from the final CI run.
+     - ``column_1v2`` at tt, run side by side on the same machine (2026-12-26, 14:02 to 14:11 UTC): 481 CPU-s with the row drivers, the write driver and the header on their schematics, 534 CPU-s with the whole column extracted, 11 % more. ``xtrtol=7`` took ``column_1v2`` at ss_cold from 518 to 305 CPU-s. The CPU table of the final CI run is in the testbench note.
    * - 34
      - ``row_clamp_gate`` and ``write_driver_polarity`` patched only the schematics, so on drawn blocks the fault copies would have simulated the unchanged layout.
      - serious

@@ -39,7 +39,7 @@ The stores power up unknown and take `wdata` while their word line and `wen` are
 |---|---|---|
 | UNIT_CAP | charge of one cell plate onto CL, over VDDR | `array_charge.sp`: the array with every weight written 1, its sixteen row lines stepped to VDDR together with CL held at VMID, over sixteen |
 | DAC_BIT3_CAP to DAC_BIT0_CAP, DAC_HALF_CAP | charge of each DAC bit onto CL, over VDDR | `dac_charge.sp`: bits engaged one at a time, CL held |
-| CL_CAP | whole capacitance of CL, REF held | the array's share (`array_charge.sp`, CL stepped by 50 mV), plus the DAC's share (`dac_charge.sp`), the open switch's and the comparator input's in reset (`line_load.sp`) |
+| CL_CAP | whole capacitance of CL, REF held | the array's share (`array_charge.sp`, CL stepped by 50 mV), plus the DAC's share (`dac_charge.sp`), the open switch's and the comparator input's in reset (`line_load.sp`). The top cell's links between the blocks are not in this sum, so the whole column's line is a few fF larger (row `line_balance`, testbench note) |
 | REF_CAP | whole capacitance of REF, CL held | the array's share with the sixteen stand-ins (`array_charge.sp`, REF stepped by 50 mV), the DAC's share, the open switch's and the comparator's (`dac_charge.sp`, `line_load.sp`) |
 | LINE_COUPLING_CAP | coupling between CL and REF | the charge that the held REF takes while CL is stepped, in each of the three decks |
 | REF_PLATE_CAP | REF's units held at VDDR | `dac_charge.sp`: VDDR stepped by 50 mV at full-scale code |
@@ -73,7 +73,7 @@ From the CI run on commit aa2c3ad (2026-12-26), with the array, the DAC, the com
 
 The DAC unit is bit 0's charge, and both it and the cell's unit come from extraction. The row `unit_ratio` compares the cell's unit with the mean of the DAC's fifteen whole units: 0.008 % at tt, 0.04 to 0.085 % at fs_hot, sf_cold and ss_cold, and 0.14 % at ff_hot, against its 0.15 %. The lines' capacitances agree within 0.023 % (row `line_balance`, limit 0.5 %), and they couple by 11.9 to 12.1 fF, of which 4.6 fF lie in the array and 4.45 fF in the DAC. The model's step is 0.7 % above the transistors' at every corner. The CPU time is that of the bench's own ngspice and Icarus runs.
 
-The row `model_step` is planted with `tests/faults/row_clamp_gate.patch`, which gates each row driver's sleep clamp with the activation. The clamp then fights the shifter, and the plates of active rows stop well short of VDDR. On a patched copy of the project at tt, the transistor step fell to 2.8 to 20.6 mV against the model's 24.3 mV, and `step_error_pct` read 758 %. A DAC unit drawn at the wrong size is not a fault of this row, because the DAC deck reads it from the same netlist and the step per count does not depend on the DAC. Such a slip is caught by the count rows.
+The row `model_step` was planted with `tests/faults/row_clamp_gate.patch` while the row driver was a schematic. That fault now patches the drawn driver's netlist and layout together and is caught by the driver's own row `row_settle` (layout note, section Planted faults). A DAC unit drawn at the wrong size is not a fault of this row, because the DAC deck reads it from the same netlist and the step per count does not depend on the DAC. Such a slip is caught by the count rows and by the DAC's own `bit_weights`.
 
 ## Count records
 
