@@ -19,51 +19,51 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-The figures come from the CI run `bash .ci/run` on a clean clone of commit aa2c3ad on 2026-12-26 (38 minutes on 8 cores, at most four sign-off runs at once, exit 0; the run on commit aa4e88a before it gave every figure the same), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. The array of sixteen cells, the DAC, the comparator and the line switches are drawn, and every whole-column bench and the model bench simulate them extracted. The run's notes name only the undrawn blocks (row drivers, write driver, header and the shared level shifter), the bitcell of the benches that use it alone and the kit's buffers as simulated from the SPICE netlist. All five configurations end in SIGNOFF PASS.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit 458d8a8 on 2026-12-26 (8 cores, at most four sign-off runs at once), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. Every block is drawn, and the column is one drawn top cell. Every whole-column bench simulates the one extracted netlist of the whole column, and the run's notes name only the kit's buffers as simulated from the SPICE netlist. `signoff/column.toml` ends in SIGNOFF OPEN, with the one row `line_balance` at its two cold corners open in [signoff/pending](signoff/pending), and the other eight configurations end in SIGNOFF PASS.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
-| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 15.29 mV | column_1v2, tt |
-| counts_1v2 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 11.80 mV at ss_cold | column_1v2 |
-| counts_0v9 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 11.68 mV at sf_cold | column_0v9 |
-| cl_step_0v85 | at least 20 mV | 22.99 mV (ff_hot) to 23.66 mV | cl_step, five corners |
+| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 15.35 mV | column_1v2, tt |
+| counts_1v2 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 11.36 mV at ss_cold | column_1v2 |
+| counts_0v9 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 11.42 mV at sf_cold | column_0v9 |
+| cl_step_0v85 | at least 20 mV | 22.78 mV (ff_hot) to 23.56 mV | cl_step, five corners |
 | comp_offset_sigma | at most 3 mV | 2.27 mV at tt (30 samples) | comp_offset, tt |
 | comp_delay_1v08 | at most 1.5 ns | 1.38 ns | comp_delay, ss_cold |
 | comp_delay_0v85 | at most 4 ns | 2.54 ns | comp_delay, ss_cold |
-| energy_1v2 | at most 6 pJ | 3.42 pJ | column_energy, tt |
-| sleep_current | at most 150 nA | 36.0 nA once VDDR has settled at 5.6 mV (VDDC 18.3, VDDL 14.5, VMID 3.2 nA) | sleep, ff_hot |
+| energy_1v2 | at most 6 pJ | 4.20 pJ | column_energy, tt |
+| sleep_current | at most 150 nA | 41.6 nA once VDDR has settled at 10.1 mV (VDDC 23.2, VDDL 15.4, VMID 3.1 nA) | sleep, ff_hot |
 | wake_1v2 | at most 80 ns | 55 ns at all five corners, the worse of a collapsed rail and a short sleep | wake |
 | wake_first_count | 0 errors | 0 at all five corners | wake |
-| model_step | within 5 % | 0.66 % (ss_cold) to 0.75 % (ff_hot) | model, five corners |
+| model_step | within 5 % | 1.45 % (ss_cold) to 1.63 % (ff_hot) | model, five corners |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | sar_logic (Icarus, around the model) |
 | logic_setup_slack, logic_hold_slack | no negative slack | 0.124 ns setup, 0.155 ns hold, slow and fast Liberty, 5 % derate | sar_flow |
 | logic_route | no violation | 0 | sar_flow |
-| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 10.88 mV | column_0v9, tt, 0.8 V |
-| sleep_current_50na (stretch) | at most 50 nA | 36.0 nA | sleep, ff_hot |
+| counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 10.79 mV | column_0v9, tt, 0.8 V |
+| sleep_current_50na (stretch) | at most 50 nA | 41.6 nA | sleep, ff_hot |
 
-The comparator's rows come from its extracted netlist, and every other row from the whole column with the array, the DAC, the comparator and the switches extracted. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). `signoff/line_switches.toml` signs off the drawn switches, `signoff/array.toml` the drawn array, whose plate settles in 1.10 ns at ss_cold, and `signoff/cap_dac.toml` the drawn DAC, whose bit weights are within 0.30 % of a step at ss_cold.
+The comparator's rows come from its extracted netlist, and every other row from the extracted column. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). Each drawn block has its own configuration with one short row: the array's plate settles in 1.10 ns at ss_cold, the DAC's bit weights are within 0.30 % of a step, a row driver takes its row line within 1 % of VDDR in 1.22 ns and back to VSS in 1.38 ns, the write driver writes the far cell at sf_cold with both values, the header brings VDDR within 1 % in 7.27 ns after `pd` falls, and the switches reset the lines. `signoff/column_layout.toml` checks the drawn column's DRC, LVS, extraction and LEF, and wakes it from sleep: VDDR within 1 % in 7.41 ns at ss_cold.
 
-The project adds rows of its own, all met in the same run:
+The project adds rows of its own, all met in the same run but one:
 
 | Row | Limit | Result |
 |---|---|---|
-| margin_1v2_every_corner, margin_0v9_every_corner | at least 11 and 10 mV | 11.80 mV (ss_cold) and 11.68 mV (sf_cold) at worst |
-| dout_at_logic_1v2 | at most 1.5 ns after the comparator clock at the column | 1.48 ns at ss_cold |
-| feedthrough_0v85 | at most 0.5 mV | 0.024 mV at worst |
+| margin_1v2_every_corner, margin_0v9_every_corner | at least 11 and 10 mV | 11.36 mV (ss_cold) and 11.42 mV (sf_cold) at worst |
+| dout_at_logic_1v2 | at most 1.5 ns after the comparator clock at the column | 1.40 ns at ss_cold |
+| feedthrough_0v85 | at most 0.5 mV | 0.023 mV at worst |
 | comp_offset_0v85_every_corner, comp_offset_1v2_every_corner | at most 3 mV, 30 samples | 2.06 to 2.69 mV and 1.64 to 2.27 mV |
-| cl_step_mismatch | at least 20 mV, five samples | 23.30 mV at worst |
+| cl_step_mismatch | at least 20 mV, five samples | 23.07 mV at worst |
 | cases_typical, refusals_typical | 0 errors | 0, 0 |
 | reset_after_wake, reset_high_vddc_low_vddl | at most 2 mV | 0.00082 and 0.00011 mV |
 | write_every_corner | 0 errors | 0 |
 | sleep_weights_kept | 0 errors after 150 us of sleep | 0 |
-| latchup_ties, wide_metal_space | 0 | 0 on the array, the DAC, the comparator and the switches |
+| latchup_ties, wide_metal_space | 0 | 0 on the column's top cell and on every drawn block |
 | unit_ratio | at most 0.15 % | 0.14 % at ff_hot, 0.008 to 0.085 % at the other corners |
-| line_balance | at most 0.5 % | 0.023 % at worst |
+| line_balance | at most 0.5 % | 0.047 to 0.171 % at tt, ff_hot and fs_hot; open at ss_cold (17.83 %) and sf_cold (2.86 %), see below |
 | logic_routed_bench, logic_routed_reset | 0 failures, 0 unknown outputs | 0, 0 on the routed netlist |
 
-Six planted faults are caught: a write-driver polarity slip, a row clamp gated by the activation (caught by the model bench), swapped DAC candidates in the logic, a plate gap at the plain Metal5 minimum in the array and the DAC (caught by the wide-metal rule), in `signoff/cap_dac.toml` the DAC's half unit drawn at a full unit (caught by the DAC's bit weights), and in `signoff/line_switches.toml` a missing via. The extracted comparator's offset with 200 samples a corner, outside CI, is 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV on `vdd` at worst (comparator note).
+Eight planted faults are caught, each on the block it belongs to: swapped DAC candidates in the logic (by the logic bench), a plate gap at the plain Metal5 minimum in the array and the DAC (by the wide-metal rule), the DAC's half unit drawn at a full unit (by the DAC's bit weights), a missing via in the line switches (by LVS), and, patched into netlist and layout together, a row driver's clamp gated by the activation (by `row_settle`), the write driver's polarity (by `far_write`) and the header drawn with two fingers (by `header_settle`). The extracted comparator's offset with 200 samples a corner, outside CI, is 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV on `vdd` at worst (comparator note).
 
-Nothing is open in [signoff/pending](signoff/pending), which CI prints. The DAC's first drawn cut missed counts at ss_cold in the 1.2 V mode, since its bits' release edge came too late with the drawn wiring. It now has its own shifter with both edges driven and plate drivers sized for the drawn load, and the line switches' PMOS grew to settle the reset in time (layout note, section Problems met). Outside CI, `make column-0v8` on this design read every count right at every corner at 0.8 V, with a smallest margin of 9.97 mV at ff_hot (column note, section The 0.8 V mode at every corner). The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The datasheet is in the datasheet note.
+[signoff/pending](signoff/pending), which CI prints, holds one open row. `line_balance`, measured on the whole extracted column by stepping CL and then REF with the comparator in reset, reads 17.83 % at ss_cold and 2.86 % at sf_cold, where the step's charge on CL keeps flowing for nanoseconds through the comparator's input side. The cause is not traced yet, the blocks' own decks balance the lines within 0.001 % there, and the margins at those corners hold. Drawing the row drivers first cost the column 5 mV of margin at ss_cold, because their fall was slow enough to leave a large bump for the lines' reset. They now have their own shifter and a stronger pull-down (layout note, section Problems met). Outside CI, `make column-0v8` on an earlier design read every count right at every corner at 0.8 V, with a smallest margin of 9.97 mV at ff_hot (column note, section The 0.8 V mode at every corner). The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The datasheet is in the datasheet note.
 
 ## Using it
 

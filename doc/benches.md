@@ -45,7 +45,22 @@ The wake bench starts the column asleep, with VDDC and VDDL at their values from
 
 The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supplies ramped over 5 ns, and limit the step to 1 ns in `column_cases`, `column_energy` and `wake`, 2 ns in `column_1v2`, 10 ns in `column_0v9`, whose cycles are 25 ns and longer, and 50 ns in `sleep`, where the clock is stopped. Raising the limit of `column_1v2` from 1 ns to 2 ns left its smallest margin at tt unchanged (16.577 mV), and raising that of `column_0v9` from 5 ns to 10 ns moved it from 12.89 to 12.74 mV. The step limit barely matters while the clock runs, since the steps are then set by the clock edges. Over 400 ns of the first cut's program at tt, a 100 ps limit took 103 s, 500 ps took 89 s and 1 ns took 90 s.
 
-We also tried `set xtrtol=7`, which undoes ngspice's cut of `trtol` from 7 to 1 for circuits with XSPICE devices. It ran `column_1v2` at tt in 275 s instead of 405 s with the same decision margin within 0.03 mV, but other runs then stopped with d_cosim "time reversal" errors, so it is not used. A SAR clock made inside Icarus, which could stop without a second source, was tried only together with `xtrtol=7` and gave the same errors in `column_1v2` and `wake`.
+ngspice cuts `trtol` from 7 to 1 for circuits with XSPICE devices. At the full 7 (`.option xtrtol=7`) the first tries stopped with d_cosim "time reversal" errors, which were then traced (design review, finding 30). d_cosim runs the logic only on steps that ngspice has accepted. When such a step passes a clock event by more than the d_cosim delay, d_cosim cuts it back to a breakpoint just after the event, and if ngspice then rejects that step, its shorter retry can land behind the time the logic has already reached. The rig (`benches/cosim/logic_io.inc`) now puts a breakpoint 5 ps after every clock event that reaches the logic, through a digital buffer and a DAC bridge on a 1 Mohm load, so no accepted step passes a clock-driven output by more than the delay. The marker adds 5 to 8 % to a run at the cut trtol.
+
+With the marker, the whole-column benches with logic ran at every corner at both settings on the drawn column (`signoff sim` of `column_1v2`, `column_0v9` with its 0.8 V run, `column_cases`, `wake`, `sleep` and `column_energy`, 2026-12-26, 15:25 to 16:05 UTC):
+
+| Figure | Cut trtol | Full trtol |
+|---|---|---|
+| counts and refusals | all right | all right, the same |
+| smallest margin, 1.2 V mode, five corners | 11.415 to 17.353 mV | 11.357 to 17.388 mV, each within 0.06 mV |
+| smallest margin, 0.9 V mode, five corners and 0.8 V | 10.785 to 12.849 mV | 10.785 to 12.845 mV, each within 0.04 mV |
+| latest `dout`, 1.2 V mode | 0.925 to 1.433 ns | 0.898 to 1.396 ns, each within 0.04 ns |
+| wake, first counts and time | 55 ns, all right | the same |
+| sleep current at ff_hot | 41.5905 nA | 41.5862 nA |
+| energy per conversion at tt | 4.202 pJ | 4.259 pJ |
+| `column_1v2` at ss_cold | 518 CPU-s | 305 CPU-s |
+
+`column_1v2`, `column_0v9`, `column_cases`, `wake` and `sleep` take the full trtol in their decks. `column_energy` keeps the cut, since its integral moved by 1.4 %.
 
 The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit aa2c3ad (2026-12-26, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 2287 s, of which the sign-off of `signoff/column.toml` took 2131 s for its rows and 95 s for its faults.
 
@@ -87,7 +102,7 @@ The CI run of commit c203bdb, with the same netlists and benches, gave the same 
 | A whole-column run at `reltol=1e-4` with a 50 ps step limit took more than 23 CPU-minutes | about 1000 PSP devices solved at every clock edge | `reltol=1e-3` with a 100 ps step limit, checked against `3e-3` as above |
 | The whole-column runs at ss_cold stopped in the operating point | the DC solution of the column with the logic's bridges did not converge at ss_cold; not traced further | the decks start from zero (`uic`) and the rig ramps every bench supply and VMID over 5 ns; the programs write every weight first |
 | A whole-column run at ss_cold stopped with "time reversal" errors from d_cosim | at `reltol=3e-3` ngspice retried a step at a time before one the logic had already reached; not traced further | `reltol=1e-3` |
-| The same errors with `set xtrtol=7` | larger steps let ngspice reject a step after the logic had moved past it | not used; the SAR clock comes from a pulse source, as before |
+| The same errors with `set xtrtol=7` | larger steps let ngspice reject a step after the logic had moved past it | first left out; once traced (below), the clock marker of the rig let five of the whole-column benches take the full trtol |
 | A gated SAR clock saved no time in sleep, and a 20 us sleep ran for more than 17 CPU-minutes | the free-running source behind the gate kept its breakpoints, so steps stayed near 0.2 ns | the sleep bench stops the source itself (pulse count) and starts a second one in series |
 | The first settled-current reading failed at ff_hot | VDDR was still falling 32 mV/us after 20 us of sleep | the sleep lasts 150 us; VDDR settled at 6 mV after 45.5 us at ff_hot |
 | Every whole-column run stopped with d_cosim "time reversal" errors once the sequencer delayed the column lines by 0.7 ns with Verilog delays | Icarus had already passed a scheduled event when ngspice rejected a step and went back before it | the delay is an XSPICE `d_buffer` on each line in `benches/cosim/logic_io.inc`, which the event simulator can take back with the step |
@@ -95,4 +110,4 @@ The CI run of commit c203bdb, with the same netlists and benches, gave the same 
 | Every count of the energy bench read 0, and the first count of the wake bench | the comparator powered up holding a 1, the input bridge held that level from time zero, and the sequencer saw no event, so the logic read 0 | the sequencer reads `dout` again at every clock event |
 | `cl_step` at ff_hot stopped with "timestep too small" on `vmid` at 6.1 ns, the first write, in the CI run on commit e7e564e | not traced; it came with the shared junctions of the undrawn blocks, and either half of that change alone ran through | the deck's step limit from 500 ps to 200 ps |
 | Two planted faults of that CI run failed to apply | their patches still carried the device lines from before the junction areas were added | both patches made again on the present lines, with the same slips |
-| `make column-0v8` stopped at sf_cold with d_cosim "time reversal" on two intermediate designs of the drawn DAC (column note, section The 0.8 V mode at every corner) | ngspice rejected a step after the logic had moved 3 ps past it; not traced | none: the design that was kept ran through at every corner, and the failures are recorded |
+| `make column-0v8` stopped at sf_cold with d_cosim "time reversal" on two intermediate designs of the drawn DAC (column note, section The 0.8 V mode at every corner) | ngspice rejected a step after the logic had moved 3 ps past it | traced on the first recorded design: a clock edge inside a 102 ps step, a breakpoint 3.3 ps after it that ngspice rejected, and a retry 3.2 ps behind the logic (design review, finding 30). The rig puts a breakpoint 5 ps after every clock event, and the failing run then passed with the same counts |

@@ -39,19 +39,21 @@ The DAC has its own `dac_shifter`. The shared cell leaves its slow edge to the w
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit aa2c3ad (2026-12-26), with the array, the DAC, the comparator and the line switches extracted. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit 458d8a8 (2026-12-26), with the whole column extracted from its drawn top cell. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
 
 | Corner | 1.2 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) | 0.9 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) |
 |---|---|---|---|---|---|---|
-| tt | 15.29 | 1.167 | 1.07 | 12.31 | 0.900 | 1.88 |
-| ss_cold | 11.80 | 1.021 | 1.48 | 11.80 | 0.850 | 2.84 |
-| ff_hot | 17.22 | 1.300 | 0.93 | 12.39 | 0.950 | 1.49 |
-| sf_cold | 13.61 | 1.043 | 1.28 | 11.68 | 0.850 | 2.31 |
-| fs_hot | 16.91 | 1.286 | 1.01 | 12.84 | 0.950 | 1.69 |
+| tt | 15.35 | 1.183 | 1.05 | 12.13 | 0.900 | 1.75 |
+| ss_cold | 11.36 | 1.043 | 1.40 | 11.56 | 0.850 | 2.73 |
+| ff_hot | 17.39 | 1.311 | 0.90 | 12.52 | 0.950 | 1.43 |
+| sf_cold | 13.70 | 1.060 | 1.28 | 11.42 | 0.850 | 2.13 |
+| fs_hot | 16.93 | 1.301 | 0.97 | 12.85 | 0.950 | 1.68 |
 
-Every count was read right in both modes at every corner, and at 0.8 V and 2 MS/s at tt (margin 10.88 mV). Against these margins, the extracted comparator's offset sigma is 2.06 to 2.69 mV at 0.85 V and 1.64 to 2.27 mV on `vdd` (30 samples a corner in the same run), so the smallest margin is about four sigma of the worst corner in the 0.9 V mode and five in the 1.2 V mode. The step per count at 0.85 V is 22.99 mV at worst (ff_hot), and 3.42 pJ are spent per all-ones conversion at tt.
+Every count was read right in both modes at every corner, and at 0.8 V and 2 MS/s at tt (margin 10.79 mV). Against these margins, the extracted comparator's offset sigma is 2.06 to 2.69 mV at 0.85 V and 1.64 to 2.27 mV on `vdd` (30 samples a corner in the same run), so the smallest margin is about four sigma of the worst corner in both modes. The step per count at 0.85 V is 22.78 mV at worst (ff_hot), and 4.20 pJ are spent per all-ones conversion at tt.
 
-Against the CI run on commit 37b9179 (whose figures these notes gave before; that run failed only on a row's missing reason, added in commit 83bec5b), which simulated the DAC on its schematic with wire estimates and had 4 um PMOS switches, the smallest margin in the 1.2 V mode fell from 12.02 to 11.80 mV at ss_cold and rose at the other corners, and in the 0.9 V mode it rose at every corner but ff_hot, where it held (11.17 to 11.68 mV at the worst corner). The drawn DAC adds 4.45 fF between CL and REF, which the difference sees twice, and its release edge at the start of each reset is faster than the undrawn one's, which leaves a larger tail for the switches to remove in the reset's 7.5 ns (layout note, section Problems met). The larger PMOS switches take most of that back. The step per count fell by about 3 %, from the DAC's extracted wiring and the switches' larger junctions on the lines (C_CL 722 fF at tt by the model bench, against 708 fF). The energy rose from 2.92 to 3.42 pJ: the DAC's plate drivers and shifters are sized for the drawn load and take 1.01 pJ against 0.50 pJ.
+The whole-column benches with logic run at ngspice's full trtol (testbench note, section Simulation time). Against the same benches at the cut trtol on the same design, every count was the same and every margin within 0.06 mV, and the latest `dout` came up to 0.04 ns earlier (1.396 against 1.433 ns at ss_cold).
+
+Against the CI run on commit aa2c3ad, which simulated the drawn array, DAC, comparator and switches extracted under the schematic top cell with the row drivers, the write driver and the header on their schematics, the smallest margin in the 1.2 V mode fell from 11.80 to 11.36 mV at ss_cold and rose at the other corners, and in the 0.9 V mode it fell from 11.68 to 11.42 mV at sf_cold. The first drawn row drivers took it to 6.45 mV at ss_cold, and their own shifter with a stronger pull-down brought it back (layout note, section Problems met). The same column built from the extracted blocks under the schematic top cell, with the first drawn row drivers, read 13.96 mV at ss_cold against 6.45 mV with the whole column extracted, so the loss came with the top cell's wiring together with the slow drivers. Which of the top cell's nets carries it has not been traced. The energy rose from 3.42 to 4.20 pJ with the drawn row drivers, header and write driver and the top cell's wiring. `make energy-split` gives the split by block (datasheet, section Energy).
 
 Since commit c3c1c31 the benches deliver the DAC and row lines 0.7 ns after the falling edge, as the routed logic may (logic note, section Place and route), so the column settles in 1.8 ns of the 2.5 ns half cycle in the 1.2 V mode.
 

@@ -2,24 +2,24 @@
 
 siamaccolumn is a binary compute-in-memory column for IHP SG13G2. It stores sixteen binary weights and returns how many rows have both weight and activation at 1, as a count from 0 to 16, every count exact. Each of the sixteen 9T1C cells drives the bottom plate of a 20 fF MIM unit on the compute line (CL). A 4-bit binary-weighted DAC with a half unit on the same line and a dynamic comparator against a replica line (REF) resolve the 17 levels in five decisions, under the SAR logic. The column converts at 25 MS/s from a 1.2 V column supply and at 5 MS/s from 0.9 V, while the logic stays on a 1.2 V rail. Between inferences the read-out rail is switched off and the weights are kept.
 
-Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit aa2c3ad (2026-12-26), in which `signoff run signoff/column.toml` simulated the drawn array, DAC, comparator and line switches extracted and the row drivers, write driver and header on their schematics (transistors, with the PDK's ngspice models). "Drawn blocks extracted" below means exactly that.
+Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit 458d8a8 (2026-12-26), in which `signoff run signoff/column.toml` simulated the whole column as one netlist extracted from its drawn top cell, with the PDK's ngspice models. "Column extracted" below means exactly that, and "blocks extracted" means each drawn block extracted on its own.
 
 ## Pins
 
-| Pin | Direction | Level | Meaning |
-|---|---|---|---|
-| act0 to act15 | in | VDDL | row activations |
-| wl0 to wl15 | in | VDDL | word lines of the weight stores |
-| wdata, wen | in | VDDL | write data and bit-line enable |
-| dac3 to dac0, dach | in | VDDL | DAC code and half unit |
-| rst | in | VDDL | line reset, CL and REF to VMID while high |
-| cclk | in | VDDL | comparator clock, evaluate while high |
-| pd | in | VDDL | power-down: read-out rail off, `dout` low |
-| dout | out | VDDL | 1 when CL is above REF, held through the clock's low half |
-| vmid | in | VDDC / 2 | reset level, from outside through about 1 kohm |
-| vddc | supply | | column supply, always on |
-| vddl | supply | | logic rail |
-| vss | supply | | ground |
+| Pin | Direction | Level | Meaning | Edge of the drawn column, metal |
+|---|---|---|---|---|
+| act0 to act15 | in | VDDL | row activations | left, Metal3, one a row at the row's pitch |
+| wl0 to wl15 | in | VDDL | word lines of the weight stores | left, Metal3, one a row |
+| wdata, wen | in | VDDL | write data and bit-line enable | bottom, Metal4 |
+| dac3 to dac0, dach | in | VDDL | DAC code and half unit | left, Metal3, beside the DAC |
+| rst | in | VDDL | line reset, CL and REF to VMID while high | top, Metal4 |
+| cclk | in | VDDL | comparator clock, evaluate while high | top, Metal4 |
+| pd | in | VDDL | power-down: read-out rail off, `dout` low | top, Metal4 |
+| dout | out | VDDL | 1 when CL is above REF, held through the clock's low half | top, Metal4 |
+| vmid | in | VDDC / 2 | reset level, from outside through about 1 kohm | top, Metal4 |
+| vddc | supply | | column supply, always on | bottom, Metal4 |
+| vddl | supply | | logic rail | top, Metal4 |
+| vss | supply | | ground | bottom, Metal4, two pins |
 
 The SAR logic (`rtl/sar_logic.sv`) drives every input but `vmid` and reads `dout`. Its own ports are in the logic note.
 
@@ -52,31 +52,31 @@ With k active products and DAC code c, CL − REF = (k − c − ½)·Cu·VDDR/C
 |---|---|---|---|
 | Conversion rate | 1.2 V mode, SAR clock 200 MHz | 25 MS/s | design |
 | Conversion rate | 0.9 V mode, SAR clock 40 MHz | 5 MS/s | design |
-| Count errors, 1.2 V mode | counts 0 to 16, five corners | 0 | column_1v2, drawn blocks extracted |
-| Count errors, 0.9 V mode | counts 0 to 16, five corners | 0 | column_0v9, drawn blocks extracted |
-| Count errors, 0.8 V and 2 MS/s | tt in CI, and every corner in `make column-0v8` | 0 | column_0v9, drawn blocks extracted |
-| Smallest decision margin, 1.2 V mode | five corners | 11.80 mV (ss_cold) | column_1v2, drawn blocks extracted |
-| Smallest decision margin, 0.9 V mode | five corners | 11.68 mV (sf_cold) | column_0v9, drawn blocks extracted |
-| Smallest decision margin, 0.8 V | five corners | 9.97 mV (ff_hot) | `make column-0v8` on 2026-12-26 at 09:21 UTC (column note), drawn blocks extracted |
-| Step per count | VDDR 0.85 V, five corners | 22.99 to 23.66 mV | cl_step, drawn blocks extracted |
-| Step per count, model | VDDR 0.85 V, five corners | within 0.66 to 0.75 % of the transistors | model bench, drawn blocks extracted |
-| Row-line feedthrough onto CL − REF | all weights 0, VDDR 0.85 V, five corners | 0.024 mV at worst | feedthrough, drawn blocks extracted |
-| DAC unit against a cell's unit | five corners | within 0.14 % (ff_hot), 0.085 % at the other corners | model bench, drawn blocks extracted |
-| C_CL − C_REF | five corners | within 0.023 % | model bench, drawn blocks extracted |
-| Energy per conversion | 1.2 V, tt, 25 C, all ones, logic excluded | 3.42 pJ | column_energy, drawn blocks extracted |
-| Wake-up, power-down release to the first correct count | 1.2 V mode, five corners, from a short sleep and from a collapsed read-out rail | 55 ns | wake, drawn blocks extracted |
-| Sleep current, settled | ff, 1.32 V, 70 C, weights kept, VDDR settled at 5.6 mV | 36.0 nA (VDDC 18.3, VDDL 14.5, VMID 3.2 nA) | sleep, drawn blocks extracted |
+| Count errors, 1.2 V mode | counts 0 to 16, five corners | 0 | column_1v2, column extracted |
+| Count errors, 0.9 V mode | counts 0 to 16, five corners | 0 | column_0v9, column extracted |
+| Count errors, 0.8 V and 2 MS/s | tt in CI, and every corner in `make column-0v8` on an earlier design | 0 | column_0v9, column extracted in CI |
+| Smallest decision margin, 1.2 V mode | five corners | 11.36 mV (ss_cold) | column_1v2, column extracted |
+| Smallest decision margin, 0.9 V mode | five corners | 11.42 mV (sf_cold) | column_0v9, column extracted |
+| Smallest decision margin, 0.8 V | tt in CI, and five corners on an earlier design | 10.79 mV at tt, and 9.97 mV (ff_hot) | column_0v9 in CI, column extracted, and `make column-0v8` on 2026-12-26 at 09:21 UTC with the array, the DAC, the comparator and the switches extracted (column note) |
+| Step per count | VDDR 0.85 V, five corners | 22.78 to 23.56 mV | cl_step, column extracted |
+| Step per count, model | VDDR 0.85 V, five corners | within 1.45 to 1.63 % of the transistors | model bench, blocks and column extracted |
+| Row-line feedthrough onto CL − REF | all weights 0, VDDR 0.85 V, five corners | 0.023 mV at worst | feedthrough, column extracted |
+| DAC unit against a cell's unit | five corners | within 0.14 % (ff_hot), 0.085 % at the other corners | model bench, blocks extracted |
+| C_CL − C_REF | tt, ff_hot and fs_hot; ss_cold and sf_cold | within 0.171 %; 17.83 % and 2.86 %, open (pending list) | line_balance, column extracted |
+| Energy per conversion | 1.2 V, tt, 25 C, all ones, logic excluded | 4.20 pJ | column_energy, column extracted |
+| Wake-up, power-down release to the first correct count | 1.2 V mode, five corners, from a short sleep and from a collapsed read-out rail | 55 ns | wake, column extracted |
+| Sleep current, settled | ff, 1.32 V, 70 C, weights kept, VDDR settled at 10.1 mV | 41.6 nA (VDDC 23.2, VDDL 15.4, VMID 3.1 nA) | sleep, column extracted |
 | Comparator offset sigma | VDDR 0.85 V, 30 samples, untrimmed, tt | 2.27 mV | comp_offset, comparator extracted |
 | Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd, 30 samples | 2.06 to 2.69 mV and 1.64 to 2.27 mV | comp_offset, comparator extracted |
 | Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd, 200 samples | 1.66 to 2.18 mV and 1.72 to 2.23 mV (fs_hot the worst in both) | `make offset-samples` on 2026-12-26 (comparator note), comparator extracted |
 | Comparator systematic offset | no mismatch, tt, ss_cold, ff_hot, both supplies | -0.10 to -0.12 mV | comp_offset in `signoff/comparator.toml`, extracted |
 | Comparator delay, 5 mV input | ss, 0 C, 1.08 V and 0.85 V | 1.38 ns and 2.54 ns | comp_delay, extracted |
-| Latest `dout` after the comparator clock in the column | 1.2 V mode, five corners | 1.48 ns (ss_cold) | column_1v2, drawn blocks extracted |
+| Latest `dout` after the comparator clock in the column | 1.2 V mode, five corners | 1.40 ns (ss_cold) | column_1v2, column extracted |
 | Comparator input noise, estimate | integration window, VDDR 0.85 V and vdd, tt, ss_cold, ff_hot | 0.12 to 0.15 mV rms | comp_noise in `signoff/comparator.toml`, extracted window, estimate from .noise |
 | SAR logic timing | slow and fast Liberty, 5 % derate, routed | 0.124 ns setup and 0.155 ns hold slack, 0 routing violations | sar_flow, routed logic |
 | SAR logic, routed netlist | logic bench and reset test with the kit's cell models | 0 failures, 0 unknown outputs | sar_flow, routed logic |
 
-Every figure is met against the specification. The noise estimate comes from `.noise` on the input pair over the integration window, because ngspice has no periodic noise analysis (comparator note, section Noise). Against the smallest decision margin it is about 75 sigma, and the offset's worst corner about 4 sigma in the 0.9 V mode. Offsets are untrimmed.
+Every figure of the specification is met. The project's own row on C_CL − C_REF is open at the two cold corners (pending list). The noise estimate comes from `.noise` on the input pair over the integration window, because ngspice has no periodic noise analysis (comparator note, section Noise). Against the smallest decision margin it is about 75 sigma, and the offset's worst corner about 4 sigma in the 0.9 V mode. Offsets are untrimmed.
 
 ## Energy
 
@@ -104,7 +104,7 @@ In the CI run on commit 37b9179, with the DAC on its schematic and its plate dri
 
 ![Comparator offset](datasheet_offset.png)
 
-The step and offset plots come from the cl_step and comp_offset runs of that CI run. The delay plot comes from a sweep of the input difference that `make datasheet-plots` runs on its own (`signoff sim signoff/column.toml comp_delay --corner tt,ss_cold --at vdiff=...`, comparator extracted), run on 2026-12-26 at 10:33 UTC on the tree of commit aa2c3ad. At ss_cold, 1.08 V, the delay grows from 1.21 ns at 30 mV to 2.20 ns at 0.1 mV, and at 0.85 V from 2.24 ns to 3.84 ns, still inside the 4 ns of the specification. Below about 2 mV at 1.08 V it exceeds the 1.5 ns that the specification sets at 5 mV and the 1.65 ns that the logic's constraints budget for `dout`. In the 1.2 V mode the smallest input at a decision is the margin above, 11.8 mV or more, where the delay at ss_cold is about 1.3 ns (1.32 ns at 10 mV), and the latest `dout` in the whole-column runs came 1.48 ns after the comparator clock at ss_cold (column note). The plots are written by `doc/plots.py`.
+The step and offset plots come from the cl_step and comp_offset runs of the CI run on commit aa2c3ad, before the row drivers, the write driver and the header were drawn; `make datasheet-plots` has not been rerun since. The delay plot comes from a sweep of the input difference that `make datasheet-plots` runs on its own (`signoff sim signoff/column.toml comp_delay --corner tt,ss_cold --at vdiff=...`, comparator extracted), run on 2026-12-26 at 10:33 UTC on the tree of commit aa2c3ad. At ss_cold, 1.08 V, the delay grows from 1.21 ns at 30 mV to 2.20 ns at 0.1 mV, and at 0.85 V from 2.24 ns to 3.84 ns, still inside the 4 ns of the specification. Below about 2 mV at 1.08 V it exceeds the 1.5 ns that the specification sets at 5 mV and the 1.65 ns that the logic's constraints budget for `dout`. In the 1.2 V mode the smallest input at a decision is the margin above, 11.3 mV or more, where the delay at ss_cold is about 1.3 ns (1.32 ns at 10 mV), and the latest `dout` in the whole-column runs came 1.40 ns after the comparator clock at ss_cold (column note). The plots are written by `doc/plots.py`.
 
 ## Area
 
