@@ -12,6 +12,12 @@ xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 dout vmid vddc vddl 0 column
 cdout dout 0 2f
 
+* every weight 0, so that the stores and plates sit in one state and not at their balance points
+.ic v(xcol.xarray_xcell0_q)=0 v(xcol.xarray_xcell0_qb)={vline} v(xcol.xarray_xcell1_q)=0 v(xcol.xarray_xcell1_qb)={vline} v(xcol.xarray_xcell2_q)=0 v(xcol.xarray_xcell2_qb)={vline} v(xcol.xarray_xcell3_q)=0 v(xcol.xarray_xcell3_qb)={vline}
+.ic v(xcol.xarray_xcell4_q)=0 v(xcol.xarray_xcell4_qb)={vline} v(xcol.xarray_xcell5_q)=0 v(xcol.xarray_xcell5_qb)={vline} v(xcol.xarray_xcell6_q)=0 v(xcol.xarray_xcell6_qb)={vline} v(xcol.xarray_xcell7_q)=0 v(xcol.xarray_xcell7_qb)={vline}
+.ic v(xcol.xarray_xcell8_q)=0 v(xcol.xarray_xcell8_qb)={vline} v(xcol.xarray_xcell9_q)=0 v(xcol.xarray_xcell9_qb)={vline} v(xcol.xarray_xcell10_q)=0 v(xcol.xarray_xcell10_qb)={vline} v(xcol.xarray_xcell11_q)=0 v(xcol.xarray_xcell11_qb)={vline}
+.ic v(xcol.xarray_xcell12_q)=0 v(xcol.xarray_xcell12_qb)={vline} v(xcol.xarray_xcell13_q)=0 v(xcol.xarray_xcell13_qb)={vline} v(xcol.xarray_xcell14_q)=0 v(xcol.xarray_xcell14_qb)={vline} v(xcol.xarray_xcell15_q)=0 v(xcol.xarray_xcell15_qb)={vline}
+
 * The lines are inner nets of the column, so the sources reach them by their hierarchical names.
 vcl xcol.cl 0 pwl(0 {vline/2} 2n {vline/2} 2.1n {vline/2+dv})
 vref xcol.ref 0 pwl(0 {vline/2} 6n {vline/2} 6.1n {vline/2+dv})

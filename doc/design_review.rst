@@ -196,9 +196,9 @@ The landed first cut was read again block by block with some of its benches reru
      - ``row_clamp_gate`` and ``write_driver_polarity`` patched only the schematics, so on drawn blocks the fault copies would have simulated the unchanged layout.
      - serious
      - Each fault patches the netlist and the layout script together, rebuilds with ``make layout`` and is listed in the drawn block's own configuration, against that block's short row. The header gains a fault of its own, drawn and netlisted with two fingers.
-     - ``signoff run`` of ``signoff/row_driver.toml``, ``signoff/write_driver.toml`` and ``signoff/power_header.toml`` on 2026-12-26, 14:00 to 14:20 UTC: ``row_clamp_gate`` caught by ``row_settle`` (6.83 ns against 2 ns), ``write_driver_polarity`` by ``far_write`` (2 writes wrong), ``header_fingers`` by ``header_settle`` (14.05 ns against 10 ns). LVS matched each patched copy, since both views agree.
+     - ``signoff run`` of ``signoff/row_driver.toml``, ``signoff/write_driver.toml`` and ``signoff/power_header.toml`` on 2026-12-26, 14:00 to 14:20 UTC: ``row_clamp_gate`` caught by ``row_settle`` (6.83 ns against 2 ns), ``write_driver_polarity`` by ``far_write`` (2 writes wrong), ``header_fingers`` by ``header_settle`` (14.05 ns against 10 ns). In the CI run on commit 458d8a8, with the resized row driver, the same three faults read 9.83 ns, 2 writes and 13.91 ns. LVS matched each patched copy, since both views agree.
    * - 36
      - ``line_balance`` was measured on the leaf blocks only, so the links between them were not in C_CL − C_REF.
      - minor
      - ``benches/line_balance.sp`` steps CL and REF of the whole extracted column, each with the other held, through sources on the column's inner nets.
-     - ``signoff sim signoff/column.toml line_balance --corner tt`` on 2026-12-26 at about 14:03 UTC: C_CL 726.14 fF, C_REF 726.47 fF, 0.045 % against 0.5 %.
+     - CI run on commit 458d8a8: 0.047 % at tt, 0.063 % at fs_hot and 0.171 % at ff_hot against 0.5 % (C_CL 726.13 fF and C_REF 726.47 fF at tt), but 17.83 % at ss_cold and 2.86 % at sf_cold, where CL's source still delivered 1.2 to 1.5 uA nanoseconds after its step with the comparator in reset. Open in ``signoff/pending``, untraced. The blocks' own decks give 0.001 to 0.023 % at every corner (model bench).

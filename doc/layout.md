@@ -317,7 +317,7 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 
 `tests/faults/dac_half_full.patch` draws and netlists the DAC's half unit at a full unit, on CL and on REF. LVS matches, since both views agree, and `signoff/cap_dac.toml` lists it against its row `bit_weights`, which read 49.9 % of a step on a patched copy (2026-12-26, about 09:40 UTC). It replaced a plate-gap fault of the DAC's own, which became the array's fault once both blocks took their plate space from `layout/line_section.py`.
 
-`tests/faults/row_clamp_gate.patch` gates the row driver's sleep clamp by the activation instead of by `sleep`, in the netlist and in the layout script together, so LVS still matches. `signoff/row_driver.toml` lists it against `row_settle`, which read 6.83 ns against 2 ns on the patched copy, since the clamp fights the output whenever the row is active. `tests/faults/write_driver_polarity.patch` gates both stacks of the write driver by the true data in both views, and `signoff/write_driver.toml` catches it by `far_write` with both writes wrong. `tests/faults/header_fingers.patch` draws and netlists the header with two 6 um fingers instead of five, as if it were sized at the typical corner, and `signoff/power_header.toml` catches it by `header_settle`, 14.05 ns against 10 ns (each from `signoff run` of that configuration, 2026-12-26, 14:00 to 14:20 UTC). The first two faults patched only the schematics while the drivers were undrawn.
+`tests/faults/row_clamp_gate.patch` gates the row driver's sleep clamp by the activation instead of by `sleep`, in the netlist and in the layout script together, so LVS still matches. `signoff/row_driver.toml` lists it against `row_settle`, which read 9.83 ns against 2 ns on the patched copy in the CI run on commit 458d8a8, since the clamp fights the output whenever the row is active. `tests/faults/write_driver_polarity.patch` gates both stacks of the write driver by the true data in both views, and `signoff/write_driver.toml` catches it by `far_write` with both writes wrong. `tests/faults/header_fingers.patch` draws and netlists the header with two 6 um fingers instead of five, as if it were sized at the typical corner, and `signoff/power_header.toml` catches it by `header_settle`, 13.91 ns against 10 ns (both in that CI run). The first two faults patched only the schematics while the drivers were undrawn.
 
 ## Problems met
 
