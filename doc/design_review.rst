@@ -181,7 +181,7 @@ The landed first cut was read again block by block with some of its benches reru
      - ``make crossings``, ``make column-mismatch`` and ``make model-records`` had not run since the array and the DAC were drawn.
      - minor
      - All three rerun on the drawn column, the whole-column mismatch with ten samples.
-     - ``make crossings`` on 2026-12-26 from 14:15 to 14:22 UTC on the working tree of commit bf6df7f, every block extracted: every limit of the sweep met, smallest step 22.78 mV at ff_hot_low_column (crossings note). ``make model-records`` from 14:22 to 14:25 UTC: 0 count errors in 10200 conversions in each mode (model note). ``make column-mismatch``, ten samples at tt: column note, section Mismatch in the whole column.
+     - On commit 1e6144a, 2026-12-26 from 17:20 UTC, every block and the column's top cell extracted. ``make crossings``: every limit of the sweep met, smallest step 22.78 mV at ff_hot_low_column (crossings note). ``make model-records``: 0 count errors in 10200 conversions in each mode (model note). ``make column-mismatch``, ten samples at tt: every count right in all ten samples, smallest margin 14.90 to 15.93 mV, latest ``dout`` 1.01 to 1.05 ns (column note, section Mismatch in the whole column). The three had also run at 14:15 UTC on the first drawn row driver.
    * - 30
      - d_cosim stopped ``make column-0v8`` at sf_cold with "time reversal in Icarus Shim VPI", untraced, which also barred ngspice's larger steps.
      - serious
@@ -196,9 +196,9 @@ The landed first cut was read again block by block with some of its benches reru
      - ``row_clamp_gate`` and ``write_driver_polarity`` patched only the schematics, so on drawn blocks the fault copies would have simulated the unchanged layout.
      - serious
      - Each fault patches the netlist and the layout script together, rebuilds with ``make layout`` and is listed in the drawn block's own configuration, against that block's short row. The header gains a fault of its own, drawn and netlisted with two fingers.
-     - ``signoff run`` of ``signoff/row_driver.toml``, ``signoff/write_driver.toml`` and ``signoff/power_header.toml`` on 2026-12-26, 14:00 to 14:20 UTC: ``row_clamp_gate`` caught by ``row_settle`` (6.83 ns against 2 ns), ``write_driver_polarity`` by ``far_write`` (2 writes wrong), ``header_fingers`` by ``header_settle`` (14.05 ns against 10 ns). In the CI run on commit 458d8a8, with the resized row driver, the same three faults read 9.83 ns, 2 writes and 13.91 ns. LVS matched each patched copy, since both views agree.
+     - ``signoff run`` of ``signoff/row_driver.toml``, ``signoff/write_driver.toml`` and ``signoff/power_header.toml`` on 2026-12-26, 14:00 to 14:20 UTC: ``row_clamp_gate`` caught by ``row_settle`` (6.83 ns against 2 ns), ``write_driver_polarity`` by ``far_write`` (2 writes wrong), ``header_fingers`` by ``header_settle`` (14.05 ns against 10 ns). In the CI run on commit 1e6144a, with the resized row driver, the same three faults read 9.83 ns, 2 writes and 13.91 ns. LVS matched each patched copy, since both views agree.
    * - 36
      - ``line_balance`` was measured on the leaf blocks only, so the links between them were not in C_CL − C_REF.
      - minor
      - ``benches/line_balance.sp`` steps CL and REF of the whole extracted column, each with the other held, through sources on the column's inner nets.
-     - CI run on commit 458d8a8: 0.047 % at tt, 0.063 % at fs_hot and 0.171 % at ff_hot against 0.5 % (C_CL 726.13 fF and C_REF 726.47 fF at tt), but 17.83 % at ss_cold and 2.86 % at sf_cold, where CL's source still delivered 1.2 to 1.5 uA nanoseconds after its step with the comparator in reset. Open in ``signoff/pending``, untraced. The blocks' own decks give 0.001 to 0.023 % at every corner (model bench).
+     - CI run on commit 1e6144a: 0.126 % at ss_cold, 0.068 % at sf_cold and 0.014 to 0.051 % at the other corners, against 0.5 % (C_CL 726.12 fF and C_REF 726.47 fF at tt). The first version of the deck set no weights and read 17.83 % at ss_cold and 2.86 % at sf_cold, because the operating point left the stores at their balance points and at the cold corners they moved the plates under CL as they resolved (testbench note, section Design failures). The blocks' own decks give 0.001 to 0.023 % at every corner (model bench).

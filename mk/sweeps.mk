@@ -12,7 +12,7 @@ crossings: layout
 	git diff --stat cells/comparator.spice
 	$(SIGNOFF) sim sweeps/crossings.toml comp_delay -j 2 --out $(CROSSINGS_OUT)/comparator
 
-# Whole column with mismatch at tt, ten samples (about 90 CPU-minutes)
+# Whole column with mismatch at tt, ten samples (about 50 CPU-minutes)
 .PHONY: column-mismatch
 
 MISMATCH_SAMPLES ?= 10

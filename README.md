@@ -19,7 +19,7 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-The figures come from the CI run `bash .ci/run` on a clean clone of commit 458d8a8 on 2026-12-26 (8 cores, at most four sign-off runs at once), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. Every block is drawn, and the column is one drawn top cell. Every whole-column bench simulates the one extracted netlist of the whole column, and the run's notes name only the kit's buffers as simulated from the SPICE netlist. `signoff/column.toml` ends in SIGNOFF OPEN, with the one row `line_balance` at its two cold corners open in [signoff/pending](signoff/pending), and the other eight configurations end in SIGNOFF PASS.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit 1e6144a on 2026-12-26 (33 minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. Every block is drawn, and the column is one drawn top cell. Every whole-column bench simulates the one extracted netlist of the whole column, and the run's notes name only the kit's standard cells of the benches as simulated from the SPICE netlist. All nine configurations end in SIGNOFF PASS.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
@@ -43,7 +43,7 @@ The figures come from the CI run `bash .ci/run` on a clean clone of commit 458d8
 
 The comparator's rows come from its extracted netlist, and every other row from the extracted column. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). Each drawn block has its own configuration with one short row: the array's plate settles in 1.10 ns at ss_cold, the DAC's bit weights are within 0.30 % of a step, a row driver takes its row line within 1 % of VDDR in 1.22 ns and back to VSS in 1.38 ns, the write driver writes the far cell at sf_cold with both values, the header brings VDDR within 1 % in 7.27 ns after `pd` falls, and the switches reset the lines. `signoff/column_layout.toml` checks the drawn column's DRC, LVS, extraction and LEF, and wakes it from sleep: VDDR within 1 % in 7.41 ns at ss_cold.
 
-The project adds rows of its own, all met in the same run but one:
+The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Result |
 |---|---|---|
@@ -58,12 +58,12 @@ The project adds rows of its own, all met in the same run but one:
 | sleep_weights_kept | 0 errors after 150 us of sleep | 0 |
 | latchup_ties, wide_metal_space | 0 | 0 on the column's top cell and on every drawn block |
 | unit_ratio | at most 0.15 % | 0.14 % at ff_hot, 0.008 to 0.085 % at the other corners |
-| line_balance | at most 0.5 % | 0.047 to 0.171 % at tt, ff_hot and fs_hot; open at ss_cold (17.83 %) and sf_cold (2.86 %), see below |
+| line_balance | at most 0.5 % | 0.126 % at worst (ss_cold), on the whole extracted column |
 | logic_routed_bench, logic_routed_reset | 0 failures, 0 unknown outputs | 0, 0 on the routed netlist |
 
-Eight planted faults are caught, each on the block it belongs to: swapped DAC candidates in the logic (by the logic bench), a plate gap at the plain Metal5 minimum in the array and the DAC (by the wide-metal rule), the DAC's half unit drawn at a full unit (by the DAC's bit weights), a missing via in the line switches (by LVS), and, patched into netlist and layout together, a row driver's clamp gated by the activation (by `row_settle`), the write driver's polarity (by `far_write`) and the header drawn with two fingers (by `header_settle`). The extracted comparator's offset with 200 samples a corner, outside CI, is 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV on `vdd` at worst (comparator note).
+Seven planted faults are caught, each on the block it belongs to: swapped DAC candidates in the logic (by the logic bench), a plate gap at the plain Metal5 minimum in the array and the DAC (by the wide-metal rule), the DAC's half unit drawn at a full unit (by the DAC's bit weights), a missing via in the line switches (by LVS), and, patched into netlist and layout together, a row driver's clamp gated by the activation (by `row_settle`), the write driver's polarity (by `far_write`) and the header drawn with two fingers (by `header_settle`). The extracted comparator's offset with 200 samples a corner, outside CI, is 2.18 mV at fs_hot with VDDR at 0.85 V and 2.23 mV on `vdd` at worst (comparator note).
 
-[signoff/pending](signoff/pending), which CI prints, holds one open row. `line_balance`, measured on the whole extracted column by stepping CL and then REF with the comparator in reset, reads 17.83 % at ss_cold and 2.86 % at sf_cold, where the step's charge on CL keeps flowing for nanoseconds through the comparator's input side. The cause is not traced yet, the blocks' own decks balance the lines within 0.001 % there, and the margins at those corners hold. Drawing the row drivers first cost the column 5 mV of margin at ss_cold, because their fall was slow enough to leave a large bump for the lines' reset. They now have their own shifter and a stronger pull-down (layout note, section Problems met). Outside CI, `make column-0v8` on an earlier design read every count right at every corner at 0.8 V, with a smallest margin of 9.97 mV at ff_hot (column note, section The 0.8 V mode at every corner). The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The datasheet is in the datasheet note.
+Nothing is open in [signoff/pending](signoff/pending), which CI prints. Drawing the row drivers first cost the column 5 mV of margin at ss_cold, because their fall was slow enough to leave a large bump for the lines' reset. They now have their own shifter and a stronger pull-down (layout note, section Problems met). Outside CI, `make column-0v8` on an earlier design read every count right at every corner at 0.8 V, with a smallest margin of 9.97 mV at ff_hot (column note, section The 0.8 V mode at every corner). The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The datasheet is in the datasheet note.
 
 ## Using it
 

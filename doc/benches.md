@@ -62,36 +62,32 @@ With the marker, the whole-column benches with logic ran at every corner at both
 
 `column_1v2`, `column_0v9`, `column_cases`, `wake` and `sleep` take the full trtol in their decks. `column_energy` keeps the cut, since its integral moved by 1.4 %.
 
-The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit aa2c3ad (2026-12-26, 8 cores, at most four sign-off runs at once), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 2287 s, of which the sign-off of `signoff/column.toml` took 2131 s for its rows and 95 s for its faults.
+The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit 1e6144a (2026-12-26, 16:44 to 17:18 UTC, 8 cores, at most four sign-off runs at once, nothing else running), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 33 min 15 s and 7276 CPU-s.
 
 | Bench | Runs | Time of each run (s) | Sum (s) |
 |---|---|---|---|
-| column_1v2 | five corners | 407.3 to 452.3 | 2176.3 |
-| column_0v9 | five corners and the 0.8 V stretch run at tt | 412.8 to 464.8 | 2630.9 |
-| column_cases | tt | 345.8 | 345.8 |
-| column_energy | tt | 204.2 | 204.2 |
-| sleep | ff_hot | 168.8 | 168.8 |
-| wake | five corners | 123.7 to 136.8 | 642.5 |
-| cl_step | five corners | 80.2 to 94.1 | 435.1 |
-| cl_step | five mismatch samples at tt | 96.0 to 104.9 | 505.0 |
-| feedthrough | five corners | 17.4 to 23.2 | 103.6 |
-| comp_offset | 30 samples at each of five corners | 4.5 to 6.4 | 786.6 |
-| comp_delay | ss_cold | 6.0 | 6.0 |
-| model | five corners | 16.5 to 20.7 | 93.6 |
-| sar_flow | once, two cores | 88.2 (wall) | about 176 (CPU) |
-| write | five corners | 12.6 to 15.0 | 66.8 |
-| reset_settle, layout_rules, sar_logic | | under 1 each | 1.8 |
-| the four planted faults of `signoff/column.toml` | write at five corners, model at five corners, the logic bench, the rule script | | 95 (check time) |
-| `signoff/comparator.toml` | comp_delay, comp_offset and comp_noise, extracted | 2.1 to 10.3 | 53.1 |
-| `signoff/array.toml` | array_plate, extracted | 2.4 to 4.7 | 11.5 |
-| `signoff/cap_dac.toml` | dac_ratio, extracted, and its planted fault | 4.3 | 4.3, and 8 (check time) |
-| `signoff/line_switches.toml` | reset_settle, extracted | 0.2 to 0.6 | 1.2 |
+| column_1v2 | five corners | 257.2 to 295.0 | 1370.9 |
+| column_0v9 | five corners and the 0.8 V stretch run at tt | 271.3 to 308.1 | 1773.5 |
+| column_cases | tt | 226.5 | 226.5 |
+| column_energy | tt, at the cut trtol | 245.7 | 245.7 |
+| sleep | ff_hot | 141.1 | 141.1 |
+| wake | five corners | 85.2 to 104.1 | 484.7 |
+| cl_step | five corners and five mismatch samples at tt | 93.4 to 121.8 | 1120.7 |
+| feedthrough | five corners | 20.7 to 25.2 | 115.0 |
+| comp_offset | 30 samples at each of five corners | 5.8 to 9.9 | 1034.7 |
+| comp_delay | ss_cold | 7.8 | 7.8 |
+| model | five corners | 22.0 to 26.3 | 121.2 |
+| line_balance | five corners | 6.5 to 7.8 | 35.5 |
+| write | five corners | 17.8 to 21.1 | 94.1 |
+| reset_settle | six runs | 0.3 to 0.4 | 1.8 |
+| sar_flow | once, two cores | 99.7 (wall) | about 199 (CPU) |
+| layout_rules, sar_logic | | under 1 each | 0.7 |
+| the two planted faults of `signoff/column.toml` | the logic bench, the rule script | | 20 (check time) |
+| the other eight configurations | each block's own rows and faults, and the drawn column's DRC, LVS, LEF and wake | 2.4 to 32.4 a configuration | 147, and 66 s of fault checks |
 
-The runs of `signoff/column.toml` add up to about 8440 s with the flow's second core and the fault reruns, or 141 CPU-minutes, against the budget of 150, and the longest whole-column run, the 0.8 V stretch run, takes 464.8 s against 480. The other four configurations add about 1.3 CPU-minutes. A machine with two cores runs two at a time, so the sign-off takes a little over an hour there. This has not been run on such a machine.
+The runs of `signoff/column.toml` add up to about 6990 s, or 116.5 CPU-minutes, against the budget of 150, and the longest whole-column run, the 0.8 V stretch run, takes 308.1 s against 480. A machine with two cores runs two at a time, so the sign-off would take a little over an hour there. This has not been run on such a machine.
 
-The CI run on commit aa4e88a, with the same netlists and GDS, gave every figure the same and took 395.3 to 447.4 s a whole-column run and about 137 CPU-minutes for the column; nothing else ran beside either run. Against the CI run on commit 8d93cbf, the whole-column runs take 5 to 15 % longer, with the drawn array and DAC extracted into them, and `cl_step` about 30 % longer. Both whole-column limits now hold with little to spare: 15 s under the 480 s of one run and 9 CPU-minutes under the 150 of the sign-off.
-
-The CI run of commit c203bdb, with the same netlists and benches, gave the same margins, offsets, steps, delays, energy and sleep current, but took 412.5 to 452.6 s a whole-column run and 135 CPU-minutes in all. We ran no simulation beside it and have not traced the difference. The CI run of commit c3c1c31, with about 50 idle SAR cycles simulated after each whole-column program, took 429 to 495 s a whole-column run, four of them over 480 s. Ending each run six cycles after its program fixed that. The CI run of commit 27ee42d, with the comparator on its schematic and no model or flow bench, took 116.7 CPU-minutes.
+Before the benches moved onto the extracted column, `column_1v2` at tt took 481 CPU-s with the row drivers, the write driver and the header on their schematics and 534 CPU-s with the whole column extracted, both at the cut trtol and side by side on a busy machine (2026-12-26, 14:02 to 14:11 UTC). That is 11 % more, which would have taken the sign-off over its 150 minutes and the longest run over 480 s. The full trtol gave that back and more. The CI run on commit aa2c3ad, with the blocks extracted under the schematic top cell and the cut trtol, took 407.3 to 464.8 s a whole-column run and 141 CPU-minutes.
 
 ## Design failures
 
@@ -111,3 +107,4 @@ The CI run of commit c203bdb, with the same netlists and benches, gave the same 
 | `cl_step` at ff_hot stopped with "timestep too small" on `vmid` at 6.1 ns, the first write, in the CI run on commit e7e564e | not traced; it came with the shared junctions of the undrawn blocks, and either half of that change alone ran through | the deck's step limit from 500 ps to 200 ps |
 | Two planted faults of that CI run failed to apply | their patches still carried the device lines from before the junction areas were added | both patches made again on the present lines, with the same slips |
 | `make column-0v8` stopped at sf_cold with d_cosim "time reversal" on two intermediate designs of the drawn DAC (column note, section The 0.8 V mode at every corner) | ngspice rejected a step after the logic had moved 3 ps past it | traced on the first recorded design: a clock edge inside a 102 ps step, a breakpoint 3.3 ps after it that ngspice rejected, and a retry 3.2 ps behind the logic (design review, finding 30). The rig puts a breakpoint 5 ps after every clock event, and the failing run then passed with the same counts |
+| `line_balance` read 17.83 % at ss_cold and 2.86 % at sf_cold in the CI run on commit 2611c35, and 0.047 to 0.171 % at the other corners | the deck set no weights, so the operating point left the sixteen stores at their balance points. At the cold corners they resolved slowly through the first tens of nanoseconds and moved the plates under CL, and CL's source kept delivering 1.2 to 1.5 uA long after its step. REF's stand-ins sit on vss, so REF did not see it | every weight set to 0 by `.ic` before the operating point: 0.126 % at ss_cold, 0.068 % at sf_cold and 0.047 % at tt (`signoff sim`, 2026-12-26, about 16:44 UTC) |

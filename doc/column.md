@@ -39,7 +39,7 @@ The DAC has its own `dac_shifter`. The shared cell leaves its slow edge to the w
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit 458d8a8 (2026-12-26), with the whole column extracted from its drawn top cell. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit 1e6144a (2026-12-26), with the whole column extracted from its drawn top cell. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
 
 | Corner | 1.2 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) | 0.9 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Since commit c3c1c31 the benches deliver the DAC and row lines 0.7 ns after the 
 
 ## Mismatch in the whole column
 
-`make column-mismatch` runs `column_1v2` at tt with two fixed-seed mismatch samples of every device (`sweeps/mismatch.toml`, outside CI), with the comparator and the line switches extracted. In the run of 2026-12-26 from about 01:12 to 01:24 UTC on commit c203bdb both samples read every count right. The smallest decision margin was 15.93 and 16.27 mV, and the latest `dout` came 1.09 ns after the comparator clock. The margin is CL − REF at the comparator clock, so it shows the unit caps' mismatch and not the comparator's offset, which is judged by the count itself. The first run, on commit 375ee79 with the comparator on its schematic, gave 16.05 and 16.38 mV. The sweep has not been run since the array and the DAC were drawn.
+`make column-mismatch` runs `column_1v2` at tt with ten fixed-seed mismatch samples of every device (`sweeps/mismatch.toml`, outside CI) on the whole extracted column. In the run of 2026-12-26 from 17:19 to 17:34 UTC on commit 1e6144a (2839 CPU-s on four cores, beside the other sweeps) every sample read every count right. The smallest decision margin was 14.90 to 15.93 mV (sigma 0.37 mV over the ten samples), and the latest `dout` came 1.01 to 1.05 ns after the comparator clock. The margin is CL − REF at the comparator clock, so it shows the unit caps' mismatch and not the comparator's offset, which is judged by the count itself. A run at 14:27 UTC, before the row driver was resized, gave 14.58 to 15.53 mV with every count right. The earlier runs had two samples each, on the schematic line (16.05 and 16.38 mV) and with the comparator and switches extracted (15.93 and 16.27 mV). Mismatch at ss_cold, the corner of the smallest margin, has not been run on the drawn column.
 
 ## The 0.8 V mode at every corner
 

@@ -2,7 +2,7 @@
 
 siamaccolumn is a binary compute-in-memory column for IHP SG13G2. It stores sixteen binary weights and returns how many rows have both weight and activation at 1, as a count from 0 to 16, every count exact. Each of the sixteen 9T1C cells drives the bottom plate of a 20 fF MIM unit on the compute line (CL). A 4-bit binary-weighted DAC with a half unit on the same line and a dynamic comparator against a replica line (REF) resolve the 17 levels in five decisions, under the SAR logic. The column converts at 25 MS/s from a 1.2 V column supply and at 5 MS/s from 0.9 V, while the logic stays on a 1.2 V rail. Between inferences the read-out rail is switched off and the weights are kept.
 
-Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit 458d8a8 (2026-12-26), in which `signoff run signoff/column.toml` simulated the whole column as one netlist extracted from its drawn top cell, with the PDK's ngspice models. "Column extracted" below means exactly that, and "blocks extracted" means each drawn block extracted on its own.
+Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit 1e6144a (2026-12-26), in which `signoff run signoff/column.toml` simulated the whole column as one netlist extracted from its drawn top cell, with the PDK's ngspice models. "Column extracted" below means exactly that, and "blocks extracted" means each drawn block extracted on its own.
 
 ## Pins
 
@@ -62,7 +62,7 @@ With k active products and DAC code c, CL − REF = (k − c − ½)·Cu·VDDR/C
 | Step per count, model | VDDR 0.85 V, five corners | within 1.45 to 1.63 % of the transistors | model bench, blocks and column extracted |
 | Row-line feedthrough onto CL − REF | all weights 0, VDDR 0.85 V, five corners | 0.023 mV at worst | feedthrough, column extracted |
 | DAC unit against a cell's unit | five corners | within 0.14 % (ff_hot), 0.085 % at the other corners | model bench, blocks extracted |
-| C_CL − C_REF | tt, ff_hot and fs_hot; ss_cold and sf_cold | within 0.171 %; 17.83 % and 2.86 %, open (pending list) | line_balance, column extracted |
+| C_CL − C_REF | five corners | within 0.126 % (ss_cold) | line_balance, column extracted |
 | Energy per conversion | 1.2 V, tt, 25 C, all ones, logic excluded | 4.20 pJ | column_energy, column extracted |
 | Wake-up, power-down release to the first correct count | 1.2 V mode, five corners, from a short sleep and from a collapsed read-out rail | 55 ns | wake, column extracted |
 | Sleep current, settled | ff, 1.32 V, 70 C, weights kept, VDDR settled at 10.1 mV | 41.6 nA (VDDC 23.2, VDDL 15.4, VMID 3.1 nA) | sleep, column extracted |
@@ -76,25 +76,26 @@ With k active products and DAC code c, CL − REF = (k − c − ½)·Cu·VDDR/C
 | SAR logic timing | slow and fast Liberty, 5 % derate, routed | 0.124 ns setup and 0.155 ns hold slack, 0 routing violations | sar_flow, routed logic |
 | SAR logic, routed netlist | logic bench and reset test with the kit's cell models | 0 failures, 0 unknown outputs | sar_flow, routed logic |
 
-Every figure of the specification is met. The project's own row on C_CL − C_REF is open at the two cold corners (pending list). The noise estimate comes from `.noise` on the input pair over the integration window, because ngspice has no periodic noise analysis (comparator note, section Noise). Against the smallest decision margin it is about 75 sigma, and the offset's worst corner about 4 sigma in the 0.9 V mode. Offsets are untrimmed.
+Every figure is met against the specification. The noise estimate comes from `.noise` on the input pair over the integration window, because ngspice has no periodic noise analysis (comparator note, section Noise). Against the smallest decision margin it is about 75 sigma, and the offset's worst corner about 4 sigma in the 0.9 V mode. Offsets are untrimmed.
 
 ## Energy
 
-The energy bench meters each block's supply in its own copy of the column, so the 3.42 pJ of an all-ones conversion at tt can be split. Each block's share is its charge times VDDC, because the header passes it from VDDC. The row drivers' share holds the sixteen plates with their drawn wiring, the row lines and the row shifters, and the DAC's holds its plates with their drawn wiring, the plate drivers and the bit shifters.
+An all-ones conversion at tt takes 4.20 pJ from the pins in the CI run on commit 1e6144a, almost all of it from VDDC, with the whole column extracted. The split by block comes from `make energy-split`, which runs the same program on a copy of the column built from the extracted blocks with a meter in each block's supply (2026-12-26, 17:20 to 17:24 UTC, on commit 1e6144a). That copy lacks the top cell's wiring and reads 4.13 pJ. Each block's share is its charge times VDDC, because the header passes it from VDDC. The row drivers' share holds the sixteen plates with their drawn wiring, the row lines and the row shifters, and the DAC's holds its plates with their drawn wiring, the plate drivers and the bit shifters.
 
 | Pin or block | Energy per conversion (pJ) |
 |---|---|
-| VDDC pin | 3.425 |
+| VDDC pin, whole column extracted (CI) | 4.20 |
+| VDDC pin, copy of blocks | 4.126 |
 | VDDL pin | below 0.001 |
 | VMID pin | below 0.001 |
-| row drivers, plates and row lines | 1.318 |
-| DAC, plates, plate drivers and bit shifters | 1.007 |
-| comparator with its clock shifter, on VDDR | 0.974 |
-| line switches' shifter | 0.119 |
-| header and its shifter, by difference | 0.007 |
+| row drivers, plates and row lines | 2.033 |
+| DAC, plates, plate drivers and bit shifters | 0.990 |
+| comparator with its clock shifter, on VDDR | 0.986 |
+| line switches' shifter | 0.117 |
+| header and its shifter, by difference | −0.001, within the meters' error |
 | write driver and stores | below 0.001 |
 
-In the CI run on commit 37b9179, with the DAC on its schematic and its plate drivers sized for the units alone, the DAC took 0.495 pJ and the conversion 2.92 pJ. The drawn DAC's plates carry 15 to 41 fF of wiring each, and its drivers and shifters are sized to settle them in the search's 1.8 ns (layout note, section Problems met), which doubled its share.
+The row drivers' share rose from 1.32 pJ, in the CI run on commit aa2c3ad with their schematics, to 2.03 pJ drawn. The drawn driver charges its own wiring and its wider devices every conversion, which the reset at ss_cold needed (layout note, section Problems met). How the 0.71 pJ divides between wiring, gates and the shifter's crossover current has not been split.
 
 ## Plots
 
@@ -104,7 +105,7 @@ In the CI run on commit 37b9179, with the DAC on its schematic and its plate dri
 
 ![Comparator offset](datasheet_offset.png)
 
-The step and offset plots come from the cl_step and comp_offset runs of the CI run on commit aa2c3ad, before the row drivers, the write driver and the header were drawn; `make datasheet-plots` has not been rerun since. The delay plot comes from a sweep of the input difference that `make datasheet-plots` runs on its own (`signoff sim signoff/column.toml comp_delay --corner tt,ss_cold --at vdiff=...`, comparator extracted), run on 2026-12-26 at 10:33 UTC on the tree of commit aa2c3ad. At ss_cold, 1.08 V, the delay grows from 1.21 ns at 30 mV to 2.20 ns at 0.1 mV, and at 0.85 V from 2.24 ns to 3.84 ns, still inside the 4 ns of the specification. Below about 2 mV at 1.08 V it exceeds the 1.5 ns that the specification sets at 5 mV and the 1.65 ns that the logic's constraints budget for `dout`. In the 1.2 V mode the smallest input at a decision is the margin above, 11.3 mV or more, where the delay at ss_cold is about 1.3 ns (1.32 ns at 10 mV), and the latest `dout` in the whole-column runs came 1.40 ns after the comparator clock at ss_cold (column note). The plots are written by `doc/plots.py`.
+The step and offset plots come from the cl_step and comp_offset runs of the CI run on commit 1e6144a, drawn by `make datasheet-plots` on 2026-12-26 at about 17:35 UTC. The delay plot comes from a sweep of the input difference that the same target runs on its own (`signoff sim signoff/column.toml comp_delay --corner tt,ss_cold --at vdiff=...`, comparator extracted). The comparator has not changed since the run of 10:33 UTC on the tree of commit aa2c3ad, and the offset and delay pictures came out the same. At ss_cold, 1.08 V, the delay grows from 1.21 ns at 30 mV to 2.20 ns at 0.1 mV, and at 0.85 V from 2.24 ns to 3.84 ns, still inside the 4 ns of the specification. Below about 2 mV at 1.08 V it exceeds the 1.5 ns that the specification sets at 5 mV and the 1.65 ns that the logic's constraints budget for `dout`. In the 1.2 V mode the smallest input at a decision is the margin above, 11.3 mV or more, where the delay at ss_cold is about 1.3 ns (1.32 ns at 10 mV), and the latest `dout` in the whole-column runs came 1.40 ns after the comparator clock at ss_cold (column note). The plots are written by `doc/plots.py`.
 
 ## Area
 

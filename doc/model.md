@@ -61,7 +61,7 @@ The bench also prints every parameter it used (in fF, ns and V), the difference 
 
 ### Results
 
-From the CI run on commit 458d8a8 (2026-12-26). The block decks simulate the array, the DAC, the comparator and the line switches, each extracted on its own, and `line_step` the whole extracted column.
+From the CI run on commit 1e6144a (2026-12-26). The block decks simulate the array, the DAC, the comparator and the line switches, each extracted on its own, and `line_step` the whole extracted column.
 
 | Corner | step_error_pct | mean-step error (%) | model step (mV) | transistor step, min to max (mV) | UNIT_CAP (fF) | DAC unit (fF) | CL_CAP (fF) | C_CL − C_REF (%) | coupling (fF) | DELAY (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ Each column draws an offset, a mismatch for each of the sixteen cell units, for 
 
 ### Results
 
-Run with `make model-records` on 2026-12-26 from about 14:22 to 14:25 UTC (172 s, 276 CPU-s, most of it in the 30 offset samples), at tt with the defaults, on the working tree of commit bf6df7f. Its parameters came from the drawn blocks, each extracted, and the offsets from the extracted comparator. The run of 2026-12-25 at 23:17 UTC, on the schematics of the array and the DAC, gave the steps in brackets.
+Run with `make model-records` on 2026-12-26 from 17:20 to 17:23 UTC (198 s, 292 CPU-s, most of it in the 30 offset samples), at tt with the defaults, on commit 1e6144a. Its parameters came from the drawn blocks, each extracted, and the offsets from the extracted comparator. A run at 14:22 UTC, before the row driver was resized, gave the same figures, since the row driver is not in the model's parameters. The run of 2026-12-25 at 23:17 UTC, on the schematics of the array and the DAC, gave the steps in brackets.
 
 | Mode | VDDR (V) | offset sigma (mV) | model step (mV) | half step over sigma | count errors |
 |---|---|---|---|---|---|
