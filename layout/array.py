@@ -120,12 +120,7 @@ nets = {
 }
 spans = {"vss": (-SPINE, SPINE), "a": (-SHIELD_OUTER + PAD,), "plate": (STACK_X,), "vddc": (VDDC_X,)}
 for net, pins in nets.items():
-    track_y = TRACKS[net]
-    for x, y in pins:
-        box(METAL2, x - PAD, min(y, track_y) - PAD, x + PAD, max(y, track_y) + PAD)
-        via(VIA2, x, track_y)
-    xs = [x for x, _ in pins] + list(spans.get(net, ()))
-    box(METAL3, min(xs) - PAD, track_y - PAD, max(xs) + PAD, track_y + PAD)
+    drawing.track(pins, TRACKS[net], spans.get(net, ()))
 
 # Word line, from the left edge to the access gates
 for device_pins in (ax1, ax2):

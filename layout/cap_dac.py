@@ -180,23 +180,7 @@ def driver_slice(bit, base):
     }
     for net, y in track_y.items():
         pins = [pin for name, pin in lower + upper if name == net]
-        # A stub that lands within a via space of another on its track shares that stub's Via2
-        # through a Metal2 bridge, since the two vias would merge.
-        vias = []
-        for x, pin_y in pins:
-            box(METAL2, x - PAD, min(pin_y, y) - PAD, x + PAD, max(pin_y, y) + PAD)
-            near = [v for v in vias if abs(v - x) < VIA2_REACH]
-            if near:
-                box(METAL2, min(x, near[0]) - PAD, y - PAD, max(x, near[0]) + PAD, y + PAD)
-            else:
-                via(VIA2, x, y)
-                vias.append(x)
-        xs = [x for x, _ in pins] + extend.get(net, [])
-        left, right = min(xs) - PAD, max(xs) + PAD
-        if right - left < TRACK_LEAST:
-            middle = (left + right) // 10 * 5
-            left, right = middle - TRACK_LEAST // 2, middle + TRACK_LEAST // 2
-        box(METAL3, left, y - PAD, right, y + PAD)
+        drawing.track(pins, y, extend.get(net, []), TRACK_LEAST, VIA2_REACH)
         for x in extend.get(net, []):
             if net != "in":
                 via(VIA3, x, y)

@@ -87,28 +87,11 @@ well_right = SLOT_X + SLOT * (len(PMOS_ROW) - 1) + 1500
 box(NWELL, TIE_X - 900, PIN_P - 500, well_right, well_top)
 
 # Channel
-# A stub that lands within a via space of another on its track shares that stub's Via2 through a
-# Metal2 bridge, since the two vias would merge.
 crossings = {net: [x for net_line, x, _ in LINES + LEGS if net_line == net] for net in TRACKS}
 crossings["vddr"].append(DROP_X)
 for net, y in TRACK_Y.items():
-    vias = []
-    for x, pin_y in pins[net]:
-        stub = (x - PAD, min(pin_y, y) - PAD, x + PAD, max(pin_y, y) + PAD)
-        box(METAL2, *stub)
-        stubs.append((net, stub))
-        near = [v for v in vias if abs(v - x) < VIA2_REACH]
-        if near:
-            box(METAL2, min(x, near[0]) - PAD, y - PAD, max(x, near[0]) + PAD, y + PAD)
-        else:
-            via(VIA2, x, y)
-            vias.append(x)
-    xs = [x for x, _ in pins[net]] + [x + side for x in crossings[net] for side in (-205, 205)]
-    left, right = min(xs) - PAD, max(xs) + PAD
-    if right - left < TRACK_LEAST:
-        middle = (left + right) // 10 * 5
-        left, right = middle - TRACK_LEAST // 2, middle + TRACK_LEAST // 2
-    box(METAL3, left, y - PAD, right, y + PAD)
+    ends = [x + side for x in crossings[net] for side in (-205, 205)]
+    stubs += [(net, stub) for stub in drawing.track(pins[net], y, ends, TRACK_LEAST, VIA2_REACH)]
 
 # Stubs of different nets must keep the Metal2 space.
 for i, (net_a, a) in enumerate(stubs):

@@ -83,12 +83,7 @@ nets = {
 }
 spans = {"a": (-PAD,), "act": (LEFT + PAD,)}
 for net, net_pins in nets.items():
-    track_y = TRACKS[net]
-    for x, y in net_pins:
-        box(METAL2, x - PAD, min(y, track_y) - PAD, x + PAD, max(y, track_y) + PAD)
-        via(VIA2, x, track_y)
-    xs = [x for x, _ in net_pins] + list(spans.get(net, ()))
-    box(METAL3, min(xs) - PAD, track_y - PAD, max(xs) + PAD, track_y + PAD)
+    drawing.track(net_pins, TRACKS[net], spans.get(net, ()))
 
 # Sleep clamp gate, one stub up to the sleep line
 clamp_x, clamp_y = pins["mca"]["g"]

@@ -88,6 +88,32 @@ class Drawing:
 
         return {"s": pin(150, w - PAD), "d": pin(530 + l, w - PAD), "g": pin(riser_x, -380)}
 
+    def track(self, pins, y, ends=(), least=0, share=0):
+        """Metal2 stubs from pins to a Metal3 track at y, which spans the pins and the ends.
+
+        A stub that lands within share of an earlier via on the track takes that via through a
+        Metal2 bridge, since the two vias would merge. A track shorter than least grows about its
+        middle. Returns the stubs' boxes.
+        """
+        stubs, vias = [], []
+        for x, pin_y in pins:
+            stub = (x - PAD, min(pin_y, y) - PAD, x + PAD, max(pin_y, y) + PAD)
+            self.box(METAL2, *stub)
+            stubs.append(stub)
+            near = [v for v in vias if abs(v - x) < share]
+            if near:
+                self.box(METAL2, min(x, near[0]) - PAD, y - PAD, max(x, near[0]) + PAD, y + PAD)
+            else:
+                self.via(VIA2, x, y)
+                vias.append(x)
+        xs = [x for x, _ in pins] + list(ends)
+        left, right = min(xs) - PAD, max(xs) + PAD
+        if right - left < least:
+            middle = (left + right) // 10 * 5
+            left, right = middle - least // 2, middle + least // 2
+        self.box(METAL3, left, y - PAD, right, y + PAD)
+        return stubs
+
     def tap(self, kind, x, y, width, height, trans=db.Trans()):
         """Draw a substrate ("p") or well ("n") tie centred on (x, y); return its pin."""
         x1, y1 = x - width // 2, y - height // 2

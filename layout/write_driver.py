@@ -76,14 +76,6 @@ layout, top = drawing.layout, drawing.top
 box, device, tap, via, label = drawing.box, drawing.device, drawing.tap, drawing.via, drawing.label
 
 
-def track(net_pins, track_y, ends=()):
-    for x, y in net_pins:
-        box(METAL2, x - PAD, min(y, track_y) - PAD, x + PAD, max(y, track_y) + PAD)
-        via(VIA2, x, track_y)
-    xs = [x for x, _ in net_pins] + list(ends)
-    box(METAL3, min(xs) - PAD, track_y - PAD, max(xs) + PAD, track_y + PAD)
-
-
 def line(x, y1, y2):
     box(METAL4, x - PAD, y1 - PAD, x + PAD, y2 + PAD)
     for y in (y1, y2):
@@ -119,7 +111,7 @@ def shifter(y0, output, complement, input_end):
     ends = {"in": (input_end,), "out": (LINES[output],), "outb": (LINES[complement],),
             "vss": LINES["vss"], "vddr": (LINES["vddr"],)}
     for net, net_pins in nets.items():
-        track(net_pins, y0 + SHIFTER_TRACKS[net], ends.get(net, ()))
+        drawing.track(net_pins, y0 + SHIFTER_TRACKS[net], ends.get(net, ()))
     for x in LINES["vss"]:
         via(VIA3, x, y0 + SHIFTER_TRACKS["vss"])
 
@@ -153,7 +145,7 @@ ends = {"datab": (LINES["datab"],), "data": (LINES["data"],), "enableb": (LINES[
         "enable": (LINES["enable"],), "vss": LINES["vss"], "vddr": (LINES["vddr"], RIGHT - PAD),
         "bl": (LINES["bl"],), "blb": (LINES["blb"],)}
 for net, net_pins in nets.items():
-    track(net_pins, DRIVER_Y + DRIVER_TRACKS[net], ends[net])
+    drawing.track(net_pins, DRIVER_Y + DRIVER_TRACKS[net], ends[net])
 
 # Shifters
 shifter(DATA_Y, "data", "datab", LEFT + PAD)
