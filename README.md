@@ -19,7 +19,7 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-The figures come from the CI run `bash .ci/run` on a clean clone of commit 1e6144a on 2026-12-26 (33 minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. Every block is drawn, and the column is one drawn top cell. Every whole-column bench simulates the one extracted netlist of the whole column, and the run's notes name only the kit's standard cells of the benches as simulated from the SPICE netlist. All nine configurations end in SIGNOFF PASS.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit 2331757 with `../shared` beside it on 2026-12-26 (32 minutes on 8 cores, at most four sign-off runs at once, exit 0; the run on commit 1e6144a, whose layouts were the same, gave every figure the same, and the notes cite it by that commit), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. Every block is drawn, and the column is one drawn top cell. Every whole-column bench simulates the one extracted netlist of the whole column, and the run's notes name only the kit's standard cells of the benches as simulated from the SPICE netlist. All nine configurations end in SIGNOFF PASS.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|

@@ -62,30 +62,30 @@ With the marker, the whole-column benches with logic ran at every corner at both
 
 `column_1v2`, `column_0v9`, `column_cases`, `wake` and `sleep` take the full trtol in their decks. `column_energy` keeps the cut, since its integral moved by 1.4 %.
 
-The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit 1e6144a (2026-12-26, 16:44 to 17:18 UTC, 8 cores, at most four sign-off runs at once, nothing else running), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 33 min 15 s and 7276 CPU-s.
+The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit 2331757 with `../shared` beside it (2026-12-26, 17:37 to 18:09 UTC, 8 cores, at most four sign-off runs at once, nothing else running), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 32 min 0 s and 7008 CPU-s. Its figures equal those of the run on commit 1e6144a, which the other notes cite.
 
 | Bench | Runs | Time of each run (s) | Sum (s) |
 |---|---|---|---|
-| column_1v2 | five corners | 257.2 to 295.0 | 1370.9 |
-| column_0v9 | five corners and the 0.8 V stretch run at tt | 271.3 to 308.1 | 1773.5 |
-| column_cases | tt | 226.5 | 226.5 |
-| column_energy | tt, at the cut trtol | 245.7 | 245.7 |
-| sleep | ff_hot | 141.1 | 141.1 |
-| wake | five corners | 85.2 to 104.1 | 484.7 |
-| cl_step | five corners and five mismatch samples at tt | 93.4 to 121.8 | 1120.7 |
-| feedthrough | five corners | 20.7 to 25.2 | 115.0 |
-| comp_offset | 30 samples at each of five corners | 5.8 to 9.9 | 1034.7 |
-| comp_delay | ss_cold | 7.8 | 7.8 |
-| model | five corners | 22.0 to 26.3 | 121.2 |
-| line_balance | five corners | 6.5 to 7.8 | 35.5 |
-| write | five corners | 17.8 to 21.1 | 94.1 |
-| reset_settle | six runs | 0.3 to 0.4 | 1.8 |
-| sar_flow | once, two cores | 99.7 (wall) | about 199 (CPU) |
+| column_1v2 | five corners | 240.6 to 298.1 | 1347.5 |
+| column_0v9 | five corners and the 0.8 V stretch run at tt | 262.7 to 319.0 | 1788.6 |
+| column_cases | tt | 200.3 | 200.3 |
+| column_energy | tt, at the cut trtol | 231.4 | 231.4 |
+| sleep | ff_hot | 127.7 | 127.7 |
+| wake | five corners | 90.4 to 108.5 | 488.0 |
+| cl_step | five corners and five mismatch samples at tt | 92.2 to 127.3 | 1050.3 |
+| feedthrough | five corners | 19.8 to 23.2 | 105.6 |
+| comp_offset | 30 samples at each of five corners | 5.7 to 7.3 | 951.4 |
+| comp_delay | ss_cold | 7.7 | 7.7 |
+| model | five corners | 19.7 to 24.6 | 111.3 |
+| line_balance | five corners | 6.4 to 8.4 | 35.8 |
+| write | five corners | 16.8 to 17.4 | 85.5 |
+| reset_settle | six runs | 0.3 | 1.7 |
+| sar_flow | once, two cores | 91.3 (wall) | about 183 (CPU) |
 | layout_rules, sar_logic | | under 1 each | 0.7 |
-| the two planted faults of `signoff/column.toml` | the logic bench, the rule script | | 20 (check time) |
-| the other eight configurations | each block's own rows and faults, and the drawn column's DRC, LVS, LEF and wake | 2.4 to 32.4 a configuration | 147, and 66 s of fault checks |
+| the two planted faults of `signoff/column.toml` | the logic bench, the rule script | | 18 (check time) |
+| the other eight configurations | each block's own rows and faults, and the drawn column's DRC, LVS, LEF and wake | 2.0 to 25.2 a configuration | 135, and 66 s of fault checks |
 
-The runs of `signoff/column.toml` add up to about 6990 s, or 116.5 CPU-minutes, against the budget of 150, and the longest whole-column run, the 0.8 V stretch run, takes 308.1 s against 480. A machine with two cores runs two at a time, so the sign-off would take a little over an hour there. This has not been run on such a machine.
+The runs of `signoff/column.toml` add up to about 6730 s, or 112 CPU-minutes, against the budget of 150, and the longest whole-column run, the 0.8 V stretch run, takes 319.0 s against 480. A machine with two cores runs two at a time, so the sign-off would take about an hour there. This has not been run on such a machine.
 
 Before the benches moved onto the extracted column, `column_1v2` at tt took 481 CPU-s with the row drivers, the write driver and the header on their schematics and 534 CPU-s with the whole column extracted, both at the cut trtol and side by side on a busy machine (2026-12-26, 14:02 to 14:11 UTC). That is 11 % more, which would have taken the sign-off over its 150 minutes and the longest run over 480 s. The full trtol gave that back and more. The CI run on commit aa2c3ad, with the blocks extracted under the schematic top cell and the cut trtol, took 407.3 to 464.8 s a whole-column run and 141 CPU-minutes.
 
