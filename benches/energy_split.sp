@@ -19,7 +19,7 @@ vmeter_comp vddr vddr_comp 0
 vmeter_cells vddc vddc_cells 0
 
 * read-out rail
-xheader pd sleep vddc vddr vss power_header
+xheader pd sleep vddc vddr vddl vss power_header
 
 * rows
 xrow0 act0 sleep a0 vddr_rows vss row_driver

@@ -11,7 +11,7 @@ vmid_src vmid 0 {vdd/2}
 * wake copy: pd high until 20 ns, then released
 vpd pd_src 0 pwl(0 {vdd_logic} 20n {vdd_logic} 20.1n 0)
 xbpd pd pd_src vddl 0 sg13g2_buf_2
-xhead pd sleep vddc vddr 0 power_header
+xhead pd sleep vddc vddr vddl 0 power_header
 
 * VDDR loads in reset: rows, write driver, DAC
 * Every DAC plate on CL and the 15.5 units on REF charge to VDDR during the wake, as in a
@@ -61,7 +61,7 @@ rref vmid ref 1k
 vcolumn_leak vddc_leak 0 {vdd}
 vhold vddr_leak 0 0
 xbpd_leak pd_leak vddl vddl 0 sg13g2_buf_2
-xhead_leak pd_leak sleep_leak vddc_leak vddr_leak 0 power_header
+xhead_leak pd_leak sleep_leak vddc_leak vddr_leak vddl 0 power_header
 
 .ic v(vddr)=0
 .tran 20p {tstop} 0 100p

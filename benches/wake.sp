@@ -25,8 +25,8 @@
 .ic v(xcol.xarray_xcell12_q)={vcol} v(xcol.xarray_xcell12_qb)=0 v(xcol.xarray_xcell13_q)={vcol} v(xcol.xarray_xcell13_qb)=0
 .ic v(xcol.xarray_xcell14_q)={vcol} v(xcol.xarray_xcell14_qb)=0 v(xcol.xarray_xcell15_q)={vcol} v(xcol.xarray_xcell15_qb)=0
 .ic v(pd)={vdd_logic} v(xlogic_pd.net1)=0
-.ic v(xcol.sleep)={vcol} v(xcol.xheader_sleepb)=0
-.ic v(xcol.xheader_xshift_inb)=0 v(xcol.xheader_xshift_n1)=0 v(xcol.xheader_xshift_n2)={vcol}
+.ic v(xcol.sleep)={vcol}
+.ic v(xcol.xheader_pdb)=0 v(xcol.xheader_n1)=0 v(xcol.xheader_n2)={vcol}
 
 .tran 100p 700n 0 1n uic
 .save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)

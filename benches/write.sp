@@ -28,7 +28,7 @@ xbdata_1v2 wdata_1v2 data_src_1v2 vddl 0 sg13g2_buf_2
 xbword_1v2 wl_in_1v2 word_src_1v2 vddl 0 sg13g2_buf_2
 
 * 1v2 copy
-xhead_1v2 pd_1v2 sleep_1v2 vddc_1v2 vddr_1v2 0 power_header
+xhead_1v2 pd_1v2 sleep_1v2 vddc_1v2 vddr_1v2 vddl 0 power_header
 xrow_1v2 act_1v2 sleep_1v2 a_1v2 vddr_1v2 0 row_driver
 xwrite_1v2 wdata_1v2 wen_1v2 bl_1v2 blb_1v2 vddr_1v2 0 write_driver
 xarray_1v2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_in_1v2
@@ -58,7 +58,7 @@ xbdata_0v9 wdata_0v9 data_src_0v9 vddl 0 sg13g2_buf_2
 xbword_0v9 wl_in_0v9 word_src_0v9 vddl 0 sg13g2_buf_2
 
 * 0v9 copy
-xhead_0v9 pd_0v9 sleep_0v9 vddc_0v9 vddr_0v9 0 power_header
+xhead_0v9 pd_0v9 sleep_0v9 vddc_0v9 vddr_0v9 vddl 0 power_header
 xrow_0v9 act_0v9 sleep_0v9 a_0v9 vddr_0v9 0 row_driver
 xwrite_0v9 wdata_0v9 wen_0v9 bl_0v9 blb_0v9 vddr_0v9 0 write_driver
 xarray_0v9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl_in_0v9

@@ -4,7 +4,7 @@
 + wdata wen dac3 dac2 dac1 dac0 dach rst cclk pd dout vmid vddc vddl vss
 
 * read-out rail
-xheader pd sleep vddc vddr vss power_header
+xheader pd sleep vddc vddr vddl vss power_header
 
 * rows
 * Word lines gate only NMOS access devices on the always-on vddc, so they come straight

@@ -1,10 +1,25 @@
 * power_header: sleep switch from vddc to the read-out rail vddr
 * Junctions as drawn: each end of a device a contacted diffusion 0.34 um long (ad = W x 0.34 um, pd = 2 (W + 0.34 um))
-.subckt power_header pd sleep vddc vddr vss
+.subckt power_header pd sleep vddc vddr vddl vss
+
+* pd complement on the logic rail
+* pd sits at VDDL in sleep, which may be 0.24 V below VDDC. An inverter on vddc would then
+* hold its PMOS gate above threshold and conduct; on vddl it sees a full level.
+xmnb pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpb pdb pd vddl vddl sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * pd onto vddc
-* Always on, so the header stays off while vddr is down.
-xshift pd sleep sleepb vddc vss level_shifter
+* Always on, so the header stays off while vddr is down. Only NMOS gates take the logic
+* rail's levels, and the pull-downs must beat the cross-coupled loads with a 1.08 V gate
+* against a 1.32 V rail.
+xmn1 n1 pd vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmn2 n2 pdb vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmp1 n1 n2 vddc vddc sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp2 n2 n1 vddc vddc sg13_lv_pmos w=0.3u l=0.25u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* header gate
+xmns sleep n1 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmps sleep n1 vddc vddc sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * header
 * L = 0.35 um leaks 0.57 nA at ff, 70 C, 1.32 V against 3.1 nA at minimum length.

@@ -129,7 +129,7 @@ VSS_Y = WRITE_BOTTOM - 3000
 
 # Lines of the periphery on Metal4, in column coordinates
 ROW_LINES = {"vddr": ROW_DRIVER_X - 11470, "vss": ROW_DRIVER_X - 3190, "sleep": ROW_DRIVER_X - 1390}
-HEADER_LINES = {"vddr": HEADER_X + 500, "vddc": HEADER_X + 8000, "vss": HEADER_X + 14000}
+HEADER_LINES = {"vddr": HEADER_X + 500, "vddc": HEADER_X + 8000, "vddl": HEADER_X + 11000, "vss": HEADER_X + 14000}
 HEADER_LEGS = {"sleep": HEADER_X + 2000, "pd": HEADER_X + 17000}
 HEADER_LINE = 1000
 HEADER_LEG = 400
@@ -141,7 +141,7 @@ PD_TURN_Y = HEADER_Y - 1640
 
 # Buses on Metal5 in the band between the DAC and the switches
 BUS_WIDTH = 800
-BUSES = {net: DAC_TOP + 1000 + 1200 * index for index, net in enumerate(("vss", "vddr", "vddc", "vmid", "pd"))}
+BUSES = {net: DAC_TOP + 1000 + 1200 * index for index, net in enumerate(("vss", "vddr", "vddc", "vmid", "pd", "vddl"))}
 
 # Drops on Metal4 from the switches' and the comparator's Metal3 tracks: net, x, track y
 SWITCH_TOP = SWITCHES_Y + 13945

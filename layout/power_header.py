@@ -13,21 +13,20 @@ OUTPUT = "build/gds/power_header.gds"
 # Placement
 # NMOS hang down from their pins below the channel, PMOS rise from theirs above it, each NMOS
 # under its PMOS in the same slot. Rows hold source, drain and gate nets with w and l in nm, as in
-# cells/level_shifter.spice and cells/power_header.spice.
+# cells/power_header.spice. Slot 1 stays empty, since the inverter's well on vddl must keep
+# 1.8 um from the vddc well (NW.b1).
 HEADER_FINGERS = 5  # five 6 um fingers make xmhead's 30 um
 NMOS_ROW = [
-    ("mni", 0, "vss", "inb", "pd", 500, 130),
-    ("mn1", 1, "vss", "n1", "pd", 1200, 130),
-    ("mn2", 2, "vss", "n2", "inb", 1200, 130),
-    ("mno1", 3, "vss", "sleep", "n1", 600, 130),
-    ("mno2", 4, "vss", "sleepb", "n2", 600, 130),
+    ("mnb", 0, "vss", "pdb", "pd", 500, 130),
+    ("mn1", 2, "vss", "n1", "pd", 1200, 130),
+    ("mn2", 3, "vss", "n2", "pdb", 1200, 130),
+    ("mns", 4, "vss", "sleep", "n1", 600, 130),
 ]
 PMOS_ROW = [
-    ("mpi", 0, "vddc", "inb", "pd", 300, 130),
-    ("mp1", 1, "vddc", "n1", "n2", 300, 250),
-    ("mp2", 2, "vddc", "n2", "n1", 300, 250),
-    ("mpo1", 3, "vddc", "sleep", "n1", 1200, 130),
-    ("mpo2", 4, "vddc", "sleepb", "n2", 1200, 130),
+    ("mpb", 0, "vddl", "pdb", "pd", 300, 130),
+    ("mp1", 2, "vddc", "n1", "n2", 300, 250),
+    ("mp2", 3, "vddc", "n2", "n1", 300, 250),
+    ("mps", 4, "vddc", "sleep", "n1", 1200, 130),
 ]
 PMOS_ROW += [(f"mhead{finger}", 5 + finger, "vddc", "vddr", "sleep", 6000, 350) for finger in range(HEADER_FINGERS)]
 
@@ -36,8 +35,9 @@ PMOS_ROW += [(f"mhead{finger}", 5 + finger, "vddc", "vddr", "sleep", 6000, 350) 
 SLOT = 1800
 SLOT_X = -19000
 TIE_X = -20200
+VDDC_TIE_X = -800
 PIN_N = 2800
-TRACKS = ["vss", "pd", "inb", "sleep", "sleepb", "n1", "n2", "vddr", "vddc"]
+TRACKS = ["vss", "pd", "pdb", "sleep", "vddl", "n1", "n2", "vddr", "vddc"]
 TRACK_PITCH = 500
 TRACK_Y = {net: PIN_N + 600 + TRACK_PITCH * i for i, net in enumerate(TRACKS)}
 PIN_P = TRACK_Y[TRACKS[-1]] + 600
@@ -46,7 +46,7 @@ VIA2_REACH = 2 * 95 + 220
 TRACK_LEAST = 800
 
 # Vertical lines on Metal4 as (net, x of the middle, width), whole height or down to the bottom edge
-LINES = [("vddr", -500, 1000), ("vss", -14000, 1000), ("vddc", -8000, 1000)]
+LINES = [("vddr", -500, 1000), ("vss", -14000, 1000), ("vddl", -11000, 1000), ("vddc", -8000, 1000)]
 LEGS = [("pd", -17000, 400), ("sleep", -2000, 400)]
 # A second vddr line under the TopVia1 drops from the top plates, unlabelled
 DROP_X = -21400
@@ -79,12 +79,15 @@ for name, slot, source, drain, gate, w, l in PMOS_ROW:
     for net, key in ((source, "s"), (drain, "d"), (gate, "g")):
         pins[net].append(placed[key])
 
-# Ties and well
+# Ties and wells
+# The vddl well holds the inverter's PMOS, 0.31 um around its active, with its tie at the left
+# end. The vddc well holds the rest, with its tie at the right end.
 pins["vss"].append(tap("p", TIE_X, PIN_N - 250, 780, 780))
-pins["vddc"].append(tap("n", TIE_X, PIN_P + 250, 1000, 780))
+pins["vddl"].append(tap("n", TIE_X, PIN_P + 250, 1000, 780))
+pins["vddc"].append(tap("n", VDDC_TIE_X, PIN_P + 250, 780, 780))
 well_top = PIN_P - PAD + max(w for *_, w, l in PMOS_ROW) + 400
-well_right = SLOT_X + SLOT * (len(PMOS_ROW) - 1) + 1500
-box(NWELL, TIE_X - 900, PIN_P - 500, well_right, well_top)
+box(NWELL, TIE_X - 900, PIN_P - 500, SLOT_X + 810 + 310, PIN_P + 900)
+box(NWELL, SLOT_X + 2 * SLOT - 310, PIN_P - 500, VDDC_TIE_X + 700, well_top)
 
 # Channel
 crossings = {net: [x for net_line, x, _ in LINES + LEGS if net_line == net] for net in TRACKS}
