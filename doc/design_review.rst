@@ -202,3 +202,8 @@ The landed first cut was read again block by block with some of its benches reru
      - minor
      - ``benches/line_balance.sp`` steps CL and REF of the whole extracted column, each with the other held, through sources on the column's inner nets.
      - CI run on commit 1e6144a: 0.126 % at ss_cold, 0.068 % at sf_cold and 0.014 to 0.051 % at the other corners, against 0.5 % (C_CL 726.12 fF and C_REF 726.47 fF at tt). The first version of the deck set no weights and read 17.83 % at ss_cold and 2.86 % at sf_cold, because the operating point left the stores at their balance points and at the cold corners they moved the plates under CL as they resolved (testbench note, section Design failures). The blocks' own decks give 0.001 to 0.023 % at every corner (model bench).
+   * - 38
+     - Sleep at ff_hot with VDDL 1.08 V under VDDC 1.32 V: the header's inverter of ``pd`` on VDDC half on, 169 nA.
+     - serious
+     - That inverter moved onto VDDL.
+     - Row ``sleep_current_low_logic``: 36.4 nA (``signoff sim`` on commit 9254c55, column extracted).

@@ -31,7 +31,7 @@ The figures come from the CI run `bash .ci/run` on a clean clone of commit 23317
 | comp_delay_1v08 | at most 1.5 ns | 1.38 ns | comp_delay, ss_cold |
 | comp_delay_0v85 | at most 4 ns | 2.54 ns | comp_delay, ss_cold |
 | energy_1v2 | at most 6 pJ | 4.20 pJ | column_energy, tt |
-| sleep_current | at most 150 nA | 41.6 nA once VDDR has settled at 10.1 mV (VDDC 23.2, VDDL 15.4, VMID 3.1 nA) | sleep, ff_hot |
+| sleep_current | at most 150 nA | 38.5 nA with VDDL at 1.32 V, the worst of VDDL 1.08 to 1.32 V, once VDDR has settled at 10.1 mV (VDDC 19.1, VDDL 16.3, VMID 3.1 nA) | sleep, ff_hot |
 | wake_1v2 | at most 80 ns | 55 ns at all five corners, the worse of a collapsed rail and a short sleep | wake |
 | wake_first_count | 0 errors | 0 at all five corners | wake |
 | model_step | within 5 % | 1.45 % (ss_cold) to 1.63 % (ff_hot) | model, five corners |
@@ -39,7 +39,7 @@ The figures come from the CI run `bash .ci/run` on a clean clone of commit 23317
 | logic_setup_slack, logic_hold_slack | no negative slack | 0.124 ns setup, 0.155 ns hold, slow and fast Liberty, 5 % derate | sar_flow |
 | logic_route | no violation | 0 | sar_flow |
 | counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 10.79 mV | column_0v9, tt, 0.8 V |
-| sleep_current_50na (stretch) | at most 50 nA | 41.6 nA | sleep, ff_hot |
+| sleep_current_50na (stretch) | at most 50 nA | 38.5 nA with VDDL at 1.32 V, the worst of VDDL 1.08 to 1.32 V | sleep, ff_hot |
 
 The comparator's rows come from its extracted netlist, and every other row from the extracted column. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). Each drawn block has its own configuration with one short row: the array's plate settles in 1.10 ns at ss_cold, the DAC's bit weights are within 0.30 % of a step, a row driver takes its row line within 1 % of VDDR in 1.22 ns and back to VSS in 1.38 ns, the write driver writes the far cell at sf_cold with both values, the header brings VDDR within 1 % in 7.27 ns after `pd` falls, and the switches reset the lines. `signoff/column_layout.toml` checks the drawn column's DRC, LVS, extraction and LEF, and wakes it from sleep: VDDR within 1 % in 7.41 ns at ss_cold.
 
@@ -55,6 +55,7 @@ The project adds rows of its own, all met in the same run:
 | cases_typical, refusals_typical | 0 errors | 0, 0 |
 | reset_after_wake, reset_high_vddc_low_vddl | at most 2 mV | 0.00082 and 0.00011 mV |
 | write_every_corner | 0 errors | 0 |
+| sleep_current_low_logic | at most 150 nA, VDDC 1.32 V with VDDL 1.08 V, ff, 70 C | 36.4 nA (VDDC 19.1, VDDL 13.8, VMID 3.5 nA) |
 | sleep_weights_kept | 0 errors after 150 us of sleep | 0 |
 | latchup_ties, wide_metal_space | 0 | 0 on the column's top cell and on every drawn block |
 | unit_ratio | at most 0.15 % | 0.14 % at ff_hot, 0.008 to 0.085 % at the other corners |

@@ -47,7 +47,7 @@ Ports `wdata wen bl blb vddr vss`. `wdata` and `wen` are level-shifted onto VDDR
 
 ### power_header
 
-Ports `pd sleep vddc vddr vss`. An always-on shifter on vddc turns `pd` (VDDL level) into `sleep` (VDDC level), which is the header gate and also goes to the row-driver clamps. The header is one PMOS of 30 / 0.35 um. The longer channel leaks 0.57 nA at ff, 70 C, 1.32 V, against 3.1 nA for the same width at 0.13 um, and its on resistance is about 200 ohm at ss, 0 C, 1.08 V. Four cap_cmim of 18 x 18 um (about 1.96 pF in all) decouple VDDR inside the block.
+Ports `pd sleep vddc vddr vddl vss`. An always-on shifter on vddc turns `pd` (VDDL level) into `sleep` (VDDC level), which is the header gate and also goes to the row-driver clamps. The complement of `pd` that the shifter needs comes from an inverter on VDDL, so the only devices on VDDC whose gates see a logic level are NMOS pull-downs. In sleep `pd` sits at VDDL, which may be 0.24 V below VDDC, and that would leave a PMOS on VDDC partly on (see Design failures below). The header is one PMOS of 30 / 0.35 um. The longer channel leaks 0.57 nA at ff, 70 C, 1.32 V, against 3.1 nA for the same width at 0.13 um, and its on resistance is about 200 ohm at ss, 0 C, 1.08 V. Four cap_cmim of 18 x 18 um (about 1.96 pF in all) decouple VDDR inside the block.
 
 ## Write
 
@@ -104,6 +104,8 @@ In sleep the header is off, the sleep clamps hold every row line at vss, the log
 
 For the column this gave about 8.5 nA for the sixteen stores, 6.9 nA for the header with its shifter (11.9 nA for the drawn header, whose fingers leak more than one wide device in the kit's model, layout note, section Power header) and about 1.5 nA of gate current in the 32 clamps of the first cut (16 now), against budgets of 70, 15 and 15 nA. Note that the row and write drivers leak about 210 nA while VDDR is still up. That current comes from the decap, not from VDDC, and VDDR falls by about 0.1 V per microsecond until it balances the header leakage. The first cut's sleep bench read the current 1 to 2 us into sleep, while VDDR was still falling. The sleep bench now lasts 150 us and reads the current once VDDR has settled. In the CI run on commit 27ee42d VDDR settled at 6.4 mV after 46 us at ff_hot, and the column drew 29.4 nA (VDDC 18.4, VDDL 8.0 and VMID 3.0 nA).
 
+The logic rail may sit anywhere from 1.08 to 1.32 V while VDDC is at 1.32 V, and `pd` reaches the header at VDDL through sleep. With the header's inverter of `pd` on VDDL, the VDDC pin draws 19.1 nA at every VDDL from 1.08 to 1.32 V, and only the VDDL pin follows its rail, from 13.8 to 16.3 nA. The column draws 36.4 nA with VDDL at 1.08 V and 38.5 nA at 1.32 V, the worst of the range (`signoff sim signoff/column.toml sleep --corner ff_hot --at vdd_logic=1.08,1.14,1.2,1.32` on commit 9254c55, 2026-12-27 from 03:21 to 03:24 UTC, column extracted). The sign-off runs both ends of the range, in the rows `sleep_current` and `sleep_current_low_logic`.
+
 ## Wake and charge steps
 
 A scratch deck with the power_header, a write_driver and sixteen rows (row driver and bitcell) started with VDDR at 0 V, every store at 1, `bl` at 0 V and `blb` at VDDC (the worst floating levels for those stores), then released `pd` and drew a 0.4 pC pulse from VDDR every 40 ns.
@@ -117,3 +119,9 @@ A scratch deck with the power_header, a write_driver and sixteen rows (row drive
 | fs_hot | 4.5 | 0.19 | 1.210 | 1.8 |
 
 These runs used the first cut of the row driver, whose word lines sat on VDDR. No store moved by more than 11 mV during wake. A 0.8 pC step at ss_cold took VDDR down to 0.833 V and back within 1 % in 3.1 ns, so the droop matters more than the recovery. The column tolerates it because REF carries the same VDDR-referred charge.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The column drew 169.24 nA in sleep at ff, 70 C with VDDC at 1.32 V and VDDL at 1.08 V, against 150 nA, of which 152.73 nA at the VDDC pin (`signoff sim` of `sleep` on commit 456df30, column extracted). With VDDL at 1.32 V it drew 41.6 nA | the header's shifter took the complement of `pd` with an inverter on VDDC. In sleep its 0.3 / 0.13 um PMOS had VDDL − VDDC = −0.24 V on its gate and conducted about 130 nA, the rise of the VDDC pin's current. The sleep bench ran only with VDDL equal to VDDC | the inverter moved onto VDDL, in a well of its own, and the shifter's unused complementary output was removed. The VDDC pin then draws 19.1 nA at every VDDL (section Sleep), and the row `sleep_current_low_logic` holds the sleep current at VDDL 1.08 V |

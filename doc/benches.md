@@ -33,7 +33,7 @@ The corner program of `column_1v2` and `column_0v9` reaches every count once or 
 
 ### Sleep
 
-The sleep bench writes the weights, asks for power-down and lets the SAR clock source stop after 100 periods, once `pd` is high. A second pulse source in series starts the clock again 150 us later. Stopping the source, rather than gating its output, matters here because a running pulse source keeps its breakpoints and the simulator then takes steps of about 0.2 ns through the whole sleep. The sequencer ends the sleep at the first clock edge after a gap of more than ten periods.
+The sleep bench writes the weights, asks for power-down and lets the SAR clock source stop after 100 periods, once `pd` is high. A second pulse source in series starts the clock again 150 us later. Stopping the source, rather than gating its output, matters here because a running pulse source keeps its breakpoints and the simulator then takes steps of about 0.2 ns through the whole sleep. The sequencer ends the sleep at the first clock edge after a gap of more than ten periods. The sign-off runs it twice at ff_hot, with VDDL at 1.32 V and at 1.08 V, because `pd` sits at VDDL through sleep and the low end puts it 0.24 V below VDDC.
 
 VDDR falls for tens of microseconds after the header opens, so the current is read only once VDDR has settled. The deck steps through the sleep in 0.5 us steps and takes the first point where VDDR has moved by less than 1 mV over the past 1 us, which leaves less than 2.5 nA of displacement current in the 2.5 pF of the rail. The currents are averaged over the 2 us after that point. If VDDR does not settle within the sleep, the deck prints no figure and the rows fail.
 

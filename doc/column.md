@@ -33,7 +33,7 @@ An NMOS switch of 4 / 0.5 um on each line is gated by `rst` from VDDL, which giv
 
 ## Level shifter
 
-Every logic input that drives a node on VDDR goes through the shared `level_shifter`: an input inverter on the output rail, a cross-coupled pair with 1.2 um pull-downs against weak 0.3 / 0.25 um loads, and buffered true and complement outputs. The input inverter sits on the output rail, so nothing on VDDL stays powered in sleep.
+Every logic input that drives a node on VDDR goes through the shared `level_shifter`: an input inverter on the output rail, a cross-coupled pair with 1.2 um pull-downs against weak 0.3 / 0.25 um loads, and buffered true and complement outputs. Its input inverter sits on the output rail, which collapses in sleep, so these shifters draw nothing from VDDL then. `pd`, which stays high through sleep, is shifted onto VDDC by the header's own circuit, whose input inverter sits on VDDL (array note, section power_header). An inverter on VDDC would see its PMOS gate up to 0.24 V below its source while VDDL is at the low end of its range.
 
 The DAC has its own `dac_shifter`. The shared cell leaves its slow edge to the weak load, and in the drawn DAC that edge, a bit's release, came too late for the 1.8 ns that a search step leaves. In `dac_shifter` each cross-coupled load sits under a series PMOS gated by the input or its complement, so the load that must lose is cut off and no pull-down has to beat it. The loads are then as wide as the pull-downs (2 / 0.13 um), both edges are driven, and a 2.4 um output stage drives the plate driver's gate. When VDDL is 1.08 V under a 1.32 V VDDR the series PMOS keeps at most 0.24 V of drive, below its threshold.
 

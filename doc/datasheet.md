@@ -65,7 +65,7 @@ With k active products and DAC code c, CL − REF = (k − c − ½)·Cu·VDDR/C
 | C_CL − C_REF | five corners | within 0.126 % (ss_cold) | line_balance, column extracted |
 | Energy per conversion | 1.2 V, tt, 25 C, all ones, logic excluded | 4.20 pJ | column_energy, column extracted |
 | Wake-up, power-down release to the first correct count | 1.2 V mode, five corners, from a short sleep and from a collapsed read-out rail | 55 ns | wake, column extracted |
-| Sleep current, settled | ff, 1.32 V, 70 C, weights kept, VDDR settled at 10.1 mV | 41.6 nA (VDDC 23.2, VDDL 15.4, VMID 3.1 nA) | sleep, column extracted |
+| Sleep current, settled | ff, VDDC 1.32 V, 70 C, weights kept, VDDL 1.08 to 1.32 V, VDDR settled at 10.1 to 10.3 mV | 38.5 nA at VDDL 1.32 V, the worst of the range (VDDC 19.1, VDDL 16.3, VMID 3.1 nA), and 36.4 nA at VDDL 1.08 V | sleep, column extracted, at both ends of the range, and at 1.14 and 1.20 V in `signoff sim` on commit 9254c55 (array note, section Sleep) |
 | Comparator offset sigma | VDDR 0.85 V, 30 samples, untrimmed, tt | 2.27 mV | comp_offset, comparator extracted |
 | Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd, 30 samples | 2.06 to 2.69 mV and 1.64 to 2.27 mV | comp_offset, comparator extracted |
 | Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd, 200 samples | 1.66 to 2.18 mV and 1.72 to 2.23 mV (fs_hot the worst in both) | `make offset-samples` on 2026-12-26 (comparator note), comparator extracted |
@@ -119,7 +119,7 @@ Area is reported, not specified. Every block is drawn, and the areas are the LVS
 | line switches and their shifter, 14 devices | 611.6 |
 | row drivers, 16 of 9 devices | 1275.7 |
 | write driver, 28 devices | 220.0 |
-| header, its PMOS in five fingers, its shifter of 10 devices and 4 MIM units of 18 x 18 um | 1766.2 |
+| header, its PMOS in five fingers, its shifter of 8 devices and 4 MIM units of 18 x 18 um | 1766.2 |
 | column, the drawn top cell (64.3 x 252.97 um) | 16266 |
 
 The blocks take half of the top cell's box. The rest is the bus band, the channels between the strip and its periphery, and the space that the 56.9 um wide comparator leaves beside the 14.12 um wide line. The compute line, the array with the DAC on top of it, is 14.12 um wide and 164.5 um long. Columns at the line's pitch need the comparator and the switches drawn in the line's width, which has not been done.

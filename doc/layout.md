@@ -256,7 +256,7 @@ No Metal4 or Via3 comes within 0.6 um of x = -1.4 um, where the column's `vddc` 
 
 ## Power header
 
-The header is drawn by `layout/power_header.py` right of the DAC, mirrored so that its rails face the strip across a 2 um channel, 22.3 x 79.2 um, 1766 um² by LVS. The header PMOS is five 6 x 0.35 um fingers beside its level shifter in one row of slots at the bottom, and the four 18 x 18 um decoupling units stand above them. Their bottom plates take `vss` from its line through Via4. Their top plates meet on a TopMetal1 strap, which drops to a second `vddr` line on the far side.
+The header is drawn by `layout/power_header.py` right of the DAC, mirrored so that its rails face the strip across a 2 um channel, 22.3 x 79.2 um, 1766 um² by LVS. The header PMOS is five 6 x 0.35 um fingers beside its level shifter in one row of slots at the bottom, and the four 18 x 18 um decoupling units stand above them. Their bottom plates take `vss` from its line through Via4. Their top plates meet on a TopMetal1 strap, which drops to a second `vddr` line on the far side. The shifter's input inverter sits on VDDL, so its PMOS has a well of its own at the far end with its tie, and the slot next to it stays empty to keep the two wells 2.1 um apart (NW.b1 asks for 1.8 um between wells on different nets). The VDDC well's tie moved to the other end, next to the strip.
 
 ![Power header](power_header_layout.png)
 
@@ -264,6 +264,7 @@ The header is drawn by `layout/power_header.py` right of the DAC, mirrored so th
 |---|---|---|
 | vddr | Metal4 | line 1 um wide at 0.5 um, full height |
 | vddc | Metal4 | line 1 um wide at 8 um, full height |
+| vddl | Metal4 | line 1 um wide at 11 um, full height |
 | vss | Metal4 | line 1 um wide at 14 um, full height |
 | sleep, pd | Metal4 | legs 0.4 um wide at 2 and 17 um, from the bottom edge |
 
@@ -275,7 +276,7 @@ The column's top cell is `layout/column.py`. It places the drawn leaves from one
 
 ![The column](column_layout.png)
 
-The strip is, from the bottom, the write driver, the array, the DAC, a band of Metal5 buses 8 um tall, the line switches (mirrored, so that their CL half lies under CL) and the comparator. The row drivers stand at the array's left edge, one a row, and the header right of the DAC. CL and REF leave the DAC on TopMetal2 over its dummy row, drop onto the switches' tracks and go on up on Metal4 to the comparator's inputs, as one pair mirrored about the strip's axis. The buses carry `vss`, `vddr`, `vddc`, `vmid` and `pd` across the strip, and Metal4 drops join them to the tracks of the switches and the comparator and to the lines of the row drivers and the header. `vddr` reaches the write driver down the header's line, and the DAC's `vddr` bar on two Metal3 tracks. Three Metal3 rails under the write driver join `vddc`, `sleep` and `vss` of the periphery to the strip.
+The strip is, from the bottom, the write driver, the array, the DAC, a band of Metal5 buses 8 um tall, the line switches (mirrored, so that their CL half lies under CL) and the comparator. The row drivers stand at the array's left edge, one a row, and the header right of the DAC. CL and REF leave the DAC on TopMetal2 over its dummy row, drop onto the switches' tracks and go on up on Metal4 to the comparator's inputs, as one pair mirrored about the strip's axis. The buses carry `vss`, `vddr`, `vddc`, `vmid`, `pd` and `vddl` across the strip, and Metal4 drops join them to the tracks of the switches and the comparator and to the lines of the row drivers and the header. `vddr` reaches the write driver down the header's line, and the DAC's `vddr` bar on two Metal3 tracks. Three Metal3 rails under the write driver join `vddc`, `sleep` and `vss` of the periphery to the strip.
 
 | Port | Layer | Edge |
 |---|---|---|
