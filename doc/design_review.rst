@@ -207,3 +207,8 @@ The landed first cut was read again block by block with some of its benches reru
      - serious
      - That inverter moved onto VDDL.
      - Row ``sleep_current_low_logic``: 36.4 nA (``signoff sim`` on commit 9254c55, column extracted).
+   * - 39
+     - The documents gave ``dout`` no load, and the LEF declares no pin's use or direction.
+     - minor
+     - The datasheet names both loads of ``dout``; the README says to declare vddc, vddl and vss in the integrator's flow.
+     - Documents only.

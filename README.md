@@ -86,7 +86,7 @@ The project needs these tools on the machine:
 | View | File |
 |---|---|
 | layout | `build/gds/column.gds`, written by `layout/column.py` from the drawn blocks |
-| abstract | `build/lef/column.lef`, written by Magic's `lef write` from that GDS |
+| abstract | `build/lef/column.lef`, written by Magic's `lef write` from that GDS. Every pin in the LEF is a signal pin without direction, so vddc and vddl must be declared as power and vss as ground in the integrator's flow. |
 | netlist | `cells/column.spice` with the block subcircuits in `cells/` |
 | model | `model/column_model.sv`, the real-number model (model note) |
 | datasheet | the datasheet note, with pins, modes, performance and area |

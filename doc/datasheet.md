@@ -15,7 +15,7 @@ Every figure below names the run that made it and says whether it comes from the
 | rst | in | VDDL | line reset, CL and REF to VMID while high | top, Metal4 |
 | cclk | in | VDDL | comparator clock, evaluate while high | top, Metal4 |
 | pd | in | VDDL | power-down: read-out rail off, `dout` low | top, Metal4 |
-| dout | out | VDDL | 1 when CL is above REF, held through the clock's low half | top, Metal4 |
+| dout | out | VDDL | 1 when CL is above REF, held through the clock's low half. It drives the SAR logic's input buffer (one sg13g2_buf_8 in the routed logic) through at most 10 fF of wire, so the logic is placed next to the column's top edge | top, Metal4 |
 | vmid | in | VDDC / 2 | reset level, from outside through about 1 kohm | top, Metal4 |
 | vddc | supply | | column supply, always on | bottom, Metal4 |
 | vddl | supply | | logic rail | top, Metal4 |
@@ -70,7 +70,7 @@ With k active products and DAC code c, CL − REF = (k − c − ½)·Cu·VDDR/C
 | Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd, 30 samples | 2.06 to 2.69 mV and 1.64 to 2.27 mV | comp_offset, comparator extracted |
 | Comparator offset sigma | five corners, VDDR 0.85 V and VDDR = vdd, 200 samples | 1.66 to 2.18 mV and 1.72 to 2.23 mV (fs_hot the worst in both) | `make offset-samples` on 2026-12-26 (comparator note), comparator extracted |
 | Comparator systematic offset | no mismatch, tt, ss_cold, ff_hot, both supplies | -0.10 to -0.12 mV | comp_offset in `signoff/comparator.toml`, extracted |
-| Comparator delay, 5 mV input | ss, 0 C, 1.08 V and 0.85 V | 1.38 ns and 2.54 ns | comp_delay, extracted |
+| Comparator delay, 5 mV input | ss, 0 C, 1.08 V and 0.85 V, one sg13g2_inv_1 on `dout` | 1.38 ns and 2.54 ns | comp_delay, extracted |
 | Latest `dout` after the comparator clock in the column | 1.2 V mode, five corners | 1.40 ns (ss_cold) | column_1v2, column extracted |
 | Comparator input noise, estimate | integration window, VDDR 0.85 V and vdd, tt, ss_cold, ff_hot | 0.12 to 0.15 mV rms | comp_noise in `signoff/comparator.toml`, extracted window, estimate from .noise |
 | SAR logic timing | slow and fast Liberty, 5 % derate, routed | 0.124 ns setup and 0.155 ns hold slack, 0 routing violations | sar_flow, routed logic |
