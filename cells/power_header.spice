@@ -4,7 +4,7 @@
 
 * pd complement on the logic rail
 * pd sits at VDDL in sleep, which may be 0.24 V below VDDC. An inverter on vddc would then
-* hold its PMOS gate above threshold and conduct; on vddl it sees a full level.
+* leave its PMOS 0.24 V on, about 130 nA at ff, 70 C; on vddl it sees a full level.
 xmnb pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmpb pdb pd vddl vddl sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
