@@ -12,7 +12,9 @@
 * at every corner (testbench note).
 .option xtrtol=7
 
-.tran 100p {216*tclk} 0 10n uic
+* With a 10 ns step limit, and with 5 ns, ngspice stopped on "timestep too small" in the
+* middle of a comparator decision at one corner (testbench note).
+.tran 100p {216*tclk} 0 1n uic
 .save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
 
 .control
