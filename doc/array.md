@@ -96,13 +96,13 @@ In sleep the header is off, the sleep clamps hold every row line at vss, the log
 |---|---|---|---|
 | bitcell holding 1 | wl and a at vss | 0.53 | vddc |
 | bitcell holding 0 | wl and a at vss | 0.53 | vddc |
-| power_header | vddr held at 0 V | 6.9 | vddc (0.57 through the header, the rest in the shifter); 11.9 when drawn, 5.6 through its five fingers (crossings note) |
+| power_header | vddr held at 0 V | 6.9 | vddc (0.57 through the header, the rest in the shifter); 7.8 when drawn with today's shifter, 5.6 through its five fingers (crossings note) |
 | row_driver | vddr at 1.32 V | 12.4 | vddr |
 | row_driver | vddr at 0 V | below 0.01 | vddr |
 | write_driver | vddr at 1.32 V | 14.0 | vddr |
 | two row-driver clamp gates (first cut) | sleep at 1.32 V | 0.1 | sleep |
 
-For the column this gave about 8.5 nA for the sixteen stores, 6.9 nA for the header with its shifter (11.9 nA for the drawn header, whose fingers leak more than one wide device in the kit's model, layout note, section Power header) and about 1.5 nA of gate current in the 32 clamps of the first cut (16 now), against budgets of 70, 15 and 15 nA. Note that the row and write drivers leak about 210 nA while VDDR is still up. That current comes from the decap, not from VDDC, and VDDR falls by about 0.1 V per microsecond until it balances the header leakage. The first cut's sleep bench read the current 1 to 2 us into sleep, while VDDR was still falling. The sleep bench now lasts 150 us and reads the current once VDDR has settled. In the CI run on commit 27ee42d VDDR settled at 6.4 mV after 46 us at ff_hot, and the column drew 29.4 nA (VDDC 18.4, VDDL 8.0 and VMID 3.0 nA).
+For the column this gave about 8.5 nA for the sixteen stores, 6.9 nA for the header with its shifter (7.8 nA for the drawn header with today's shifter, whose fingers leak more than one wide device in the kit's model, layout note, section Power header) and about 1.5 nA of gate current in the 32 clamps of the first cut (16 now), against budgets of 70, 15 and 15 nA. Note that the row and write drivers leak about 210 nA while VDDR is still up. That current comes from the decap, not from VDDC, and VDDR falls by about 0.1 V per microsecond until it balances the header leakage. The first cut's sleep bench read the current 1 to 2 us into sleep, while VDDR was still falling. The sleep bench now lasts 150 us and reads the current once VDDR has settled. In the CI run on commit 27ee42d VDDR settled at 6.4 mV after 46 us at ff_hot, and the column drew 29.4 nA (VDDC 18.4, VDDL 8.0 and VMID 3.0 nA).
 
 The logic rail may sit anywhere from 1.08 to 1.32 V while VDDC is at 1.32 V, and `pd` reaches the header at VDDL through sleep. With the header's inverter of `pd` on VDDL, the VDDC pin draws 19.1 nA at every VDDL from 1.08 to 1.32 V, and only the VDDL pin follows its rail, from 13.8 to 16.3 nA. The column draws 36.4 nA with VDDL at 1.08 V and 38.5 nA at 1.32 V, the worst of the range (`signoff sim signoff/column.toml sleep --corner ff_hot --at vdd_logic=1.08,1.14,1.2,1.32` on commit 9254c55, 2026-12-27 from 03:21 to 03:24 UTC, column extracted). The sign-off runs both ends of the range, in the rows `sleep_current` and `sleep_current_low_logic`.
 
