@@ -12,9 +12,9 @@
 * at every corner (testbench note).
 .option xtrtol=7
 
-* With a 10 ns step limit, and with 5 ns, ngspice stopped on "timestep too small" in the
-* middle of a comparator decision at one corner (testbench note).
-.tran 100p {216*tclk} 0 1n uic
+* ngspice stopped on "timestep too small" inside a comparator decision at one corner with a
+* 10 ns and with a 5 ns step limit, and ran every corner through with 8 ns (testbench note).
+.tran 100p {216*tclk} 0 8n uic
 .save v(cclk) v(xcol.cl) v(xcol.ref) v(xcol.vddr) v(dout)
 
 .control

@@ -43,7 +43,7 @@ The wake bench starts the column asleep, with VDDC and VDDL at their values from
 
 ## Simulation time
 
-The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supplies ramped over 5 ns, and limit the step to 1 ns in `column_0v9`, `column_cases`, `column_energy` and `wake`, 2 ns in `column_1v2`, and 50 ns in `sleep`, where the clock is stopped. Raising the limit of `column_1v2` from 1 ns to 2 ns left its smallest margin at tt unchanged (16.577 mV). `column_0v9` took 10 ns until one of its runs stopped on "timestep too small" (section Design failures), and 1 ns moved its smallest margins by 0.033 mV at most. The step limit barely matters while the clock runs, since the steps are then set by the clock edges. Over 400 ns of the first cut's program at tt, a 100 ps limit took 103 s, 500 ps took 89 s and 1 ns took 90 s.
+The whole-column decks take `reltol=1e-3`, start from zero (`uic`) with the supplies ramped over 5 ns, and limit the step to 1 ns in `column_cases`, `column_energy` and `wake`, 2 ns in `column_1v2`, 8 ns in `column_0v9`, whose cycles are 25 ns and longer, and 50 ns in `sleep`, where the clock is stopped. Raising the limit of `column_1v2` from 1 ns to 2 ns left its smallest margin at tt unchanged (16.577 mV). `column_0v9` took 10 ns until one of its runs stopped on "timestep too small" (section Design failures), and 8 ns left every smallest margin within 0.002 mV of the 10 ns runs that ran through. The step limit barely matters while the clock runs, since the steps are then set by the clock edges. Over 400 ns of the first cut's program at tt, a 100 ps limit took 103 s, 500 ps took 89 s and 1 ns took 90 s.
 
 ngspice cuts `trtol` from 7 to 1 for circuits with XSPICE devices. At the full 7 (`.option xtrtol=7`) the first tries stopped with d_cosim "time reversal" errors, which were then traced (design review, finding 30). d_cosim runs the logic only on steps that ngspice has accepted. When such a step passes a clock event by more than the d_cosim delay, d_cosim cuts it back to a breakpoint just after the event, and if ngspice then rejects that step, its shorter retry can land behind the time the logic has already reached. The rig (`benches/cosim/logic_io.inc`) now puts a breakpoint 5 ps after every clock event that reaches the logic, through a digital buffer and a DAC bridge on a 1 Mohm load, so no accepted step passes a clock-driven output by more than the delay. The marker adds 5 to 8 % to a run at the cut trtol.
 
@@ -108,4 +108,4 @@ Before the benches moved onto the extracted column, `column_1v2` at tt took 481 
 | Two planted faults of that CI run failed to apply | their patches still carried the device lines from before the junction areas were added | both patches made again on the present lines, with the same slips |
 | `make column-0v8` stopped at sf_cold with d_cosim "time reversal" on two intermediate designs of the drawn DAC (column note, section The 0.8 V mode at every corner) | ngspice rejected a step after the logic had moved 3 ps past it | traced on the first recorded design: a clock edge inside a 102 ps step, a breakpoint 3.3 ps after it that ngspice rejected, and a retry 3.2 ps behind the logic (design review, finding 30). The rig puts a breakpoint 5 ps after every clock event, and the failing run then passed with the same counts |
 | `line_balance` read 17.83 % at ss_cold and 2.86 % at sf_cold in the CI run on commit 2611c35, and 0.047 to 0.171 % at the other corners | the deck set no weights, so the operating point left the sixteen stores at their balance points. At the cold corners they resolved slowly through the first tens of nanoseconds and moved the plates under CL, and CL's source kept delivering 1.2 to 1.5 uA long after its step. REF's stand-ins sit on vss, so REF did not see it | every weight set to 0 by `.ic` before the operating point: 0.126 % at ss_cold, 0.068 % at sf_cold and 0.047 % at tt (`signoff sim`, 2026-12-26, about 16:44 UTC) |
-| `column_0v9` at tt stopped with "timestep too small; cause unrecorded" at 4.802 us in the CI run on commit af342f4, in the middle of a comparator decision (every node of the column saved on a rerun showed the latch regenerating under steps of 0.2 ns), with every count until then right | not traced. The deck and the comparator were those of the CI run on commit 2331757, which ran through, so the failure came with the column's new extraction after the header's change. `xtrtol=5` ran tt through but stopped the ss_cold run at 19.3 ns, while the sixteen stores resolved from their balance points, and there `gmin=1e-10` and `itl4=100` left the failure at the same time point. A 5 ns step limit stopped the fs_hot run at 2.903 us, again inside a decision | the deck's step limit from 10 ns to 1 ns, with which all six runs of the deck ran through (`signoff sim signoff/column.toml column_0v9`, 2026-12-27 at about 05:00 UTC, column extracted) |
+| `column_0v9` at tt stopped with "timestep too small; cause unrecorded" at 4.802 us in the CI run on commit af342f4, every count until then right. Every node of the column, saved on a rerun, showed the comparator's latch regenerating under steps of 0.2 ns | not traced. The deck and the comparator were those of the CI run on commit 2331757, which ran through, so the failure came with the column's new extraction after the header's change. The reported step is an eighth of the least step, so the last try at the least step failed to converge, and ngspice named no node. `xtrtol=5` ran tt through but stopped the ss_cold run at 19.3 ns, while the sixteen stores resolved from their balance points, and there `gmin=1e-10` and `itl4=100` left the failure at the same time point. A 5 ns step limit stopped the fs_hot run at 2.903 us, again inside a decision | the deck's step limit from 10 ns to 8 ns, with which all six runs of the deck ran through, every smallest margin within 0.002 mV of the 10 ns runs (`signoff sim signoff/column.toml column_0v9`, 2026-12-27 at about 06:25 UTC, column extracted). A 1 ns limit ran them through as well, but the 0.8 V run then took 493 s against its 480 s in the CI run on commit 102514e, and the same 1 ns taken from a parameter stopped the tt run at 3.70 us. Whether 8 ns holds on the next change of the column's netlist is open |
