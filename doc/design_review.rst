@@ -206,7 +206,7 @@ The landed first cut was read again block by block with some of its benches reru
      - Sleep at ff_hot with VDDL 1.08 V under VDDC 1.32 V: the header's inverter of ``pd`` on VDDC half on, 169 nA.
      - serious
      - That inverter moved onto VDDL.
-     - Row ``sleep_current_low_logic``: 36.4 nA (``signoff sim`` on commit 9254c55, column extracted).
+     - Row ``sleep_current_low_logic``: 36.4 nA in the CI run on commit 4bbcab3.
    * - 39
      - The documents gave ``dout`` no load, and the LEF declares no pin's use or direction.
      - minor

@@ -19,11 +19,11 @@ With k active products and DAC code c (plates of the engaged bits pulled to VSS,
 
 ## Results
 
-The figures come from the CI run `bash .ci/run` on a clean clone of commit 2331757 with `../shared` beside it on 2026-12-26 (32 minutes on 8 cores, at most four sign-off runs at once, exit 0; the run on commit 1e6144a, whose layouts were the same, gave every figure the same, and the notes cite it by that commit), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. Every block is drawn, and the column is one drawn top cell. Every whole-column bench simulates the one extracted netlist of the whole column, and the run's notes name only the kit's standard cells of the benches as simulated from the SPICE netlist. All nine configurations end in SIGNOFF PASS.
+The figures come from the CI run `bash .ci/run` on a clean clone of commit 4bbcab3 with `../shared` beside it on 2026-12-27 (41 minutes on 8 cores, at most four sign-off runs at once, exit 0), at the corners that the specification sets for each row, simulated in ngspice 45 with the PDK's models. Every block is drawn, and the column is one drawn top cell. Every whole-column bench simulates the one extracted netlist of the whole column, and the run's notes name only the kit's standard cells of the benches as simulated from the SPICE netlist. All nine configurations end in SIGNOFF PASS.
 
 | Row | Limit | Result | Bench, corners |
 |---|---|---|---|
-| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 15.35 mV | column_1v2, tt |
+| function_typical | 0 count errors, 1.2 V mode, tt | 0 errors in 18 conversions, smallest decision margin 15.36 mV | column_1v2, tt |
 | counts_1v2 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 11.36 mV at ss_cold | column_1v2 |
 | counts_0v9 | 0 count errors, every corner | 0 errors at all five corners, smallest margin 11.42 mV at sf_cold | column_0v9 |
 | cl_step_0v85 | at least 20 mV | 22.78 mV (ff_hot) to 23.56 mV | cl_step, five corners |
@@ -31,17 +31,17 @@ The figures come from the CI run `bash .ci/run` on a clean clone of commit 23317
 | comp_delay_1v08 | at most 1.5 ns | 1.38 ns | comp_delay, ss_cold |
 | comp_delay_0v85 | at most 4 ns | 2.54 ns | comp_delay, ss_cold |
 | energy_1v2 | at most 6 pJ | 4.20 pJ | column_energy, tt |
-| sleep_current | at most 150 nA | 38.5 nA with VDDL at 1.32 V, the worst of VDDL 1.08 to 1.32 V, once VDDR has settled at 10.1 mV (VDDC 19.1, VDDL 16.3, VMID 3.1 nA) | sleep, ff_hot |
+| sleep_current | at most 150 nA | 38.5 nA with VDDL at 1.32 V, the worst of VDDL 1.08 to 1.32 V (array note, section Sleep), once VDDR has settled at 10.1 mV (VDDC 19.1, VDDL 16.3, VMID 3.1 nA) | sleep, ff_hot |
 | wake_1v2 | at most 80 ns | 55 ns at all five corners, the worse of a collapsed rail and a short sleep | wake |
 | wake_first_count | 0 errors | 0 at all five corners | wake |
-| model_step | within 5 % | 1.45 % (ss_cold) to 1.63 % (ff_hot) | model, five corners |
+| model_step | within 5 % | 1.45 % (ss_cold) to 1.64 % (ff_hot) | model, five corners |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | sar_logic (Icarus, around the model) |
 | logic_setup_slack, logic_hold_slack | no negative slack | 0.124 ns setup, 0.155 ns hold, slow and fast Liberty, 5 % derate | sar_flow |
 | logic_route | no violation | 0 | sar_flow |
 | counts_0v8 (stretch) | 0 count errors at 0.8 V, 2 MS/s, tt | 0 errors, smallest margin 10.79 mV | column_0v9, tt, 0.8 V |
 | sleep_current_50na (stretch) | at most 50 nA | 38.5 nA with VDDL at 1.32 V, the worst of VDDL 1.08 to 1.32 V | sleep, ff_hot |
 
-The comparator's rows come from its extracted netlist, and every other row from the extracted column. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). Each drawn block has its own configuration with one short row: the array's plate settles in 1.10 ns at ss_cold, the DAC's bit weights are within 0.30 % of a step, a row driver takes its row line within 1 % of VDDR in 1.22 ns and back to VSS in 1.38 ns, the write driver writes the far cell at sf_cold with both values, the header brings VDDR within 1 % in 7.27 ns after `pd` falls, and the switches reset the lines. `signoff/column_layout.toml` checks the drawn column's DRC, LVS, extraction and LEF, and wakes it from sleep: VDDR within 1 % in 7.41 ns at ss_cold.
+The comparator's rows come from its extracted netlist, and every other row from the extracted column. `signoff/comparator.toml` in the same run holds the extracted comparator's systematic offset within -0.10 to -0.12 mV at tt, ss_cold and ff_hot in both modes, and its input-referred noise estimate at 0.12 to 0.15 mV (comparator note). Each drawn block has its own configuration with one short row: the array's plate settles in 1.10 ns at ss_cold, the DAC's bit weights are within 0.30 % of a step, a row driver takes its row line within 1 % of VDDR in 1.22 ns and back to VSS in 1.38 ns, the write driver writes the far cell at sf_cold with both values, the header brings VDDR within 1 % in 7.25 ns after `pd` falls, and the switches reset the lines. `signoff/column_layout.toml` checks the drawn column's DRC, LVS, extraction and LEF, and wakes it from sleep: VDDR within 1 % in 7.40 ns at ss_cold.
 
 The project adds rows of its own, all met in the same run:
 
@@ -51,7 +51,7 @@ The project adds rows of its own, all met in the same run:
 | dout_at_logic_1v2 | at most 1.5 ns after the comparator clock at the column | 1.40 ns at ss_cold |
 | feedthrough_0v85 | at most 0.5 mV | 0.023 mV at worst |
 | comp_offset_0v85_every_corner, comp_offset_1v2_every_corner | at most 3 mV, 30 samples | 2.06 to 2.69 mV and 1.64 to 2.27 mV |
-| cl_step_mismatch | at least 20 mV, five samples | 23.07 mV at worst |
+| cl_step_mismatch | at least 20 mV, five samples | 23.09 mV at worst |
 | cases_typical, refusals_typical | 0 errors | 0, 0 |
 | reset_after_wake, reset_high_vddc_low_vddl | at most 2 mV | 0.00082 and 0.00011 mV |
 | write_every_corner | 0 errors | 0 |

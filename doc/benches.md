@@ -62,30 +62,32 @@ With the marker, the whole-column benches with logic ran at every corner at both
 
 `column_1v2`, `column_0v9`, `column_cases`, `wake` and `sleep` take the full trtol in their decks. `column_energy` keeps the cut, since its integral moved by 1.4 %.
 
-The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit 2331757 with `../shared` beside it (2026-12-26, 17:37 to 18:09 UTC, 8 cores, at most four sign-off runs at once, nothing else running), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 32 min 0 s and 7008 CPU-s. Its figures equal those of the run on commit 1e6144a, which the other notes cite.
+The table gives the time of every run of the CI run `bash .ci/run` on a clean clone of commit 4bbcab3 with `../shared` beside it (2026-12-27, 06:07 to 06:48 UTC, 8 cores, at most four sign-off runs at once, nothing else running), taken from the times of each run's deck and log. Every run is single-threaded except `sar_flow`, whose flow uses two cores. The whole CI run took 41 min 24 s and 9048 CPU-s.
 
 | Bench | Runs | Time of each run (s) | Sum (s) |
 |---|---|---|---|
-| column_1v2 | five corners | 240.6 to 298.1 | 1347.5 |
-| column_0v9 | five corners and the 0.8 V stretch run at tt | 262.7 to 319.0 | 1788.6 |
-| column_cases | tt | 200.3 | 200.3 |
-| column_energy | tt, at the cut trtol | 231.4 | 231.4 |
-| sleep | ff_hot | 127.7 | 127.7 |
-| wake | five corners | 90.4 to 108.5 | 488.0 |
-| cl_step | five corners and five mismatch samples at tt | 92.2 to 127.3 | 1050.3 |
-| feedthrough | five corners | 19.8 to 23.2 | 105.6 |
-| comp_offset | 30 samples at each of five corners | 5.7 to 7.3 | 951.4 |
-| comp_delay | ss_cold | 7.7 | 7.7 |
-| model | five corners | 19.7 to 24.6 | 111.3 |
-| line_balance | five corners | 6.4 to 8.4 | 35.8 |
-| write | five corners | 16.8 to 17.4 | 85.5 |
-| reset_settle | six runs | 0.3 | 1.7 |
-| sar_flow | once, two cores | 91.3 (wall) | about 183 (CPU) |
-| layout_rules, sar_logic | | under 1 each | 0.7 |
-| the two planted faults of `signoff/column.toml` | the logic bench, the rule script | | 18 (check time) |
-| the other eight configurations | each block's own rows and faults, and the drawn column's DRC, LVS, LEF and wake | 2.0 to 25.2 a configuration | 135, and 66 s of fault checks |
+| column_1v2 | five corners | 311 to 366 | 1657 |
+| column_0v9 | five corners and the 0.8 V stretch run at tt | 317 to 379 | 2057 |
+| column_cases | tt | 287 | 287 |
+| column_energy | tt, at the cut trtol | 338 | 338 |
+| sleep | ff_hot with VDDL at 1.32 V and at 1.08 V | 177 to 220 | 397 |
+| wake | five corners | 123 to 157 | 714 |
+| cl_step | five corners and five mismatch samples at tt | 127 to 149 | 1340 |
+| feedthrough | five corners | 27 to 35 | 154 |
+| comp_offset | 30 samples at each of five corners | 6 to 11 | 1209 |
+| comp_delay | ss_cold | 10 | 10 |
+| model | five corners | 25.5 to 30.5 | 139.2 |
+| line_balance | five corners | 8 to 10 | 45 |
+| write | five corners | 20 to 28 | 114 |
+| reset_settle | six runs | 0 to 1 | 3 |
+| sar_flow | once, two cores | 113 (wall) | about 226 (CPU) |
+| layout_rules, sar_logic | | under 1 each | under 2 |
+| the two planted faults of `signoff/column.toml` | the logic bench, the rule script | | 26 (check time) |
+| the other eight configurations | each block's own rows and faults, and the drawn column's DRC, LVS, LEF and wake | 1 to 84 a configuration | 175, and 80 s of fault checks |
 
-The runs of `signoff/column.toml` add up to about 6730 s, or 112 CPU-minutes, against the budget of 150, and the longest whole-column run, the 0.8 V stretch run, takes 319.0 s against 480. A machine with two cores runs two at a time, so the sign-off would take about an hour there. This has not been run on such a machine.
+The runs of `signoff/column.toml` add up to about 8720 s, or 145 CPU-minutes, against the budget of 150, and the longest whole-column run, the 0.8 V stretch run, takes 379 s against 480. A machine with two cores runs two at a time, so the sign-off would take about 75 minutes there. This has not been run on such a machine.
+
+The machine ran slower that day than in the CI run on commit 2331757 the day before, which took 112 CPU-minutes for the same sign-off. `comp_delay` at ss_cold, whose deck and extracted comparator did not change, took 10 s against 7.7 s, and the other benches took 23 to 46 % longer, except `column_0v9` at 15 % and the sleep run with VDDL at 1.32 V at 72 % (220 s against 127.7 s), which this run does not separate from the header's change. The sign-off's own additions since then are the second sleep run (177 s) and the 8 ns step limit of `column_0v9`, whose six runs took 2057 s against 2089 s at 10 ns in the first CI run on commit af342f4, where the tt run stopped at 4.80 of its 5.40 us. With the budget this close, a slower machine can take the sign-off past 150 CPU-minutes.
 
 Before the benches moved onto the extracted column, `column_1v2` at tt took 481 CPU-s with the row drivers, the write driver and the header on their schematics and 534 CPU-s with the whole column extracted, both at the cut trtol and side by side on a busy machine (2026-12-26, 14:02 to 14:11 UTC). That is 11 % more, which would have taken the sign-off over its 150 minutes and the longest run over 480 s. The full trtol gave that back and more. The CI run on commit aa2c3ad, with the blocks extracted under the schematic top cell and the cut trtol, took 407.3 to 464.8 s a whole-column run and 141 CPU-minutes.
 

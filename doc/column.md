@@ -39,15 +39,15 @@ The DAC has its own `dac_shifter`. The shared cell leaves its slow edge to the w
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit 1e6144a (2026-12-26), with the whole column extracted from its drawn top cell. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit 4bbcab3 (2026-12-27), with the whole column extracted from its drawn top cell. The decision margin is the smallest |CL − REF| at a comparator clock edge over all decisions of the run, VDDR is its lowest value at a decision, and the last columns give the latest `dout` edge after the comparator clock's rise at the column. The logic's constraints allow 1.5 ns there in the 1.2 V mode (own row `dout_at_logic_1v2`), and the 0.9 V mode's 12.5 ns high half leaves ample room.
 
 | Corner | 1.2 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) | 0.9 V mode, margin (mV) | VDDR (V) | latest `dout` (ns) |
 |---|---|---|---|---|---|---|
-| tt | 15.35 | 1.183 | 1.05 | 12.13 | 0.900 | 1.75 |
+| tt | 15.36 | 1.183 | 1.05 | 12.13 | 0.900 | 1.75 |
 | ss_cold | 11.36 | 1.043 | 1.40 | 11.56 | 0.850 | 2.73 |
-| ff_hot | 17.39 | 1.311 | 0.90 | 12.52 | 0.950 | 1.43 |
-| sf_cold | 13.70 | 1.060 | 1.28 | 11.42 | 0.850 | 2.13 |
-| fs_hot | 16.93 | 1.301 | 0.97 | 12.85 | 0.950 | 1.68 |
+| ff_hot | 17.41 | 1.311 | 0.90 | 12.52 | 0.950 | 1.43 |
+| sf_cold | 13.70 | 1.061 | 1.28 | 11.42 | 0.850 | 2.13 |
+| fs_hot | 16.95 | 1.301 | 0.97 | 12.84 | 0.950 | 1.68 |
 
 Every count was read right in both modes at every corner, and at 0.8 V and 2 MS/s at tt (margin 10.79 mV). Against these margins, the extracted comparator's offset sigma is 2.06 to 2.69 mV at 0.85 V and 1.64 to 2.27 mV on `vdd` (30 samples a corner in the same run), so the smallest margin is about four sigma of the worst corner in both modes. The step per count at 0.85 V is 22.78 mV at worst (ff_hot), and 4.20 pJ are spent per all-ones conversion at tt.
 

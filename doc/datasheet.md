@@ -2,7 +2,7 @@
 
 siamaccolumn is a binary compute-in-memory column for IHP SG13G2. It stores sixteen binary weights and returns how many rows have both weight and activation at 1, as a count from 0 to 16, every count exact. Each of the sixteen 9T1C cells drives the bottom plate of a 20 fF MIM unit on the compute line (CL). A 4-bit binary-weighted DAC with a half unit on the same line and a dynamic comparator against a replica line (REF) resolve the 17 levels in five decisions, under the SAR logic. The column converts at 25 MS/s from a 1.2 V column supply and at 5 MS/s from 0.9 V, while the logic stays on a 1.2 V rail. Between inferences the read-out rail is switched off and the weights are kept.
 
-Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit 1e6144a (2026-12-26), in which `signoff run signoff/column.toml` simulated the whole column as one netlist extracted from its drawn top cell, with the PDK's ngspice models. "Column extracted" below means exactly that, and "blocks extracted" means each drawn block extracted on its own.
+Every figure below names the run that made it and says whether it comes from the schematic, from an extracted layout or from the real-number model. Unless stated otherwise, figures come from the CI run `bash .ci/run` on a clean clone of commit 4bbcab3 (2026-12-27), in which `signoff run signoff/column.toml` simulated the whole column as one netlist extracted from its drawn top cell, with the PDK's ngspice models. "Column extracted" below means exactly that, and "blocks extracted" means each drawn block extracted on its own.
 
 ## Pins
 
@@ -59,7 +59,7 @@ With k active products and DAC code c, CL − REF = (k − c − ½)·Cu·VDDR/C
 | Smallest decision margin, 0.9 V mode | five corners | 11.42 mV (sf_cold) | column_0v9, column extracted |
 | Smallest decision margin, 0.8 V | tt in CI, and five corners on an earlier design | 10.79 mV at tt, and 9.97 mV (ff_hot) | column_0v9 in CI, column extracted, and `make column-0v8` on 2026-12-26 at 09:21 UTC with the array, the DAC, the comparator and the switches extracted (column note) |
 | Step per count | VDDR 0.85 V, five corners | 22.78 to 23.56 mV | cl_step, column extracted |
-| Step per count, model | VDDR 0.85 V, five corners | within 1.45 to 1.63 % of the transistors | model bench, blocks and column extracted |
+| Step per count, model | VDDR 0.85 V, five corners | within 1.45 to 1.64 % of the transistors | model bench, blocks and column extracted |
 | Row-line feedthrough onto CL − REF | all weights 0, VDDR 0.85 V, five corners | 0.023 mV at worst | feedthrough, column extracted |
 | DAC unit against a cell's unit | five corners | within 0.14 % (ff_hot), 0.085 % at the other corners | model bench, blocks extracted |
 | C_CL − C_REF | five corners | within 0.126 % (ss_cold) | line_balance, column extracted |
@@ -80,7 +80,7 @@ Every figure is met against the specification. The noise estimate comes from `.n
 
 ## Energy
 
-An all-ones conversion at tt takes 4.20 pJ from the pins in the CI run on commit 1e6144a, almost all of it from VDDC, with the whole column extracted. The split by block comes from `make energy-split`, which runs the same program on a copy of the column built from the extracted blocks with a meter in each block's supply (2026-12-26, 17:20 to 17:24 UTC, on commit 1e6144a). That copy lacks the top cell's wiring and reads 4.13 pJ. Each block's share is its charge times VDDC, because the header passes it from VDDC. The row drivers' share holds the sixteen plates with their drawn wiring, the row lines and the row shifters, and the DAC's holds its plates with their drawn wiring, the plate drivers and the bit shifters.
+An all-ones conversion at tt takes 4.20 pJ from the pins in the CI run on commit 4bbcab3, almost all of it from VDDC, with the whole column extracted. The split by block comes from `make energy-split`, which runs the same program on a copy of the column built from the extracted blocks with a meter in each block's supply (2026-12-26, 17:20 to 17:24 UTC, on commit 1e6144a). That copy lacks the top cell's wiring and reads 4.13 pJ. Each block's share is its charge times VDDC, because the header passes it from VDDC. The row drivers' share holds the sixteen plates with their drawn wiring, the row lines and the row shifters, and the DAC's holds its plates with their drawn wiring, the plate drivers and the bit shifters.
 
 | Pin or block | Energy per conversion (pJ) |
 |---|---|

@@ -268,7 +268,7 @@ The header is drawn by `layout/power_header.py` right of the DAC, mirrored so th
 | vss | Metal4 | line 1 um wide at 14 um, full height |
 | sleep, pd | Metal4 | legs 0.4 um wide at 2 and 17 um, from the bottom edge |
 
-`signoff/power_header.toml` runs `benches/header_wake.sp` with the drawn row drivers, write driver and DAC as the VDDR load. The row `header_settle` (VDDR within 1 % after `pd` falls, at most 10 ns at ss_cold) read 7.27 ns against 6.64 ns on the schematic (CI run on commit 1e6144a). In sleep the drawn header leaks about ten times what its schematic did, 5.4 to 5.6 nA through the channel at ff, 70 C, 1.32 V against 0.43 to 0.57 nA (crossings note). The kit's model gives a single 30 um device far less subthreshold current per width than any narrower one. At ff, 70 C, 1.32 V a plain ngspice deck on the kit's models read 0.57 nA for one 30 / 0.35 um device, 1.61 nA at 20 um, 2.17 nA at 18 um, and 5.08 to 6.06 nA for 30 um split into two to ten fingers, so the schematic's figure rested on that one width. The drawn fingers keep their 6 um, since any split gives about the same leakage.
+`signoff/power_header.toml` runs `benches/header_wake.sp` with the drawn row drivers, write driver and DAC as the VDDR load. The row `header_settle` (VDDR within 1 % after `pd` falls, at most 10 ns at ss_cold) read 7.25 ns in the CI run on commit 4bbcab3, against 7.27 ns before the shifter took the complement of `pd` on VDDL. In sleep the drawn header leaks about ten times what its schematic did, 5.4 to 5.6 nA through the channel at ff, 70 C, 1.32 V against 0.43 to 0.57 nA (crossings note). The kit's model gives a single 30 um device far less subthreshold current per width than any narrower one. At ff, 70 C, 1.32 V a plain ngspice deck on the kit's models read 0.57 nA for one 30 / 0.35 um device, 1.61 nA at 20 um, 2.17 nA at 18 um, and 5.08 to 6.06 nA for 30 um split into two to ten fingers, so the schematic's figure rested on that one width. The drawn fingers keep their 6 um, since any split gives about the same leakage.
 
 ## Column
 
@@ -284,7 +284,7 @@ The strip is, from the bottom, the write driver, the array, the DAC, a band of M
 | wdata, wen, vddc, vss | Metal4 | bottom |
 | rst, cclk, pd, dout, vmid, vddl | Metal4 | top |
 
-The column is 64.3 x 252.97 um in its LEF, 16266 um² by LVS. `signoff/column_layout.toml` runs DRC, LVS, extraction and the `lef` check on it, and one short bench, `benches/column_power_up.sp`, which wakes the column from sleep with the reset closed: VDDR within 1 % 7.41 ns after `pd` falls at ss_cold (row `vddr_settle_drawn`, at most 10 ns), and CL − REF under 0.001 mV at the end of the reset at every corner (CI run on commit 1e6144a). DRC, LVS and the `lef` check pass there. `signoff/column.toml` lists the column with its layout, so every whole-column bench simulates the one extracted netlist of the whole column.
+The column is 64.3 x 252.97 um in its LEF, 16266 um² by LVS. `signoff/column_layout.toml` runs DRC, LVS, extraction and the `lef` check on it, and one short bench, `benches/column_power_up.sp`, which wakes the column from sleep with the reset closed: VDDR within 1 % 7.40 ns after `pd` falls at ss_cold (row `vddr_settle_drawn`, at most 10 ns), and CL − REF under 0.001 mV at the end of the reset at every corner (CI run on commit 4bbcab3). DRC, LVS and the `lef` check pass there. `signoff/column.toml` lists the column with its layout, so every whole-column bench simulates the one extracted netlist of the whole column.
 
 ## Rule script
 
@@ -318,7 +318,7 @@ The rows `latchup_ties` and `wide_metal_space` sit in `signoff/column.toml`, who
 
 `tests/faults/dac_half_full.patch` draws and netlists the DAC's half unit at a full unit, on CL and on REF. LVS matches, since both views agree, and `signoff/cap_dac.toml` lists it against its row `bit_weights`, which read 49.9 % of a step on a patched copy (2026-12-26, about 09:40 UTC). It replaced a plate-gap fault of the DAC's own, which became the array's fault once both blocks took their plate space from `layout/line_section.py`.
 
-`tests/faults/row_clamp_gate.patch` gates the row driver's sleep clamp by the activation instead of by `sleep`, in the netlist and in the layout script together, so LVS still matches. `signoff/row_driver.toml` lists it against `row_settle`, which read 9.83 ns against 2 ns on the patched copy in the CI run on commit 1e6144a, since the clamp fights the output whenever the row is active. `tests/faults/write_driver_polarity.patch` gates both stacks of the write driver by the true data in both views, and `signoff/write_driver.toml` catches it by `far_write` with both writes wrong. `tests/faults/header_fingers.patch` draws and netlists the header with two 6 um fingers instead of five, as if it were sized at the typical corner, and `signoff/power_header.toml` catches it by `header_settle`, 13.91 ns against 10 ns (both in that CI run). The first two faults patched only the schematics while the drivers were undrawn.
+`tests/faults/row_clamp_gate.patch` gates the row driver's sleep clamp by the activation instead of by `sleep`, in the netlist and in the layout script together, so LVS still matches. `signoff/row_driver.toml` lists it against `row_settle`, which read 9.83 ns against 2 ns on the patched copy in the CI run on commit 4bbcab3, since the clamp fights the output whenever the row is active. `tests/faults/write_driver_polarity.patch` gates both stacks of the write driver by the true data in both views, and `signoff/write_driver.toml` catches it by `far_write` with both writes wrong. `tests/faults/header_fingers.patch` draws and netlists the header with two 6 um fingers instead of five, as if it were sized at the typical corner, and `signoff/power_header.toml` catches it by `header_settle`, 13.89 ns against 10 ns (both in that CI run). The first two faults patched only the schematics while the drivers were undrawn.
 
 ## Problems met
 

@@ -61,17 +61,17 @@ The bench also prints every parameter it used (in fF, ns and V), the difference 
 
 ### Results
 
-From the CI run on commit 1e6144a (2026-12-26). The block decks simulate the array, the DAC, the comparator and the line switches, each extracted on its own, and `line_step` the whole extracted column.
+From the CI run on commit 4bbcab3 (2026-12-27). The block decks simulate the array, the DAC, the comparator and the line switches, each extracted on its own, and `line_step` the whole extracted column.
 
 | Corner | step_error_pct | mean-step error (%) | model step (mV) | transistor step, min to max (mV) | UNIT_CAP (fF) | DAC unit (fF) | CL_CAP (fF) | C_CL − C_REF (%) | coupling (fF) | DELAY (ns) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.58 | 1.40 | 23.55 | 23.18 to 23.25 | 20.34 | 20.33 | 722.3 | −0.020 | 12.08 | 2.01 | 22.7 |
-| ss_cold | 1.45 | 1.29 | 23.82 | 23.48 to 23.54 | 22.29 | 22.21 | 783.3 | −0.001 | 11.93 | 2.54 | 23.7 |
-| ff_hot | 1.63 | 1.52 | 23.22 | 22.84 to 22.90 | 18.40 | 18.47 | 661.6 | −0.001 | 12.02 | 1.74 | 22.4 |
-| sf_cold | 1.53 | 1.36 | 23.55 | 23.19 to 23.26 | 20.33 | 20.24 | 721.9 | −0.017 | 12.03 | 2.09 | 24.1 |
-| fs_hot | 1.58 | 1.44 | 23.54 | 23.17 to 23.23 | 20.35 | 20.39 | 722.9 | −0.023 | 12.13 | 2.02 | 22.2 |
+| tt | 1.59 | 1.40 | 23.55 | 23.18 to 23.25 | 20.34 | 20.33 | 722.3 | −0.020 | 12.08 | 2.01 | 30.5 |
+| ss_cold | 1.45 | 1.29 | 23.82 | 23.48 to 23.54 | 22.29 | 22.21 | 783.3 | −0.001 | 11.93 | 2.54 | 28.2 |
+| ff_hot | 1.64 | 1.53 | 23.22 | 22.84 to 22.90 | 18.40 | 18.47 | 661.6 | −0.001 | 12.02 | 1.74 | 25.5 |
+| sf_cold | 1.54 | 1.36 | 23.55 | 23.19 to 23.26 | 20.33 | 20.24 | 721.9 | −0.017 | 12.03 | 2.09 | 29.1 |
+| fs_hot | 1.58 | 1.44 | 23.54 | 23.17 to 23.23 | 20.35 | 20.39 | 722.9 | −0.023 | 12.13 | 2.02 | 25.9 |
 
-The DAC unit is bit 0's charge, and both it and the cell's unit come from extraction. The row `unit_ratio` compares the cell's unit with the mean of the DAC's fifteen whole units: 0.008 % at tt, 0.04 to 0.085 % at fs_hot, sf_cold and ss_cold, and 0.14 % at ff_hot, against its 0.15 %. The blocks' lines agree within 0.023 % and couple by 11.9 to 12.1 fF. The model's step is 1.45 to 1.63 % above the whole column's, against 0.66 to 0.75 % above that of the column built from the same blocks under the schematic top cell in the CI run on commit aa2c3ad. The drawn links of the top cell add a few fF to each line, which the model's sum of the blocks leaves out, and the drawn row drivers and header change how VDDR recovers. The CPU time is that of the bench's own ngspice and Icarus runs.
+The DAC unit is bit 0's charge, and both it and the cell's unit come from extraction. The row `unit_ratio` compares the cell's unit with the mean of the DAC's fifteen whole units: 0.008 % at tt, 0.04 to 0.085 % at fs_hot, sf_cold and ss_cold, and 0.14 % at ff_hot, against its 0.15 %. The blocks' lines agree within 0.023 % and couple by 11.9 to 12.1 fF. The model's step is 1.45 to 1.64 % above the whole column's, against 0.66 to 0.75 % above that of the column built from the same blocks under the schematic top cell in the CI run on commit aa2c3ad. The drawn links of the top cell add a few fF to each line, which the model's sum of the blocks leaves out, and the drawn row drivers and header change how VDDR recovers. The CPU time is that of the bench's own ngspice and Icarus runs.
 
 The row `model_step` was planted with `tests/faults/row_clamp_gate.patch` while the row driver was a schematic. That fault now patches the drawn driver's netlist and layout together and is caught by the driver's own row `row_settle` (layout note, section Planted faults). A DAC unit drawn at the wrong size is not a fault of this row, because the DAC deck reads it from the same netlist and the step per count does not depend on the DAC. Such a slip is caught by the count rows and by the DAC's own `bit_weights`.
 
